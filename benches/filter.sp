@@ -1,0 +1,158 @@
+* filter: calibration of the whole circuit, then AC and noise at the code read back
+.include circuit.sp
+
+.param tclk=71.05n tramp=0.5u trelease=1u
+.csparam vdd={vdd}
+
+* supply ramped from zero, reference, bias current
+VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+VREF vrefs 0 0.4
+RREF vrefs vref 100
+IBIAS vdd ibias dc 10u
+
+* mixer, 100 Ohm a side, common mode at VREF
+VIND vind 0 dc 0 ac 1
+EINP inps vref vind 0 0.5
+EINN inns vref vind 0 -0.5
+RINP inps inp 100
+RINN inns inn 100
+
+* clock and reset, real edges through 50 Ohm
+VCLK clks 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+RCLK clks clk 50
+VRST rsts 0 dc 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
+RRST rsts rst_n 50
+
+* cutoff code 44, 2.2 MHz
+VF0 f0s 0 0
+VF1 f1s 0 0
+VF2 f2s 0 {vdd}
+VF3 f3s 0 {vdd}
+VF4 f4s 0 0
+VF5 f5s 0 {vdd}
+RF0 f0s fsel0 1k
+RF1 f1s fsel1 1k
+RF2 f2s fsel2 1k
+RF3 f3s fsel3 1k
+RF4 f4s fsel4 1k
+RF5 f5s fsel5 1k
+
+* code hold, open until the control script closes it
+VH0 h0 0 0
+VH1 h1 0 0
+VH2 h2 0 0
+VH3 h3 0 0
+VH4 h4 0 0
+VH5 h5 0 0
+VH6 h6 0 0
+RH0 h0 ccode0 1e12
+RH1 h1 ccode1 1e12
+RH2 h2 ccode2 1e12
+RH3 h3 ccode3 1e12
+RH4 h4 ccode4 1e12
+RH5 h5 ccode5 1e12
+RH6 h6 ccode6 1e12
+
+XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5
++ cal_done cal_sat ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd 0 purcal
+
+* next stage
+COUTP outp 0 1p
+COUTN outn 0 1p
+RLOAD outp outn 50k
+CDONE cal_done 0 20f
+CSAT cal_sat 0 20f
+
+.options method=gear reltol=1e-4 sparse
+.control
+save v(outp) v(outn) v(inp) i(vdd) v(vdd) v(cal_done) v(cal_sat)
++ v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
++ v(xdut.xcal.branch) v(xdut.xcal.xrr.nf) v(xdut.xfil.xb1.xrip.nf) v(xdut.xfil.xb1.s1p)
+tran 1n 9.6u
+
+* power over the end of the run, calibration done
+meas tran ivdd avg i(vdd) from=9.1u to=9.6u
+meas tran done find v(cal_done) at=9.6u
+meas tran saturated find v(cal_sat) at=9.6u
+meas tran vbranch find v(xdut.xcal.branch) at=9.6u
+meas tran vbranch_r find v(xdut.xcal.xrr.nf) at=9.6u
+let p_mw = -ivdd*vdd*1000
+let ron_r_replica = (vbranch - vbranch_r)/vbranch_r
+let cal_done_level = done/vdd
+let cal_sat_level = saturated/vdd
+let branch_err_mv = (vbranch - 0.4)*1000
+print p_mw ron_r_replica cal_done_level cal_sat_level branch_err_mv
+
+* code read back from the logic
+let last = length(v(ccode0)) - 1
+let b0 = v(ccode0)[last] gt vdd/2
+let b1 = v(ccode1)[last] gt vdd/2
+let b2 = v(ccode2)[last] gt vdd/2
+let b3 = v(ccode3)[last] gt vdd/2
+let b4 = v(ccode4)[last] gt vdd/2
+let b5 = v(ccode5)[last] gt vdd/2
+let b6 = v(ccode6)[last] gt vdd/2
+let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6
+print code
+
+* hold the code nets at that code
+let h0 = b0*vdd
+let h1 = b1*vdd
+let h2 = b2*vdd
+let h3 = b3*vdd
+let h4 = b4*vdd
+let h5 = b5*vdd
+let h6 = b6*vdd
+alter vh0 dc = $&h0
+alter vh1 dc = $&h1
+alter vh2 dc = $&h2
+alter vh3 dc = $&h3
+alter vh4 dc = $&h4
+alter vh5 dc = $&h5
+alter vh6 dc = $&h6
+alter rh0 = 1
+alter rh1 = 1
+alter rh2 = 1
+alter rh3 = 1
+alter rh4 = 1
+alter rh5 = 1
+alter rh6 = 1
+
+* 2.2 MHz code
+ac dec 50 10k 30Meg
+let h = v(outp) - v(outn)
+let ron_branch = abs((v(xdut.xfil.xb1.xrip.nf) - v(xdut.xfil.xb1.s1p))/(v(inp) - v(xdut.xfil.xb1.xrip.nf)))
+let ron_r_filter = ron_branch[0]
+print ron_r_filter
+wrdata ac_fsel44.txt h
+
+* noise at the same code
+noise v(outp,outn) vind dec 20 10k 3Meg
+setplot noise1
+wrdata noise_fsel44.txt inoise_spectrum
+setplot ac1
+
+* 280 kHz code
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf5 dc = 0
+ac dec 50 1k 30Meg
+let h = v(outp) - v(outn)
+wrdata ac_fsel0.txt h
+
+* capacitor code 48 before calibration, 2.2 MHz code
+alter vf2 dc = $&vdd
+alter vf3 dc = $&vdd
+alter vf5 dc = $&vdd
+alter vh0 dc = 0
+alter vh1 dc = 0
+alter vh2 dc = 0
+alter vh3 dc = 0
+alter vh4 dc = $&vdd
+alter vh5 dc = $&vdd
+alter vh6 dc = 0
+ac dec 50 10k 30Meg
+let h = v(outp) - v(outn)
+wrdata ac_code48.txt h
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement and gm/ID tools for the purcal filter."""

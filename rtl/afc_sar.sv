@@ -1,0 +1,113 @@
+// Sequencer and 7-bit binary search of the replica-charge calibration. After RST_N is
+// released the replica is held in reset for 28 clock periods, then each capacitor bit is
+// tried, MSB first, in a step of 12 periods: 1 reset, 8 charge, 1 settle, 1 latch and 1
+// update period, at the end of which CMP keeps or clears the bit. The result is loaded into
+// CODE when CAL_DONE rises, 112 periods after reset release, and the replica then stays in
+// reset. Every output is taken straight from a flop because it drives analog switches.
+
+module afc_sar (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       CMP,
+    output logic       RESET,
+    output logic       CHARGE,
+    output logic       LATCH,
+    output logic [6:0] REP,
+    output logic [6:0] CODE,
+    output logic       CAL_DONE,
+    output logic       CAL_SAT
+);
+
+  localparam logic [6:0] NOMINAL_CODE = 7'd48;
+  localparam logic [4:0] START_LAST = 5'd27;
+  localparam logic [4:0] STEP_LAST = 5'd11;
+  localparam logic [4:0] CHARGE_FIRST = 5'd1;
+  localparam logic [4:0] CHARGE_LAST = 5'd8;
+  localparam logic [4:0] LATCH_PERIOD = 5'd10;
+  localparam logic [2:0] LAST_STEP = 3'd7;
+
+  // Step 0 is the start, step k tries bit 7 - k
+  logic [4:0] period;
+  logic [2:0] step;
+  logic       done;
+  logic [6:0] result;
+
+  logic [4:0] period_next;
+  logic [2:0] step_next;
+  logic       done_next;
+  logic [6:0] result_next;
+  logic [6:0] trial_next;
+  logic       update;
+  logic       finish;
+  logic       reset_next;
+
+  // Next state
+  always_comb begin
+    period_next = period + 5'd1;
+    step_next = step;
+    done_next = done;
+    result_next = result;
+    update = !done && step != 3'd0 && period == STEP_LAST;
+    finish = update && step == LAST_STEP;
+
+    if (done) begin
+      period_next = period;
+    end else if (step == 3'd0 && period == START_LAST) begin
+      period_next = 5'd0;
+      step_next = 3'd1;
+    end else if (update) begin
+      // CMP comes from the comparator's SR latch, which holds it since LATCH fell
+      period_next = 5'd0;
+      if (CMP) result_next = result | (7'b1000000 >> (step - 3'd1));
+      if (finish) done_next = 1'b1;
+      else step_next = step + 3'd1;
+    end
+
+    trial_next = result_next | (7'b1000000 >> (step_next - 3'd1));
+    reset_next = done_next || step_next == 3'd0 || period_next == 5'd0;
+  end
+
+  // Sequencer and search registers
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      period <= 5'd0;
+      step <= 3'd0;
+      done <= 1'b0;
+      result <= 7'd0;
+    end else begin
+      period <= period_next;
+      step <= step_next;
+      done <= done_next;
+      result <= result_next;
+    end
+  end
+
+  // Switch controls, decoded one period ahead
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      RESET <= 1'b1;
+      CHARGE <= 1'b0;
+      LATCH <= 1'b0;
+      REP <= 7'h7f;
+    end else begin
+      RESET <= reset_next;
+      CHARGE <= !reset_next && period_next >= CHARGE_FIRST && period_next <= CHARGE_LAST;
+      LATCH <= !reset_next && period_next == LATCH_PERIOD;
+      REP <= reset_next ? 7'h7f : trial_next;
+    end
+  end
+
+  // Held filter code
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      CODE <= NOMINAL_CODE;
+      CAL_DONE <= 1'b0;
+      CAL_SAT <= 1'b0;
+    end else if (finish) begin
+      CODE <= result_next;
+      CAL_DONE <= 1'b1;
+      CAL_SAT <= result_next == 7'd0 || result_next == 7'h7f;
+    end
+  end
+
+endmodule
