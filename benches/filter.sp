@@ -2,10 +2,10 @@
 .include circuit.sp
 
 .param tclk=71.05n tramp=0.5u trelease=1u
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * supply ramped from zero, reference, bias current
-VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+VDD vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
 VREF vrefs 0 0.4
 RREF vrefs vref 100
 IBIAS vdd ibias dc 10u
@@ -65,6 +65,8 @@ CSAT cal_sat 0 20f
 
 .options method=gear reltol=1e-4 sparse
 .control
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn) v(inp) i(vdd) v(vdd) v(cal_done) v(cal_sat)
 + v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
 + v(xdut.xcal.branch) v(xdut.xcal.xrr.nf) v(xdut.xfil.xb1.xrip.nf) v(xdut.xfil.xb1.s1p)
@@ -76,33 +78,34 @@ meas tran done find v(cal_done) at=9.6u
 meas tran saturated find v(cal_sat) at=9.6u
 meas tran vbranch find v(xdut.xcal.branch) at=9.6u
 meas tran vbranch_r find v(xdut.xcal.xrr.nf) at=9.6u
-let p_mw = -ivdd*vdd*1000
+let p_mw = -ivdd*supply*1000
 let ron_r_replica = (vbranch - vbranch_r)/vbranch_r
-let cal_done_level = done/vdd
-let cal_sat_level = saturated/vdd
+let cal_done_level = done/supply
+let cal_sat_level = saturated/supply
 let branch_err_mv = (vbranch - 0.4)*1000
 print p_mw ron_r_replica cal_done_level cal_sat_level branch_err_mv
 
 * code read back from the logic
 let last = length(v(ccode0)) - 1
-let b0 = v(ccode0)[last] gt vdd/2
-let b1 = v(ccode1)[last] gt vdd/2
-let b2 = v(ccode2)[last] gt vdd/2
-let b3 = v(ccode3)[last] gt vdd/2
-let b4 = v(ccode4)[last] gt vdd/2
-let b5 = v(ccode5)[last] gt vdd/2
-let b6 = v(ccode6)[last] gt vdd/2
+let b0 = v(ccode0)[last] gt supply/2
+let b1 = v(ccode1)[last] gt supply/2
+let b2 = v(ccode2)[last] gt supply/2
+let b3 = v(ccode3)[last] gt supply/2
+let b4 = v(ccode4)[last] gt supply/2
+let b5 = v(ccode5)[last] gt supply/2
+let b6 = v(ccode6)[last] gt supply/2
 let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6
 print code
 
-* hold the code nets at that code
-let h0 = b0*vdd
-let h1 = b1*vdd
-let h2 = b2*vdd
-let h3 = b3*vdd
-let h4 = b4*vdd
-let h5 = b5*vdd
-let h6 = b6*vdd
+* hold the code nets at that code, supply at its DC level
+alter vdd dc = $&supply
+let h0 = b0*supply
+let h1 = b1*supply
+let h2 = b2*supply
+let h3 = b3*supply
+let h4 = b4*supply
+let h5 = b5*supply
+let h6 = b6*supply
 alter vh0 dc = $&h0
 alter vh1 dc = $&h1
 alter vh2 dc = $&h2
@@ -118,7 +121,8 @@ alter rh4 = 1
 alter rh5 = 1
 alter rh6 = 1
 
-* 2.2 MHz code
+* 2.2 MHz code, every node saved from here, since .noise refuses a save list
+delete all
 ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)
 let ron_branch = abs((v(xdut.xfil.xb1.xrip.nf) - v(xdut.xfil.xb1.s1p))/(v(inp) - v(xdut.xfil.xb1.xrip.nf)))
@@ -141,15 +145,15 @@ let h = v(outp) - v(outn)
 wrdata ac_fsel0.txt h
 
 * capacitor code 48 before calibration, 2.2 MHz code
-alter vf2 dc = $&vdd
-alter vf3 dc = $&vdd
-alter vf5 dc = $&vdd
+alter vf2 dc = $&supply
+alter vf3 dc = $&supply
+alter vf5 dc = $&supply
 alter vh0 dc = 0
 alter vh1 dc = 0
 alter vh2 dc = 0
 alter vh3 dc = 0
-alter vh4 dc = $&vdd
-alter vh5 dc = $&vdd
+alter vh4 dc = $&supply
+alter vh5 dc = $&supply
 alter vh6 dc = 0
 ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)

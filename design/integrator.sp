@@ -8,8 +8,8 @@ XBP OUTP SP C0 C1 C2 C3 C4 C5 C6 VSS capbank
 XBN OUTN SN C0 C1 C2 C3 C4 C5 C6 VSS capbank
 
 * trim: the replica node's own capacitance plus half a unit
-XTP OUTP SP cap_cmim w=10.99u l=10.99u                           ; 183.6 fF
-XTN OUTN SN cap_cmim w=10.99u l=10.99u
+XTP OUTP SP cap_cmim w=26.39u l=26.39u                           ; 1.049 pF, replica node 1.015 pF at tt plus 33.6 fF
+XTN OUTN SN cap_cmim w=26.39u l=26.39u
 
 * wiring
 CPARSP SP VSS 60f

@@ -1,0 +1,60 @@
+* ealoop: error-amplifier loop through the mirror's drive and the replica branch
+.csparam supply={vdd}
+
+* supply, reference, bias current
+VDD vdd 0 {vdd}
+VREF vref 0 0.4
+IBIAS vdd ibias dc 10u
+XBIAS ibias vdd vdd vdd vdd ibea ibcmp ibmir vdd 0 bias
+
+* amplifier, break at its output, mirror
+XEA branch vref ga ibea vdd 0 afc_ea
+VINJ ga gate dc 0 ac 0
+IINJ 0 gate dc 0 ac 0
+XMIR gate branch rep chg chgb ibmir vdd 0 afc_mirror
+
+* replica branch, every select pin low
+XRR 0 branch 0 0 0 0 0 0 vdd 0 rarray scale=1
+CPARBR branch 0 30f
+
+* comparator idle, its INN on the branch
+VLAT lat 0 0
+XCMP rep branch lat cmp ibcmp vdd 0 afc_cmp
+CCMP cmp 0 5f
+
+* copy into the dump, replica held empty at code 127 as after reset
+VCHG chg 0 0
+VCHGB chgb 0 {vdd}
+XRC 0 rep rb rb rb rb rb rb rb 0 capbank
+VRB rb 0 {vdd}
+XMRST rep vdd 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+CPARREP rep 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let branch_err_mv = (v(branch) - 0.4)*1000
+print branch_err_mv
+
+* voltage injection, GA drives and GATE is the load side
+alter vinj ac = 1
+ac dec 20 1 1G
+let tv = -v(ga)/v(gate)
+let vout = v(ga)
+let vin = v(branch) - v(vref)
+set vplot = $curplot
+alter vinj ac = 0
+
+* current injection into GATE
+alter iinj ac = 1
+ac dec 20 1 1G
+let iy = i(vinj)
+let ti = -iy/(iy + 1)
+let tv = {$vplot}.tv
+let vout = {$vplot}.vout
+let vin = {$vplot}.vin
+wrdata ealoop.txt tv ti vout vin
+.endc
+.end

@@ -1,0 +1,283 @@
+"""Figures of the benches, computed from the files that each deck writes in its run folder.
+
+Usage: python3 -m purcal.post BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+Every figure is printed as 'name = value'. A missing or bad file ends the run with an error.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from purcal import measure
+from purcal.spicedata import read_wrdata
+
+FSEL_2M2 = 44
+FSEL_280K = 0
+STOP_HZ = 8e6
+NOISE_BAND_HZ = (20e3, 2.2e6)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _response(folder, name):
+    data = read_wrdata(folder / name)
+    return data.scale, data["h"]
+
+
+def filter_figures(folder):
+    freq, h = _response(folder, "ac_fsel44.txt")
+    fc_2m2 = measure.cutoff_hz(freq, h)
+    error_2m2 = measure.cutoff_error_pct(fc_2m2, FSEL_2M2)
+    attenuation = measure.attenuation_db(freq, h, STOP_HZ)
+
+    freq, h = _response(folder, "ac_fsel0.txt")
+    fc_280k = measure.cutoff_hz(freq, h)
+    error_280k = measure.cutoff_error_pct(fc_280k, FSEL_280K)
+
+    freq, h = _response(folder, "ac_code48.txt")
+    uncalibrated = measure.cutoff_error_pct(measure.cutoff_hz(freq, h), FSEL_2M2)
+
+    noise = read_wrdata(folder / "noise_fsel44.txt")
+    vin = measure.integrated_noise_vrms(noise.scale, noise["inoise_spectrum"], *NOISE_BAND_HZ)
+
+    _print("fc_2m2_hz", fc_2m2)
+    _print("fc_280k_hz", fc_280k)
+    _print("fc_err_2m2_pct", error_2m2)
+    _print("fc_err_280k_pct", error_280k)
+    _print("fc_err_pct", error_2m2)
+    _print("fc_err_pct", error_280k)
+    _print("uncal_err_pct", uncalibrated)
+    _print("atten_8m_db", attenuation)
+    _print("vin_uvrms", vin * 1e6)
+
+
+# loop gain
+
+OTAS = ("b1i1", "b1i2", "b2i1", "b2i2")
+LOCAL_LOOP_START_HZ = 10e6
+LOCAL_LOOP_PHASE_DEG = (-150.0, -30.0)
+
+
+def local_margin(freq, loop_gain):
+    """Phase margin and crossover of an OTA's own loop, read above LOCAL_LOOP_START_HZ."""
+    # The lossy integrator's return ratio starts near -180 degrees. With its OTA dead, the
+    # outer loop through the second integrator is positive feedback, so T has a right-half
+    # plane pole in the passband. We read the margin above 10 MHz, where only the OTA's own
+    # loop is left.
+    freq = np.asarray(freq)
+    above = freq >= LOCAL_LOOP_START_HZ
+    if np.count_nonzero(above) < 2:
+        raise ValueError(f"the sweep has fewer than two points above {LOCAL_LOOP_START_HZ:g} Hz")
+    loop_gain = np.asarray(loop_gain)[above]
+
+    # There the OTA's own loop is an integrator, so a phase far from -90 degrees means
+    # the return ratio has the wrong sign or the break is not where it should be.
+    start = np.degrees(np.angle(loop_gain[0]))
+    if not LOCAL_LOOP_PHASE_DEG[0] < start < LOCAL_LOOP_PHASE_DEG[1]:
+        raise ValueError(
+            f"T has {start:.1f} degrees at {freq[above][0]:g} Hz, "
+            "not a negative-feedback return ratio"
+        )
+    return measure.phase_margin_deg(freq[above], loop_gain)
+
+
+def cm_return_ratio(h):
+    """Common-mode return ratio from h, the sense node's response to the OTA's own VCM input.
+
+    The sense node and VCM drive the two sides of one pair, so the sense node sees
+    h = T / (1 + T), and T = h / (1 - h).
+    """
+    h = np.asarray(h)
+    if h.ndim != 1 or h.size < 1 or not np.issubdtype(h.dtype, np.number):
+        raise ValueError("h must be a one-dimensional numeric vector")
+    if not np.all(np.isfinite(h)):
+        raise ValueError("h contains NaN or infinite values")
+    if np.any(h == 1):
+        raise ValueError("h is exactly 1, so T is infinite")
+    return h / (1.0 - h)
+
+
+def _margins(folder, prefix, loop_gain, reader):
+    results = []
+    for ota in OTAS:
+        data = read_wrdata(folder / f"{prefix}_{ota}.txt")
+        results.append(reader(data.scale, loop_gain(data)))
+    return results
+
+
+def loop_figures(folder):
+    results = _margins(
+        folder, "loop", lambda data: measure.middlebrook(data["tv"], data["ti"]), local_margin
+    )
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("pm_deg", margin)
+        _print(f"{ota}_pm_deg", margin)
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("crossover_hz", crossover)
+        _print(f"{ota}_crossover_hz", crossover)
+
+
+def cmloop_figures(folder):
+    results = _margins(
+        folder, "cmloop", lambda data: cm_return_ratio(data["h"]), measure.phase_margin_deg
+    )
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("pm_deg", margin)
+        _print(f"{ota}_pm_deg", margin)
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("crossover_hz", crossover)
+        _print(f"{ota}_crossover_hz", crossover)
+
+
+def ealoop_figures(folder):
+    data = read_wrdata(folder / "ealoop.txt")
+    margin, crossover = measure.phase_margin_deg(
+        data.scale, measure.middlebrook(data["tv"], data["ti"])
+    )
+    vin = data["vin"][0]
+    if vin == 0:
+        raise ValueError(f"{data.path}: the amplifier input is zero at the lowest frequency")
+    _print("pm_deg", margin)
+    _print("crossover_hz", crossover)
+    _print("ea_gain_db", 20.0 * np.log10(abs(data["vout"][0] / vin)))
+
+
+# capacitor array
+
+CODES = 128
+REPLICA_CODES = (0, 48, 127)
+
+
+def code_capacitances(data, name="cap"):
+    """Capacitance by code from a wrdata file whose scale is the code."""
+    codes = np.asarray(data.scale)
+    caps = np.asarray(data[name])
+    if np.iscomplexobj(caps):
+        raise ValueError(f"{data.path}: {name} must be real")
+    if np.any(codes != np.round(codes)) or len(set(codes.astype(int))) != codes.size:
+        raise ValueError(f"{data.path}: the codes are not distinct integers")
+    return dict(zip(codes.astype(int).tolist(), caps.tolist()))
+
+
+def dnl_lsb(caps):
+    """Largest |step / LSB - 1| over the steps of a binary array, LSB = (C_last - C_0) / steps.
+
+    caps holds the capacitance at every code in order, from code 0.
+    """
+    caps = np.asarray(caps, dtype=float)
+    if caps.ndim != 1 or caps.size < 3:
+        raise ValueError(f"need the capacitance at three codes or more, got {caps.size}")
+    if not np.all(np.isfinite(caps)):
+        raise ValueError("the capacitances contain NaN or infinite values")
+    lsb = (caps[-1] - caps[0]) / (caps.size - 1)
+    if lsb <= 0:
+        raise ValueError(f"the array does not grow with the code (LSB {lsb:g})")
+    return float(np.max(np.abs(np.diff(caps) / lsb - 1.0))), float(lsb)
+
+
+def capdnl_figures(folder):
+    filter_use = code_capacitances(read_wrdata(folder / "capdnl_filter.txt"))
+    if sorted(filter_use) != list(range(CODES)):
+        raise ValueError(f"capdnl_filter.txt: needs codes 0 to {CODES - 1} once each")
+    caps = [filter_use[code] for code in range(CODES)]
+    dnl, lsb = dnl_lsb(caps)
+
+    replica_use = code_capacitances(read_wrdata(folder / "capdnl_replica.txt"))
+    missing = [code for code in REPLICA_CODES if code not in replica_use]
+    if missing:
+        raise ValueError(f"capdnl_replica.txt: no capacitance at codes {missing}")
+
+    _print("dnl_lsb", dnl)
+    _print("lsb_ff", lsb * 1e15)
+    _print("c48_pf", filter_use[48] * 1e12)
+    for code in REPLICA_CODES:
+        _print(f"replica_minus_filter_c{code}_ff", (replica_use[code] - filter_use[code]) * 1e15)
+
+
+# intermodulation
+
+IM3_TONES_HZ = (700e3, 800e3)
+IM3_WINDOW_S = (12e-6, 10e-6)
+
+
+def im3_figures(folder):
+    data = read_wrdata(folder / "im3.txt")
+    time = data.scale
+    start, length = IM3_WINDOW_S
+    window = (time >= start) & (time <= start + length)
+    if not np.any(window) or np.min(data["done_level"][window]) < 0.5:
+        raise ValueError(f"{data.path}: CAL_DONE is not high through the window")
+    _print("im3_dbc", measure.im3_dbc(time, data["vout"], start, length, *IM3_TONES_HZ))
+
+
+# start-up
+
+SETTLED_S = 100e-9
+
+
+def final_levels(time, positive, negative, reference, span=SETTLED_S):
+    """Common-mode error and differential output, in V, averaged over the last span."""
+    time = np.asarray(time)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if time[-1] - time[0] < span:
+        raise ValueError(f"the transient is shorter than {span:g} s")
+    start = time[-1] - span
+    last = time > start
+    if np.count_nonzero(last) < 2:
+        raise ValueError(f"fewer than two points in the last {span:g} s")
+
+    def mean(values):
+        values = np.asarray(values)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise ValueError("a vector does not match the time points or is not finite")
+        edge = np.interp(start, time, values)
+        level = np.trapezoid(
+            np.concatenate(([edge], values[last])), np.concatenate(([start], time[last]))
+        )
+        return float(level / span)
+
+    common = 0.5 * (mean(positive) + mean(negative))
+    return abs(common - mean(reference)), abs(mean(positive) - mean(negative))
+
+
+def startup_figures(folder):
+    data = read_wrdata(folder / "startup.txt")
+    out_cm, out_diff = final_levels(data.scale, data["outp"], data["outn"], data["vref"])
+    inner_cm, inner_diff = final_levels(data.scale, data["mp"], data["mn"], data["vref"])
+    _print("out_cm_err_mv", out_cm * 1e3)
+    _print("out_diff_mv", out_diff * 1e3)
+    _print("inner_cm_err_mv", inner_cm * 1e3)
+    _print("inner_diff_mv", inner_diff * 1e3)
+
+
+BENCHES = {
+    "filter": filter_figures,
+    "loop": loop_figures,
+    "cmloop": cmloop_figures,
+    "ealoop": ealoop_figures,
+    "capdnl": capdnl_figures,
+    "im3": im3_figures,
+    "startup": startup_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        sys.exit(f"usage: python3 -m purcal.post {{{'|'.join(BENCHES)}}} [FOLDER]")
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir() or str(folder) in ("", "."):
+        sys.exit(f"no run folder: give one or set SIGNOFF_DIR (got {str(folder)!r})")
+    try:
+        BENCHES[argv[0]](folder)
+    except (ValueError, KeyError) as error:
+        sys.exit(f"{argv[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

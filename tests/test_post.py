@@ -1,0 +1,322 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from purcal import measure, post
+from purcal.spicedata import read_wrdata
+
+CASES = Path(__file__).parent / "cases" / "post"
+
+
+def two_pole(freq, gain, pole1, pole2):
+    s = 1j * np.asarray(freq, dtype=float)
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def allpass(freq, pole):
+    s = 1j * np.asarray(freq, dtype=float)
+    return (s - pole) / (s + pole)
+
+
+def exact_margin(loop_gain, low, high):
+    """Crossover by bisection in log frequency, and 180 degrees plus the phase there."""
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(loop_gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = np.sqrt(low * high)
+    return 180.0 + np.degrees(np.angle(loop_gain(crossover))), crossover
+
+
+def figures(capsys, bench, folder):
+    post.BENCHES[bench](folder)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def write_wrdata(path, scale_name, scale, columns):
+    names = [scale_name]
+    for name, values in columns.items():
+        names += [name, name] if np.iscomplexobj(values) else [name]
+    rows = []
+    for index, point in enumerate(scale):
+        fields = [point]
+        for values in columns.values():
+            value = values[index]
+            fields += [value.real, value.imag] if np.iscomplexobj(values) else [value]
+        rows.append(" ".join(f"{field: .10e}" for field in fields))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+# cases written into tests/cases/post, as (gain, pole1, pole2) and whether the loop starts
+# at -180 degrees like a lossy integrator
+LOOP = {
+    "b1i1": (1e4, 13e3, 171e6, True),
+    "b1i2": (1e4, 12e3, 300e6, False),
+    "b2i1": (1e4, 11e3, 120e6, True),
+    "b2i2": (1e4, 14e3, 240e6, False),
+}
+CM = {
+    "b1i1": (30.0, 0.7e6, 25e6),
+    "b1i2": (30.0, 0.6e6, 60e6),
+    "b2i1": (30.0, 0.8e6, 16e6),
+    "b2i2": (30.0, 0.5e6, 40e6),
+}
+
+
+def loop_model(gain, pole1, pole2, flipped):
+    return lambda freq: two_pole(freq, gain, pole1, pole2) * (allpass(freq, 1e6) if flipped else 1)
+
+
+# differential loop
+
+def test_loop_margins_in_ota_order(capsys):
+    printed = figures(capsys, "loop", CASES / "loop")
+    expected = [exact_margin(loop_model(*LOOP[ota]), 10e6, 2e9) for ota in post.OTAS]
+    assert printed["pm_deg"] == pytest.approx([margin for margin, _ in expected], abs=0.3)
+    assert printed["crossover_hz"] == pytest.approx([hz for _, hz in expected], rel=0.01)
+    for ota, (margin, crossover) in zip(post.OTAS, expected):
+        assert printed[f"{ota}_pm_deg"] == pytest.approx([margin], abs=0.3)
+        assert printed[f"{ota}_crossover_hz"] == pytest.approx([crossover], rel=0.01)
+    # the cases differ enough that a swapped file or a factor of 2 shows
+    margins = [margin for margin, _ in expected]
+    assert min(np.diff(sorted(margins))) > 3
+
+
+def test_lossy_integrator_case_starts_at_180_degrees():
+    data = read_wrdata(CASES / "loop" / "loop_b1i1.txt")
+    loop_gain = measure.middlebrook(data["tv"], data["ti"])
+    with pytest.raises(ValueError, match="not a negative-feedback"):
+        measure.phase_margin_deg(data.scale, loop_gain)
+    margin, crossover = post.local_margin(data.scale, loop_gain)
+    assert (margin, crossover) == pytest.approx(
+        exact_margin(loop_model(*LOOP["b1i1"]), 10e6, 2e9), rel=0.01
+    )
+
+
+def test_local_margin_refuses_the_wrong_sign():
+    freq = np.logspace(6, 9, 61)
+    with pytest.raises(ValueError, match="not a negative-feedback"):
+        post.local_margin(freq, -two_pole(freq, 1e4, 13e3, 171e6))
+    # a loop with no integrator left at 10 MHz is not the OTA's own loop either
+    with pytest.raises(ValueError, match="not a negative-feedback"):
+        post.local_margin(freq, two_pole(freq, 1e4, 1e9, 2e9))
+
+
+def test_local_margin_needs_points_above_10_mhz():
+    freq = np.logspace(3, 7, 81)
+    with pytest.raises(ValueError, match="fewer than two points"):
+        post.local_margin(freq[:-1], two_pole(freq[:-1], 1e4, 13e3, 171e6))
+
+
+# common-mode loop
+
+def test_cm_return_ratio_inverts_the_closed_loop():
+    loop_gain = np.array([100.0, 1.0, -0.5 + 2j, 1e-3j])
+    assert post.cm_return_ratio(loop_gain / (1 + loop_gain)) == pytest.approx(loop_gain)
+
+
+def test_cm_return_ratio_refuses_bad_input():
+    for bad in ([1.0, 0.5], [np.nan], [], [["a"]], np.array(["0.5"])):
+        with pytest.raises(ValueError):
+            post.cm_return_ratio(bad)
+
+
+def test_cmloop_margins_in_ota_order(capsys):
+    printed = figures(capsys, "cmloop", CASES / "cmloop")
+    expected = [
+        exact_margin(lambda freq, ota=ota: two_pole(freq, *CM[ota]), 1e3, 2e9)
+        for ota in post.OTAS
+    ]
+    assert printed["pm_deg"] == pytest.approx([margin for margin, _ in expected], abs=0.3)
+    assert printed["crossover_hz"] == pytest.approx([hz for _, hz in expected], rel=0.01)
+    assert printed["b2i1_pm_deg"] == pytest.approx([expected[2][0]], abs=0.3)
+
+
+# error-amplifier loop
+
+def test_ealoop_figures(capsys):
+    printed = figures(capsys, "ealoop", CASES / "ealoop")
+    margin, crossover = exact_margin(lambda freq: two_pole(freq, 50.0, 80e3, 3e6), 1, 1e9)
+    assert printed["pm_deg"] == pytest.approx([margin], abs=0.3)
+    assert printed["crossover_hz"] == pytest.approx([crossover], rel=0.01)
+    assert printed["ea_gain_db"] == pytest.approx([20 * np.log10(31.6)], abs=0.01)
+
+
+def test_ealoop_needs_an_input(tmp_path):
+    data = read_wrdata(CASES / "ealoop" / "ealoop.txt")
+    columns = {name: data[name] for name in ("tv", "ti", "vout")}
+    columns["vin"] = np.zeros(data.scale.size, dtype=complex)
+    write_wrdata(tmp_path / "ealoop.txt", "frequency", data.scale, columns)
+    with pytest.raises(ValueError, match="input is zero"):
+        post.ealoop_figures(tmp_path)
+
+
+# capacitor array
+
+def steps_with(errors):
+    steps = np.full(127, 67e-15)
+    for index, factor in errors.items():
+        steps[index] *= factor
+    return 12e-12 + np.concatenate(([0.0], np.cumsum(steps))), steps
+
+
+@pytest.mark.parametrize("wide, narrow", [(1.30, 0.80), (1.20, 0.70)])
+def test_dnl_takes_the_largest_step_error_either_sign(wide, narrow):
+    caps, steps = steps_with({63: wide, 31: narrow})
+    lsb = steps.sum() / 127
+    expected = max(abs(wide * 67e-15 / lsb - 1), abs(narrow * 67e-15 / lsb - 1))
+    dnl, measured_lsb = post.dnl_lsb(caps)
+    assert measured_lsb == pytest.approx(lsb, rel=1e-12)
+    assert dnl == pytest.approx(expected, rel=1e-9)
+    # the same errors in the other order along the codes
+    dnl, _ = post.dnl_lsb(steps_with({63: narrow, 31: wide})[0])
+    assert dnl == pytest.approx(expected, rel=1e-9)
+
+
+def test_dnl_of_a_straight_array_is_zero():
+    assert post.dnl_lsb(12e-12 + 67e-15 * np.arange(128))[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_dnl_refuses_bad_arrays():
+    for bad in (12e-12 - 67e-15 * np.arange(128), np.full(128, 1e-12), [1e-12, 2e-12],
+                np.append(np.arange(127.0), np.nan)):
+        with pytest.raises(ValueError):
+            post.dnl_lsb(bad)
+
+
+def test_capdnl_figures(capsys):
+    printed = figures(capsys, "capdnl", CASES / "capdnl")
+    caps, steps = steps_with({63: 1.30, 31: 0.80})
+    lsb = steps.sum() / 127
+    assert printed["dnl_lsb"] == pytest.approx([1.30 * 67e-15 / lsb - 1], rel=1e-6)
+    assert printed["lsb_ff"] == pytest.approx([lsb * 1e15], rel=1e-6)
+    assert printed["c48_pf"] == pytest.approx([caps[48] * 1e12], rel=1e-6)
+    assert printed["replica_minus_filter_c0_ff"] == pytest.approx([80.0], abs=0.01)
+    assert printed["replica_minus_filter_c48_ff"] == pytest.approx([230.0], abs=0.01)
+    assert printed["replica_minus_filter_c127_ff"] == pytest.approx([475.0], abs=0.01)
+
+
+def test_capdnl_needs_every_code(tmp_path):
+    shutil.copytree(CASES / "capdnl", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "capdnl_filter.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError, match="codes 0 to 127"):
+        post.capdnl_figures(tmp_path)
+
+
+def test_capdnl_needs_the_replica_codes(tmp_path):
+    shutil.copytree(CASES / "capdnl", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "capdnl_replica.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    with pytest.raises(ValueError, match=r"codes \[48\]"):
+        post.capdnl_figures(tmp_path)
+
+
+def test_capdnl_refuses_repeated_codes(tmp_path):
+    shutil.copytree(CASES / "capdnl", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "capdnl_replica.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [lines[1]] + lines[3:]) + "\n")
+    with pytest.raises(ValueError, match="distinct integers"):
+        post.capdnl_figures(tmp_path)
+
+
+# intermodulation
+
+def test_im3_worst_product_over_weaker_tone(capsys):
+    printed = figures(capsys, "im3", CASES / "im3")
+    assert printed["im3_dbc"] == pytest.approx([20 * np.log10(3e-4 / 0.1)], abs=0.1)
+
+
+def test_im3_needs_cal_done_through_the_window(tmp_path):
+    data = read_wrdata(CASES / "im3" / "im3.txt")
+    late = (data.scale > 15e-6).astype(float)
+    write_wrdata(tmp_path / "im3.txt", "time", data.scale,
+                 {"vout": data["vout"], "done_level": late})
+    with pytest.raises(ValueError, match="CAL_DONE"):
+        post.im3_figures(tmp_path)
+
+
+def test_im3_needs_the_whole_window(tmp_path):
+    data = read_wrdata(CASES / "im3" / "im3.txt")
+    short = data.scale <= 20e-6
+    write_wrdata(tmp_path / "im3.txt", "time", data.scale[short],
+                 {"vout": data["vout"][short], "done_level": data["done_level"][short]})
+    with pytest.raises(ValueError, match="outside the transient"):
+        post.im3_figures(tmp_path)
+
+
+# start-up
+
+def test_startup_levels(capsys):
+    printed = figures(capsys, "startup", CASES / "startup")
+    # outputs settle above VREF with OUTP high, biquad 1 below VREF with MN high
+    assert printed["out_cm_err_mv"] == pytest.approx([2.0], abs=0.01)
+    assert printed["out_diff_mv"] == pytest.approx([2.0], abs=0.01)
+    assert printed["inner_cm_err_mv"] == pytest.approx([3.5], abs=0.01)
+    assert printed["inner_diff_mv"] == pytest.approx([3.0], abs=0.01)
+
+
+def test_final_levels_average_the_last_span():
+    time = np.linspace(0, 1e-6, 1001)
+    positive = 0.41 + 0.01 * np.sin(2 * np.pi * 20e6 * time) + (time < 0.85e-6)
+    negative = np.full(time.size, 0.40)
+    common, difference = post.final_levels(time, positive, negative, np.full(time.size, 0.4))
+    assert common == pytest.approx(0.005, abs=1e-6)
+    assert difference == pytest.approx(0.01, abs=1e-6)
+
+
+def test_final_levels_refuse_bad_input():
+    time = np.linspace(0, 1e-6, 101)
+    flat = np.full(time.size, 0.4)
+    with pytest.raises(ValueError, match="strictly increasing"):
+        post.final_levels(time[::-1], flat, flat, flat)
+    with pytest.raises(ValueError, match="shorter"):
+        post.final_levels(time[:5], flat[:5], flat[:5], flat[:5])
+    with pytest.raises(ValueError, match="does not match"):
+        post.final_levels(time, flat[:-1], flat, flat)
+    with pytest.raises(ValueError, match="does not match"):
+        post.final_levels(time, np.where(time > 0.95e-6, np.nan, 0.4), flat, flat)
+
+
+# missing and garbled files
+
+@pytest.mark.parametrize("bench, name", [
+    ("loop", "loop_b2i1.txt"),
+    ("cmloop", "cmloop_b1i2.txt"),
+    ("ealoop", "ealoop.txt"),
+    ("capdnl", "capdnl_replica.txt"),
+    ("im3", "im3.txt"),
+    ("startup", "startup.txt"),
+])
+def test_missing_or_garbled_file_ends_the_run(tmp_path, capsys, bench, name):
+    shutil.copytree(CASES / bench, tmp_path / "missing")
+    (tmp_path / "missing" / name).unlink()
+    with pytest.raises(SystemExit) as ended:
+        post.main([bench, str(tmp_path / "missing")])
+    assert "cannot read" in str(ended.value.code)
+
+    shutil.copytree(CASES / bench, tmp_path / "garbled")
+    path = tmp_path / "garbled" / name
+    lines = path.read_text().splitlines()
+    fields = lines[2].split()
+    fields[1] = "1.0e-3x"
+    lines[2] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit) as ended:
+        post.main([bench, str(tmp_path / "garbled")])
+    assert "is not a number" in str(ended.value.code)
+
+
+def test_every_bench_is_listed():
+    assert set(post.BENCHES) >= {"loop", "cmloop", "ealoop", "capdnl", "im3", "startup"}
