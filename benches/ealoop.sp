@@ -14,7 +14,7 @@ IINJ 0 gate dc 0 ac 0
 XMIR gate branch rep chg chgb ibmir vdd 0 afc_mirror
 
 * replica branch, every select pin low
-XRR 0 branch 0 0 0 0 0 0 vdd 0 rarray scale=1
+XRR 0 branch branch 0 0 0 0 0 0 vdd 0 rarray scale=1   ; idle branches across the branch node, as in the replica
 CPARBR branch 0 30f
 
 * comparator idle, its INN on the branch

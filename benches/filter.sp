@@ -70,7 +70,7 @@ set wr_vecnames
 save v(outp) v(outn) v(inp) i(vdd) v(vdd) v(cal_done) v(cal_sat)
 + v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
 + v(xdut.xcal.branch) v(xdut.xcal.xrr.nf) v(xdut.xfil.xb1.xrip.nf) v(xdut.xfil.xb1.s1p)
-tran 1n 9.6u
+tran 5n 9.6u
 
 * power over the end of the run, calibration done
 meas tran ivdd avg i(vdd) from=9.1u to=9.6u

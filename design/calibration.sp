@@ -17,7 +17,7 @@ XDR6 RB6 R6 VDD VSS sg13g2_buf_1
 * current reference: VREF across a fixed rarray branch
 XEA BRANCH VREF GATE IBEA VDD VSS afc_ea
 XMIR GATE BRANCH REP CHG CHGB IBMIR VDD VSS afc_mirror
-XRR VSS BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1
+XRR VSS BRANCH BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1   ; idle branches across BRANCH, so their off switches see no voltage
 
 * replica capacitor, charged from the switch side
 XRC VSS REP RB0 RB1 RB2 RB3 RB4 RB5 RB6 VSS capbank

@@ -42,3 +42,12 @@ Replica node capacitance larger than planned
   read 0.83 pF, because the error amplifier had not settled, and left the 280 kHz
   cutoff 1.25 % high. The trim is now 1.049 pF (1.015 pF plus half a unit) and the
   capbank's fixed plate 11.75 pF.
+
+Replica branch current high at ff_hot
+  With the first rarray wiring the loop converged on code 116 at ff_hot and both
+  cutoffs came out 6 to 7 % low, with the OTA replaced by an ideal stand-in as
+  well (runs/ota_gain_effect). The replica branch read 30.46 kOhm against
+  32.75 kOhm for the same branch in the filter. Its binary branches had their far
+  end at VSS, so their off switches saw 0.4 V with the source at 0 V and leaked
+  8.7 nA/um at 105 C. The binary branches now have their own far-end pin (ABIN),
+  which the filter ties to A and the replica ties to its branch node.
