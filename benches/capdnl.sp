@@ -19,6 +19,7 @@ XDUT top vg b0 b1 b2 b3 b4 b5 b6 0 capbank
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vvg)
 let omega = 2*pi*1e6
 
 * filter use: the current from TOP into the held VG

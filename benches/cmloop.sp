@@ -3,6 +3,7 @@
 .include ../design/biquad.sp
 .include ../design/filter.sp
 
+* capacitor code 0, the end of the range with the lower margin at tt
 .param ccode=0
 .csparam supply={vdd}
 
@@ -69,6 +70,7 @@ set wr_vecnames
 foreach b 1 2
   foreach i 1 2
     set ota = xfil.xb{$b}.xi{$i}
+    save v({$ota}.xa.cmo) v({$ota}.vcma)
     alter v.{$ota}.vinjc ac = 1
     ac dec 20 1k 2G
     let h = v({$ota}.xa.cmo)/v({$ota}.vcma)

@@ -33,6 +33,7 @@ CPARREP rep 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
+save v(branch) v(vref) v(ga) v(gate) i(vinj)
 
 op
 let branch_err_mv = (v(branch) - 0.4)*1000

@@ -3,7 +3,7 @@
 .include ../design/biquad.sp
 .include ../design/filter.sp
 
-.param ccode=0
+* ccode is set for each run, at both ends of the calibrated range
 .csparam supply={vdd}
 
 * supply, reference, bias current
@@ -62,13 +62,14 @@ RLOAD outp outn 50k
 set wr_singlescale
 set wr_vecnames
 
-* The OTA drives AP and AN inside the probe integrator, and the series sources put
-* OUTP and OUTN at AP - 0.5 and AN + 0.5, so the load side is taken from AP and AN.
+* The OTA drives AP and AN inside the probe integrator. The series sources hold the load
+* side at AP - AN - 1 differential, so both ratios come from AP and AN and the sources.
 foreach b 1 2
   foreach i 1 2
     set ota = xfil.xb{$b}.xi{$i}
 
     * voltage injection
+    save v({$ota}.ap) v({$ota}.an)
     alter v.{$ota}.vinjp ac = 0.5
     alter v.{$ota}.vinjn ac = -0.5
     ac dec 20 1k 2G
@@ -79,6 +80,7 @@ foreach b 1 2
     alter v.{$ota}.vinjn ac = 0
 
     * current injection
+    save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
     alter i.{$ota}.iinjp ac = 0.5
     alter i.{$ota}.iinjn ac = -0.5
     ac dec 20 1k 2G

@@ -54,9 +54,12 @@ CC6 ccode6 0 20f
 
 * Every OTA output is held at the supply through the power-up and released at thold. An
 * .ic alone does not do it, because at time zero the supply is still at 0 V and the drain
-* junctions empty those nodes within a nanosecond.
+* junctions empty those nodes within a nanosecond. A pull-up alone only fights the output
+* stage to about 0.64 V, so each OTA's first-stage outputs are held at VSS as well, which is
+* the state of an OTA stuck with its outputs at VDD.
 VHOLD hold 0 dc 0 pwl(0 0 {thold} 0 {thold+200p} {vdd})
-XH1 xdut.xfil.xb1.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u  ; stronger than the output stage
+VHOLDN holdn 0 dc 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold+200p} 0)
+XH1 xdut.xfil.xb1.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 XH2 xdut.xfil.xb1.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 XH3 xdut.xfil.mp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 XH4 xdut.xfil.mn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
@@ -65,15 +68,24 @@ XH6 xdut.xfil.xb2.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.
 XH7 outp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 XH8 outn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 
+* first-stage outputs held low
+XL1 xdut.xfil.xb1.xi1.xa.d1p holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL2 xdut.xfil.xb1.xi1.xa.d1n holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL3 xdut.xfil.xb1.xi2.xa.d1p holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL4 xdut.xfil.xb1.xi2.xa.d1n holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL5 xdut.xfil.xb2.xi1.xa.d1p holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL6 xdut.xfil.xb2.xi1.xa.d1n holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL7 xdut.xfil.xb2.xi2.xa.d1p holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL8 xdut.xfil.xb2.xi2.xa.d1n holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xfil.mp) v(xdut.xfil.mn) v(vref)
-+ v(xdut.xfil.xb1.o1p) v(xdut.xfil.xb1.o1n)
-tran 1n 5u
+save v(outp) v(outn) v(xdut.xfil.mp) v(xdut.xfil.mn) v(vref) v(vdd)
+tran 2n 4u
 let mp = v(xdut.xfil.mp)
 let mn = v(xdut.xfil.mn)
-wrdata startup.txt outp outn mp mn vref
+wrdata startup.txt outp outn mp mn vref vdd
 .endc
 .end

@@ -217,38 +217,78 @@ def im3_figures(folder):
 # start-up
 
 SETTLED_S = 100e-9
+HOLD_RELEASE_S = 1.5e-6
+HELD_BELOW_VDD_MAX_V = 0.1
 
 
-def final_levels(time, positive, negative, reference, span=SETTLED_S):
-    """Common-mode error and differential output, in V, averaged over the last span."""
+def _checked_time(time, span):
     time = np.asarray(time)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
         raise ValueError("time must be strictly increasing")
     if time[-1] - time[0] < span:
         raise ValueError(f"the transient is shorter than {span:g} s")
-    start = time[-1] - span
-    last = time > start
-    if np.count_nonzero(last) < 2:
+    return time
+
+
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop, trapezoid rule, ends interpolated."""
+    values = np.asarray(values)
+    if values.shape != time.shape or not np.all(np.isfinite(values)):
+        raise ValueError("a vector does not match the time points or is not finite")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"window {start:g} s to {stop:g} s is outside the transient")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 1:
+        raise ValueError(f"no time point between {start:g} s and {stop:g} s")
+    edges = np.interp([start, stop], time, values)
+    points = np.concatenate(([start], time[inside], [stop]))
+    level = np.trapezoid(np.concatenate(([edges[0]], values[inside], [edges[1]])), points)
+    return float(level / (stop - start))
+
+
+def final_levels(time, positive, negative, reference, span=SETTLED_S):
+    """Common-mode error and differential output, in V, averaged over the last span."""
+    time = _checked_time(time, span)
+    stop = time[-1]
+    start = stop - span
+    if np.count_nonzero(time > start) < 2:
         raise ValueError(f"fewer than two points in the last {span:g} s")
 
     def mean(values):
-        values = np.asarray(values)
-        if values.shape != time.shape or not np.all(np.isfinite(values)):
-            raise ValueError("a vector does not match the time points or is not finite")
-        edge = np.interp(start, time, values)
-        level = np.trapezoid(
-            np.concatenate(([edge], values[last])), np.concatenate(([start], time[last]))
-        )
-        return float(level / span)
+        return window_mean(time, values, start, stop)
 
     common = 0.5 * (mean(positive) + mean(negative))
     return abs(common - mean(reference)), abs(mean(positive) - mean(negative))
 
 
+def held_below_supply(time, positive, negative, supply, release=HOLD_RELEASE_S, span=SETTLED_S):
+    """How far the common mode of a pair sat below the supply just before the release, in V."""
+    time = _checked_time(time, span)
+    start = release - span
+
+    def mean(values):
+        return window_mean(time, values, start, release)
+
+    return mean(supply) - 0.5 * (mean(positive) + mean(negative))
+
+
 def startup_figures(folder):
     data = read_wrdata(folder / "startup.txt")
-    out_cm, out_diff = final_levels(data.scale, data["outp"], data["outn"], data["vref"])
-    inner_cm, inner_diff = final_levels(data.scale, data["mp"], data["mn"], data["vref"])
+    time = data.scale
+
+    # A run whose outputs never reached VDD shows nothing about leaving that state.
+    pairs = {"out": ("outp", "outn"), "inner": ("mp", "mn")}
+    for name, (positive, negative) in pairs.items():
+        drop = held_below_supply(time, data[positive], data[negative], data["vdd"])
+        if drop > HELD_BELOW_VDD_MAX_V:
+            raise ValueError(
+                f"{data.path}: {positive} and {negative} sat {drop * 1e3:.0f} mV below VDD "
+                "before the release, so the run did not start from VDD"
+            )
+        _print(f"{name}_held_below_vdd_mv", drop * 1e3)
+
+    out_cm, out_diff = final_levels(time, data["outp"], data["outn"], data["vref"])
+    inner_cm, inner_diff = final_levels(time, data["mp"], data["mn"], data["vref"])
     _print("out_cm_err_mv", out_cm * 1e3)
     _print("out_diff_mv", out_diff * 1e3)
     _print("inner_cm_err_mv", inner_cm * 1e3)

@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -260,11 +262,80 @@ def test_im3_needs_the_whole_window(tmp_path):
 
 def test_startup_levels(capsys):
     printed = figures(capsys, "startup", CASES / "startup")
-    # outputs settle above VREF with OUTP high, biquad 1 below VREF with MN high
+    # held 3 and 20 mV below VDD, then outputs above VREF with OUTP high, biquad 1 below
+    # VREF with MN high
+    assert printed["out_held_below_vdd_mv"] == pytest.approx([3.0], abs=0.01)
+    assert printed["inner_held_below_vdd_mv"] == pytest.approx([20.0], abs=0.01)
     assert printed["out_cm_err_mv"] == pytest.approx([2.0], abs=0.01)
     assert printed["out_diff_mv"] == pytest.approx([2.0], abs=0.01)
     assert printed["inner_cm_err_mv"] == pytest.approx([3.5], abs=0.01)
     assert printed["inner_diff_mv"] == pytest.approx([3.0], abs=0.01)
+
+
+def test_startup_case_matches_its_generator(tmp_path):
+    generator = CASES / "startup" / "generate.py"
+    subprocess.run([sys.executable, str(generator), str(tmp_path / "startup.txt")], check=True)
+    assert (tmp_path / "startup.txt").read_text() == (CASES / "startup" / "startup.txt").read_text()
+
+
+@pytest.mark.parametrize("pair", [("outp", "outn"), ("mp", "mn")])
+def test_startup_refuses_a_run_that_never_reached_vdd(tmp_path, pair):
+    data = read_wrdata(CASES / "startup" / "startup.txt")
+    columns = {name: data[name] for name in ("outp", "outn", "mp", "mn", "vref", "vdd")}
+    fought = data.scale < post.HOLD_RELEASE_S
+    for name in pair:
+        columns[name] = np.where(fought, np.minimum(columns[name], 0.64), columns[name])
+    write_wrdata(tmp_path / "startup.txt", "time", data.scale, columns)
+    with pytest.raises(ValueError, match="did not start from VDD"):
+        post.startup_figures(tmp_path)
+
+
+def test_held_below_supply_reads_only_before_the_release():
+    time = np.linspace(0, 2e-6, 2001)
+    supply = np.full(time.size, 1.2)
+    released = time > post.HOLD_RELEASE_S
+    positive = np.where(released, 0.4, 1.19)
+    negative = np.where(released, 0.4, 1.17)
+    drop = post.held_below_supply(time, positive, negative, supply)
+    assert drop == pytest.approx(0.02, abs=1e-6)
+    # the pair swapped gives the same common mode, a pair above the supply a negative drop
+    assert post.held_below_supply(time, negative, positive, supply) == pytest.approx(drop)
+    assert post.held_below_supply(time, positive + 0.05, negative + 0.05, supply) == (
+        pytest.approx(-0.03, abs=1e-6)
+    )
+
+
+def test_held_below_supply_needs_the_hold_inside_the_run():
+    time = np.linspace(1.45e-6, 3e-6, 301)
+    flat = np.full(time.size, 1.2)
+    with pytest.raises(ValueError, match="outside the transient"):
+        post.held_below_supply(time, flat, flat, flat)
+
+
+def test_window_mean_of_a_ramp_is_its_middle():
+    time = np.array([0.0, 0.3e-6, 0.55e-6, 1e-6])
+    ramp = 2e6 * time
+    assert post.window_mean(time, ramp, 0.1e-6, 0.9e-6) == pytest.approx(1.0, rel=1e-12)
+    assert post.window_mean(time, 2.0 - ramp, 0.1e-6, 0.9e-6) == pytest.approx(1.0, rel=1e-12)
+    assert post.window_mean(time, ramp, 0.1e-6, 0.5e-6) == pytest.approx(0.6, rel=1e-12)
+    assert post.window_mean(time, 2.0 - ramp, 0.1e-6, 0.5e-6) == pytest.approx(1.4, rel=1e-12)
+
+
+def test_window_mean_refuses_bad_windows():
+    time = np.linspace(0, 1e-6, 11)
+    flat = np.full(time.size, 0.4)
+    for start, stop in ((-0.1e-6, 0.5e-6), (0.5e-6, 1.1e-6), (0.6e-6, 0.5e-6), (0.41e-6, 0.49e-6)):
+        with pytest.raises(ValueError):
+            post.window_mean(time, flat, start, stop)
+
+
+def test_startup_needs_the_supply(tmp_path):
+    data = read_wrdata(CASES / "startup" / "startup.txt")
+    columns = {name: data[name] for name in ("outp", "outn", "mp", "mn", "vref")}
+    write_wrdata(tmp_path / "startup.txt", "time", data.scale, columns)
+    with pytest.raises(SystemExit) as ended:
+        post.main(["startup", str(tmp_path)])
+    assert "no vector 'vdd'" in str(ended.value.code)
 
 
 def test_final_levels_average_the_last_span():
@@ -274,6 +345,9 @@ def test_final_levels_average_the_last_span():
     common, difference = post.final_levels(time, positive, negative, np.full(time.size, 0.4))
     assert common == pytest.approx(0.005, abs=1e-6)
     assert difference == pytest.approx(0.01, abs=1e-6)
+    # the pair swapped
+    common, difference = post.final_levels(time, negative, positive, np.full(time.size, 0.4))
+    assert (common, difference) == pytest.approx((0.005, 0.01), abs=1e-6)
 
 
 def test_final_levels_refuse_bad_input():

@@ -1,23 +1,42 @@
-* ota in the 3 MHz integrator: differential loop gain by Middlebrook double injection, common-mode loop gain from VCM
+* ota as the output integrator at the 3 MHz code: differential loop gain by Middlebrook double injection, common-mode loop gain from VCM
 .include ../../build/corners/tt.spice
 .include ../../cells/ota.sp
-.param cint_w=92.4u
+.include ../../cells/rarray.sp
+.include ../../cells/capbank.sp
+.param ccode=0
 
 VDD vdd 0 {vdd}
 VREF vref 0 0.4
 IB ib 0 10u
 
-* integrator, both sides
-XRIP vip vgp 0 rppd w=2u l=25.2u
-XRIN vin vgn 0 rppd w=2u l=25.2u
-VIP vip vref 0
-VIN vin vref 0
-XCIP fbn vgp cap_cmim w={cint_w} l={cint_w}
-XCIN fbp vgn cap_cmim w={cint_w} l={cint_w}
-XRDP fbn vgp 0 rppd w=2u l=13.7u
-XRDN fbp vgn 0 rppd w=2u l=13.7u
-Cw1 vgp 0 0.3p  ; cparasitic wiring and array switch junctions
-Cw2 vgn 0 0.3p  ; cparasitic wiring and array switch junctions
+* capacitor code from ccode
+VC0 c0 0 {vdd*(ccode - 2*floor(ccode/2))}
+VC1 c1 0 {vdd*(floor(ccode/2) - 2*floor(ccode/4))}
+VC2 c2 0 {vdd*(floor(ccode/4) - 2*floor(ccode/8))}
+VC3 c3 0 {vdd*(floor(ccode/8) - 2*floor(ccode/16))}
+VC4 c4 0 {vdd*(floor(ccode/16) - 2*floor(ccode/32))}
+VC5 c5 0 {vdd*(floor(ccode/32) - 2*floor(ccode/64))}
+VC6 c6 0 {vdd*(floor(ccode/64) - 2*floor(ccode/128))}
+
+* input arrays at FSEL 63, driven from the previous OTA
+XRIP vref vref vgp vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
+XRIN vref vref vgn vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
+
+* integrating capacitors, trim and wiring as in the integrator
+XBP fbn vgp c0 c1 c2 c3 c4 c5 c6 0 capbank
+XBN fbp vgn c0 c1 c2 c3 c4 c5 c6 0 capbank
+XTP fbn vgp cap_cmim w=26.39u l=26.39u
+XTN fbp vgn cap_cmim w=26.39u l=26.39u
+CPARSP vgp 0 60f
+CPARSN vgn 0 60f
+CPAROP fbp 0 80f
+CPARON fbn 0 80f
+
+* The output integrator has no DC path of its own, so the bench closes one through the
+* inductors, which are open from 100 kHz up.
+LDCP fbn vgp 1e3
+LDCN fbp vgn 1e3
+
 VCMR vcm 0 dc 0.4 ac 0
 XDUT vgp vgn outp outn vcm ib vdd 0 ota
 
@@ -27,21 +46,22 @@ VPN outn fbn dc 0 ac 0
 IPP 0 outp dc 0 ac 0
 IPN 0 outn dc 0 ac 0
 
-* next-stage load on each output
+* feedback arrays into the first integrator's summing node
+XRFP fbp fbp vref vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
+XRFN fbn fbn vref vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
+
+* next stage
 XCLP fbp 0 cap_cmim w=25.8u l=25.8u
 XCLN fbn 0 cap_cmim w=25.8u l=25.8u
-XRLP fbp vref 0 rppd w=2u l=8.2u
-XRLN fbn vref 0 rppd w=2u l=8.2u
-Cw3 fbp 0 0.3p  ; cparasitic wiring
-Cw4 fbn 0 0.3p  ; cparasitic wiring
+XRL fbp fbn 0 rppd w=1u l=192.3u
 
 .control
 set num_threads=1
-foreach cpf 12.8 21.33
-  let cw = sqrt($cpf*1e-12/1.5e-3)
-  alterparam cint_w = $&cw
+foreach code 0 127
+  alterparam ccode = $code
   reset
-  * differential: voltage, then current injection
+
+  * differential, voltage then current injection
   alter VPP acmag=0.5
   alter VPN acmag=-0.5
   alter IPP acmag=0
@@ -62,11 +82,13 @@ foreach cpf 12.8 21.33
   meas ac dm_fc_hz when tdb=0
   meas ac dm_ph_deg find tph when tdb=0
   meas ac dm_t0_db find tdb at=1e5
-  let dm_pm_deg = 180 + dm_ph_deg
-  echo "cint_pf = $cpf"
+  * cph may start a turn away from zero, so the margin is taken from the low-frequency phase
+  let dm_pm_deg = 180 + dm_ph_deg - 360*floor(tph[0]/360 + 0.5)
+  echo "ccode = $code"
   echo "dm_t0_db = $&dm_t0_db"
   echo "dm_fc_hz = $&dm_fc_hz"
   echo "dm_pm_deg = $&dm_pm_deg"
+
   * common mode, closed inside the cell
   * The sense node and VCM drive the two sides of one degenerated pair, so the
   * loop gain is h/(1-h) with h the sense node response to VCM.
@@ -81,7 +103,7 @@ foreach cpf 12.8 21.33
   meas ac cm_t0_db find tcdb at=1e5
   meas ac cm_fc_hz when tcdb=0
   meas ac cm_ph_deg find tcph when tcdb=0
-  let cm_pm_deg = 180 + cm_ph_deg
+  let cm_pm_deg = 180 + cm_ph_deg - 360*floor(tcph[0]/360 + 0.5)
   echo "cm_t0_db = $&cm_t0_db"
   echo "cm_fc_hz = $&cm_fc_hz"
   echo "cm_pm_deg = $&cm_pm_deg"

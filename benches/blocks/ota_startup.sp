@@ -29,9 +29,11 @@ Cw3 outp 0 0.3p  ; cparasitic wiring
 Cw4 outn 0 0.3p  ; cparasitic wiring
 
 * outputs pulled to VDD until 1.2 us through a bench PMOS, then released
+* The pull-up must overpower XM2 with its gate driven high by the CMFB, or at ss_cold the
+* outputs never leave the normal range and the release tests nothing.
 VPU pug 0 pwl(0 0 1.2u 0 1.21u 1.5)
-XPUP outp pug vdd vdd sg13_lv_pmos w=200u l=0.13u as=58p ad=58p ps=400.6u pd=400.6u
-XPUN outn pug vdd vdd sg13_lv_pmos w=200u l=0.13u as=58p ad=58p ps=400.6u pd=400.6u
+XPUP outp pug vdd vdd sg13_lv_pmos w=2000u l=0.13u ng=100 as=580p ad=580p ps=4006u pd=4006u
+XPUN outn pug vdd vdd sg13_lv_pmos w=2000u l=0.13u ng=100 as=580p ad=580p ps=4006u pd=4006u
 
 .options method=gear reltol=1e-4
 .ic v(outp)=0 v(outn)=0
