@@ -4,7 +4,7 @@ BUILD := build
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all test clean corners
+.PHONY: all test clean corners deps calibrate
 all: corners
 
 include $(wildcard mk/*.mk)
@@ -21,8 +21,19 @@ $(BUILD)/corners/%.spice: mk/corners.txt
 	@mkdir -p $(@D)
 	awk -v name=$* -v lib=$(MODELS) -f mk/corners.awk mk/corners.txt > $@
 
-test:
+# Python packages that the measurements and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+
+test: deps corners logic gmid
 	$(PYTHON) -m pytest -q tests
+
+# main job: calibration at the typical corner, then the converged code and both cutoffs
+calibrate: deps corners logic
+	signoff sim signoff/purcal.toml filter --corner tt --samples 0 -j 1 --out $(BUILD)/calibrate \
+		> $(BUILD)/calibrate.log 2>&1 || { cat $(BUILD)/calibrate.log; exit 1; }
+	@cat $(BUILD)/calibrate.log
+	@tr ',' '\n' < $(BUILD)/calibrate.log | sed -n 's/^ *\(code\|fc_2m2_hz\|fc_280k_hz\)=/\1 = /p'
 
 clean:
 	rm -rf $(BUILD)

@@ -27,7 +27,7 @@ VCHG chg 0 0
 VCHGB chgb 0 {vdd}
 XRC 0 rep rb rb rb rb rb rb rb 0 capbank
 VRB rb 0 {vdd}
-XMRST rep vdd 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRST rep vdd 0 0 sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 CPARREP rep 0 50f
 
 .control

@@ -14,4 +14,9 @@ XMP2 OUT INN TAIL TAIL sg13_lv_pmos w=20u l=4u ng=2 as=2.9p ad=2.9p ps=24.6u pd=
 * mirror load
 XMN1 X X VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u            ; long L for gain and matching
 XMN2 OUT X VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* compensation
+* The loop's second pole is the branch node, a few MHz, so the output pole is made dominant.
+* The capacitor goes to VDD, the drive devices' source, so supply steps move gate and source alike.
+XCC OUT VDD cap_cmim w=81.6u l=81.6u                            ; 10 pF, loop crossover near 1 MHz
 .ends afc_ea

@@ -1,14 +1,14 @@
 * capbank: 7-bit binary cap_cmim array, switches on the virtual-ground side
 .subckt capbank TOP VG C0 C1 C2 C3 C4 C5 C6 VSS
 * Unit 67.2 fF (6.64 um square MIM with its edge), 127 units, fixed plate 12.8 pF less the
-* 1.049 pF trim that each integrator adds back. Switch W is 1.6 um per unit at L = 0.13 um, so
+* 0.652 pF trim that each integrator adds back. Switch W is 1.6 um per unit at L = 0.13 um, so
 * Ron x C is 0.38 ns at ss_cold for every bit.
 * L = 0.26 um has half the Ron, but five times the off leakage at ff_hot (8.7 against
 * 1.7 nA/um). In the replica that leakage drains charge into the off units, and it moved
 * the search by seven codes.
 
 * fixed plate
-XCF TOP VG cap_cmim w=88.46u l=88.46u                            ; 11.751 pF
+XCF TOP VG cap_cmim w=89.945u l=89.945u                          ; 12.148 pF
 
 * binary bits
 XC0 TOP N0 cap_cmim w=6.64u l=6.64u                              ; 1 unit

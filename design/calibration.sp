@@ -21,7 +21,7 @@ XRR VSS BRANCH BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1   ; idle br
 
 * replica capacitor, charged from the switch side
 XRC VSS REP RB0 RB1 RB2 RB3 RB4 RB5 RB6 VSS capbank
-XMRST REP RSTD VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    ; empties 16 pF well inside one period
+XMRST REP RSTD VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u   ; 145 Ohm at ss_cold, ten time constants of 23 pF in the half period before the code changes
 
 * decision against the branch voltage itself, so the error amplifier's offset and finite gain cancel
 XCMP REP BRANCH LAT CMP IBCMP VDD VSS afc_cmp

@@ -4,12 +4,17 @@
 XA SN SP OUTP OUTN VCM IB VDD VSS ota
 
 * integrating capacitors
-XBP OUTP SP C0 C1 C2 C3 C4 C5 C6 VSS capbank
-XBN OUTN SN C0 C1 C2 C3 C4 C5 C6 VSS capbank
+XBP TP SP C0 C1 C2 C3 C4 C5 C6 VSS capbank
+XBN TN SN C0 C1 C2 C3 C4 C5 C6 VSS capbank
+
+* phase lead against the OTA's finite bandwidth
+* The series resistor cancels the rise of the 2.2 MHz cutoff that Q enhancement gives.
+XRSP OUTP TP VSS rppd w=6u l=1.075u                               ; 58 Ohm, 0.93 ns with 16 pF
+XRSN OUTN TN VSS rppd w=6u l=1.075u
 
 * trim: the replica node's own capacitance plus half a unit
-XTP OUTP SP cap_cmim w=26.39u l=26.39u                           ; 1.049 pF, replica node 1.015 pF at tt plus 33.6 fF
-XTN OUTN SN cap_cmim w=26.39u l=26.39u
+XTP TP SP cap_cmim w=20.796u l=20.796u                           ; 0.652 pF, replica node 0.618 pF at tt and code 48, plus 33.6 fF
+XTN TN SN cap_cmim w=20.796u l=20.796u
 
 * wiring
 CPARSP SP VSS 60f

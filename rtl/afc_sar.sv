@@ -4,6 +4,8 @@
 // update period, at the end of which CMP keeps or clears the bit. The result is loaded into
 // CODE when CAL_DONE rises, 112 periods after reset release, and the replica then stays in
 // reset. Every output is taken straight from a flop because it drives analog switches.
+// The replica code changes on the falling edge, so the switches that open do so while the
+// reset switch still holds the replica, which then takes their channel charge.
 
 module afc_sar (
     input  logic       CLK,
@@ -36,10 +38,10 @@ module afc_sar (
   logic [2:0] step_next;
   logic       done_next;
   logic [6:0] result_next;
-  logic [6:0] trial_next;
   logic       update;
   logic       finish;
   logic       reset_next;
+  logic [6:0] trial;
 
   // Next state
   always_comb begin
@@ -63,9 +65,10 @@ module afc_sar (
       else step_next = step + 3'd1;
     end
 
-    trial_next = result_next | (7'b1000000 >> (step_next - 3'd1));
     reset_next = done_next || step_next == 3'd0 || period_next == 5'd0;
   end
+
+  assign trial = result | (7'b1000000 >> (step - 3'd1));
 
   // Sequencer and search registers
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -88,12 +91,22 @@ module afc_sar (
       RESET <= 1'b1;
       CHARGE <= 1'b0;
       LATCH <= 1'b0;
-      REP <= 7'h7f;
     end else begin
       RESET <= reset_next;
       CHARGE <= !reset_next && period_next >= CHARGE_FIRST && period_next <= CHARGE_LAST;
       LATCH <= !reset_next && period_next == LATCH_PERIOD;
-      REP <= reset_next ? 7'h7f : trial_next;
+    end
+  end
+
+  // Replica code: the trial from the middle of the reset period, every bit closed from the
+  // middle of the update period, after the comparator's SR latch holds the decision
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      REP <= 7'h7f;
+    end else if (RESET) begin
+      REP <= (done || step == 3'd0) ? 7'h7f : trial;
+    end else if (period == STEP_LAST) begin
+      REP <= 7'h7f;
     end
   end
 

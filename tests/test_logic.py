@@ -140,9 +140,12 @@ def search_trials(target):
 
 
 def expected_period(period, target):
-    """Outputs during the given clock period after reset release, counted from 1."""
+    """Outputs during the given clock period after reset release, counted from 1.
+
+    The replica code changes on the falling edge, so it is given for both halves.
+    """
     trials, result = search_trials(target)
-    idle = dict(reset=1, charge=0, latch=0, rep=127)
+    idle = dict(reset=1, charge=0, latch=0, rep_early=127, rep_late=127)
     if period <= START_PERIODS:
         return dict(idle, code=NOMINAL_CODE, cal_done=0)
     if period > DONE_PERIOD:
@@ -152,7 +155,8 @@ def expected_period(period, target):
         reset=int(local == 0),
         charge=int(1 <= local <= 8),
         latch=int(local == 10),
-        rep=127 if local == 0 else trials[step],
+        rep_early=127 if local == 0 else trials[step],
+        rep_late=127 if local == 11 else trials[step],
         code=NOMINAL_CODE,
         cal_done=0,
     )
@@ -267,14 +271,16 @@ def test_reset_state_from_operating_point(smoke):
 def test_sequence_every_period(smoke):
     target, table, edges = smoke
     periods = np.arange(1, len(edges))
-    middle = edges[:-1] + PERIOD / 2
+    early = edges[:-1] + PERIOD / 4
+    late = edges[:-1] + 3 * PERIOD / 4
     observed = dict(
-        reset=logic_level(table, "reset", middle),
-        charge=logic_level(table, "charge", middle),
-        latch=logic_level(table, "latch", middle),
-        rep=word(table, "rep", middle),
-        code=word(table, "code", middle),
-        cal_done=logic_level(table, "cal_done", middle),
+        reset=logic_level(table, "reset", early),
+        charge=logic_level(table, "charge", early),
+        latch=logic_level(table, "latch", early),
+        rep_early=word(table, "rep", early),
+        rep_late=word(table, "rep", late),
+        code=word(table, "code", early),
+        cal_done=logic_level(table, "cal_done", early),
     )
     assert len(periods) > DONE_PERIOD + 2
     for index, period in enumerate(periods):

@@ -23,10 +23,12 @@ XRIP vref vref vgp vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 XRIN vref vref vgn vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 
 * integrating capacitors, trim and wiring as in the integrator
-XBP fbn vgp c0 c1 c2 c3 c4 c5 c6 0 capbank
-XBN fbp vgn c0 c1 c2 c3 c4 c5 c6 0 capbank
-XTP fbn vgp cap_cmim w=26.39u l=26.39u
-XTN fbp vgn cap_cmim w=26.39u l=26.39u
+XSP fbn tp 0 rppd w=6u l=1.075u
+XSN fbp tn 0 rppd w=6u l=1.075u
+XBP tp vgp c0 c1 c2 c3 c4 c5 c6 0 capbank
+XBN tn vgn c0 c1 c2 c3 c4 c5 c6 0 capbank
+XTP tp vgp cap_cmim w=20.796u l=20.796u
+XTN tn vgn cap_cmim w=20.796u l=20.796u
 CPARSP vgp 0 60f
 CPARSN vgn 0 60f
 CPAROP fbp 0 80f

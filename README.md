@@ -1,0 +1,76 @@
+# purcal
+
+purcal is a 4th-order active-RC Butterworth low-pass filter for a receiver's baseband, on
+IHP SG13G2. Its cutoff is set from 280 kHz to 3 MHz by a 6-bit resistor code, and an on-chip
+loop calibrates the RC product against a bench clock, so the cutoff stays within 4 % of the
+programmed value from -40 to 105 C and 1.08 to 1.32 V. Everything is transistors on the kit's
+devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and sg13g2 standard cells, and the
+search logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
+
+```
+             FSEL[5:0]                                 CCODE[6:0], CAL_DONE, CAL_SAT
+                |                                              ^
+  INP/INN --> [ biquad 1, Q 0.541 ] --> [ biquad 2, Q 1.307 ] --+--> OUTP/OUTN
+                ^  capacitor code to 4 integrators (8 capbanks)  |
+                |                                                |
+  VREF --> afc_ea --> afc_mirror drive --> rarray branch (R0)    |
+                        | copy                                   |
+                        v                                        |
+              replica capbank, charged 8 clock periods           |
+                        |                                        |
+                        v                                        |
+              afc_cmp (preamplifier, StrongARM, SR latch) --> afc_sar (CLK, RST_N)
+```
+
+## Results
+
+Every figure is on the schematic (no block is drawn yet) and comes from the bench and corner
+named beside it, run with `signoff sim signoff/purcal.toml BENCH --corner C`. The rows are
+those of the specification, locked in signoff/purcal.limits.toml. signoff/pending lists what
+is not met or not built, with its reason.
+
+| Row | Limit | ss_cold | tt | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+## Use
+
+Two commands do the whole set-up on a fresh machine with the kit under `$PDK_ROOT`:
+
+    make calibrate    # typical calibration: prints the converged code and both cutoffs
+    make test         # builds the gm/ID tables and the logic model, then runs the tests
+
+`make calibrate` runs the filter bench at tt and ends with the lines `code`, `fc_2m2_hz` and
+`fc_280k_hz`. `make headroom` prints the headroom table of doc/design.rst from the gm/ID
+tables.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
+It runs the benches at every corner and holds each figure to its row. Only a run whose last
+line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that all that failed is
+on signoff/pending, which is not a sign-off.
+
+    signoff run signoff/purcal.toml     # the whole circuit, kind models
+    signoff run signoff/capbank.toml    # the capacitor array, kind analog, not drawn yet
+
+CI (`.ci/run`) installs what it uses, builds everything from source, runs `make test`, then
+`signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells | leaf blocks, one SPICE subcircuit a file |
+| design | the levels above them: integrator, biquad, filter, calibration, top |
+| rtl | search logic and its d_cosim wrapper |
+| benches | ngspice decks that the rows judge, and block benches |
+| purcal | gm/ID tables and the measurements (Python) |
+| tests | tests of the measurements and the logic, cases and planted faults |
+| runs | recorded design runs with the commands that made them |
+| doc | design, design review and design notes |
+
+## Packages
+
+The specification names gdstk for the capbank layout, which is not drawn yet, so no layout
+package is used. Python needs numpy and pytest, which `make test` installs.
