@@ -58,7 +58,8 @@ XRD sc1 sc2 VDD rppd w=1u l=77u  ; 20 kOhm degeneration, sets the CM loop gain
 XMC1 cmb cmo sc1 sc1 sg13_lv_pmos w=60u l=1u ng=4 as=11.4p ad=11.4p ps=63.5u pd=63.5u  ; 25 uA, gm/ID 15
 XMC2P d1p VCM sc2 sc2 sg13_lv_pmos w=30u l=1u ng=2 as=5.7p ad=5.7p ps=31.5u pd=31.5u  ; 12.5 uA into each first-stage output
 XMC2N d1n VCM sc2 sc2 sg13_lv_pmos w=30u l=1u ng=2 as=5.7p ad=5.7p ps=31.5u pd=31.5u
-XMC5 cmb cg xc VSS sg13_lv_nmos w=6.25u l=0.5u ng=2 as=1.25p ad=1.25p ps=8.1u pd=8.1u  ; cascode replica at XM5P's 4 uA/um so XMC3 sees the load's VDS
+XMC5 cmr cg xc VSS sg13_lv_nmos w=6.25u l=0.5u ng=2 as=1.25p ad=1.25p ps=8.1u pd=8.1u  ; cascode replica at XM5P's 4 uA/um so XMC3 sees the load's VDS
+XRCR cmb cmr VSS rppd w=1u l=15.4u  ; 4 kOhm, drops XMC5's drain to about the first-stage outputs so both cascodes see one VDS
 XMC3 xc cmb VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.73p ad=0.73p ps=5.6u pd=5.6u  ; 1/8 of XM3P
 
 * wiring

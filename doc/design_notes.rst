@@ -97,3 +97,14 @@ Cutoff at the 2.2 MHz code 1.8 % above the 280 kHz code
   The OTAs' finite bandwidth raises the cutoff through Q enhancement, which
   grows with frequency. A 58 Ohm rppd in series with each integrating capacitor
   gives a phase lead that cancels it, and tt now reads -0.27 % at both codes.
+
+Output common mode 21 mV low at ff_hot
+  The start-up bench recovered from outputs at VDD within 0.3 us at every
+  corner, but then read a common-mode error of 21.4 mV at ff_hot, which the
+  normal operating point has as well. The CMFB's load mirror (XM3P against
+  XMC3) ran at a ratio of 7.74 instead of 8, because the replica cascode's drain
+  sat at the diode voltage, 0.14 V above the first-stage outputs, and the
+  short cascode's DIBL moved its source. The degenerated CMFB pair then needed
+  0.8 uA of imbalance. A 4 kOhm rppd now drops XMC5's drain to about the
+  first-stage output level, and the error is 10.7 mV at ff_hot and 2.8 mV at tt
+  (start-up bench).
