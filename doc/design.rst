@@ -25,12 +25,18 @@ The binary branches have their own far-end pin (ABIN). The filter ties it to the
 input. The replica ties it to its branch node, because with that end at VSS the off switches
 leak 8.7 nA/um at ff_hot and make the replica's resistance 7 % lower than the filter's.
 
-The capbank holds a fixed plate of 11.75 pF and 127 units of 67.2 fF, switched on the
+The capbank holds a fixed plate of 12.15 pF and 127 units of 67.2 fF, switched on the
 virtual-ground side by NMOS switches of 1.6 um per unit at L = 0.13 um. Code 48 with the trim
 is the nominal 16 pF, and the range runs from 12.8 to 21.33 pF. L = 0.13 um has twice the Ron
 of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um), and
 that leakage matters in the replica (see below). Ron x C is 0.38 ns for every bit at
 ss_cold.
+
+Each integrating capacitor (capbank and trim) has a 58 Ohm rppd in series on the output
+side. The OTAs' finite bandwidth raises the cutoff through Q enhancement of the Q = 1.307
+stage, and the effect grows with frequency. Without the resistor the 2.2 MHz code read 1.8 %
+above the 280 kHz code at tt, and the resistor's phase lead (0.93 ns with 16 pF) cancels
+that.
 
 OTA
 ---
@@ -42,6 +48,11 @@ degenerated PMOS pair close the common-mode loop. The VCM side of that pair feed
 first-stage outputs directly, so an OTA whose outputs sit at VDD has its first-stage outputs
 pulled up and its second stage turned on, and cannot stay latched there.
 
+The CMFB's load mirror has a ratio of 8 (XM3P against XMC3), and its replica cascode's drain
+is dropped by a 4 kOhm rppd to about the first-stage output level. Without it the short
+cascode's DIBL ran the mirror at 7.74 at ff_hot, and the output common mode sat 21 mV below
+VREF.
+
 The Miller capacitor is 3.75 pF a side. Its zero sits below the loop crossover, so the
 crossover follows gm1 x gm2 x Rz. With an rppd alone the crossover spread 2:1 over the
 corners and the phase margin at 21.33 pF fell to 55.6 degrees. The nulling resistor is
@@ -50,11 +61,17 @@ with a 370 Ohm rppd. The NMOS part falls where gm rises, which holds the crossov
 100 and 135 MHz at every corner.
 
 ==========================================  =========  =========  =========
-OTA in the loop bench (schematic)           ss_cold    tt         ff_hot
+OTA in the filter (schematic)               ss_cold    tt         ff_hot
 ==========================================  =========  =========  =========
-lowest phase margin, codes 0 and 127 (deg)  73.4       71.8       68.6
-lowest common-mode phase margin (deg)       79.5       76.0       64.9
+lowest phase margin, codes 0 and 127 (deg)  71.9       70.8       68.4
+lowest common-mode phase margin (deg)       79.7       75.7       64.2
+output common-mode error after start-up     2.0        2.8        10.7
+(mV)
 ==========================================  =========  =========  =========
+
+The phase margins come from the loop and cmloop benches at FSEL 63, and the common-mode
+error from the start-up bench. In every case the lowest margin is the output OTA (biquad 2,
+integrator 2) at capacitor code 127.
 
 Calibration
 -----------
@@ -67,18 +84,31 @@ latch) then decides whether the replica voltage is above the branch voltage, and
 logic (rtl/afc_sar.sv) keeps or clears the bit under test.
 
 The comparator takes the branch voltage itself, not VREF, as its reference. The error
-amplifier has only about 38 dB of gain, so the branch misses VREF by -4.7 mV at ss_cold and
-+3.7 mV at ff_hot (filter bench), and comparing against the branch cancels that error out of
-the calibrated product.
+amplifier has only about 31 dB of gain, so the branch misses VREF by -4.8 mV at ss_cold and
++4.0 mV at ff_hot (filter bench), and comparing against the branch cancels that error out of
+the calibrated product. A 10 pF capacitor from the amplifier's output to VDD makes its output
+pole dominant, and the loop crosses near 1 MHz with 62 to 71 degrees of phase margin (ealoop).
 
 The replica node carries capacitance that the filter's integrators do not see (comparator
 input, switch junctions on the switch side, mirror, reset switch, wiring). The integrators'
-trim is that amount plus half a unit, 1.049 pF, so the search rounds instead of truncating.
-The extra capacitance was measured at tt from charge runs with 0.5 pF added
-(runs/replica_cap).
+trim is that amount plus half a unit, 0.652 pF, so the search rounds instead of truncating.
+The extra capacitance, 0.618 pF at code 48, was measured at tt from charge runs with 0.5 pF
+added (runs/replica_cap, with the capbank's first fixed plate). The same deck on the design
+as it stands reads 0.530 pF, so the method itself is uncertain by about 0.1 pF, 0.6 % of the
+cutoff. It grows by about 2 to 3 fF a unit with the code, because the
+switched-in units' switch junctions charge with the replica but sit at the virtual ground in
+the filter.
 
-The search logic runs a 28-period start, then seven steps of 12 periods (reset with every
-replica bit closed, 8 charge, settle and latch, update), 112 periods in all. It is built with
+The replica code changes on the falling clock edge in the middle of the reset period. The
+switches of the bits being cleared then open while the reset switch (5/0.13 um, 145 Ohm at
+ss_cold) still holds the replica, and their channel charge goes to VSS. With the code set on
+the edge that opens the reset, that charge lowered the replica by 8.2 mV at tt and the loop
+settled four codes low.
+
+The search logic runs a 28-period start, then seven steps of 12 periods (reset, 8 charge,
+settle, latch, update), 112 periods in all. Every replica bit is closed in the first half of
+each reset period and in the second half of each update period, after the comparator's SR
+latch holds the decision. It is built with
 Verilator and co-simulated in ngspice through d_cosim. Its outputs drive the switches through
 sg13g2 buffers, never directly.
 
@@ -116,7 +146,7 @@ gm/ID 16. The error amplifier's output margin is negative at ff_hot with a 2 um 
 drive and copy devices are three 14/4 um devices in series, whose gate sits lower. The mirror
 margin at ss_cold is thin (31 mV) and holds only because the replica stops at about 0.4 V.
 
-The rarray switches use L = 0.26 um, which has the lowest Ron x W/L at ss_cold of the
+The rarray switches use L = 0.26 um, which gives the lowest Ron for a given width at ss_cold of the
 lengths swept. The capbank switches use L = 0.13 um for the leakage reason above.
 
 Results at the three corners
@@ -128,24 +158,22 @@ on the schematic, without mismatch.
 =================================  =========  =========  =========  ==========
 Figure                             ss_cold    tt         ff_hot     Limit
 =================================  =========  =========  =========  ==========
-code read back                     9          47         92
-cutoff error, 2.2 MHz code (%)     +0.14      +0.93      +2.43      +-4
-cutoff error, 280 kHz code (%)     -1.78      -0.85      +0.92      +-4
-uncalibrated error, code 48 (%)    -16.6      +0.48      +21.8      reported
-attenuation at 8 MHz (dB)          46.1       45.8       45.1       >= 35
-input noise, 20 kHz-2.2 MHz (uV)   79.7       86.8       94.7       <= 100
-supply power (mW)                  4.66       6.20       7.75       <= 8 (tt)
+code read back                     8          45         89
+cutoff error, 2.2 MHz code (%)     -1.35      -0.27      +1.47      +-4
+cutoff error, 280 kHz code (%)     -1.60      -0.28      +1.66      +-4
+uncalibrated error, code 48 (%)    -18.3      -1.53      +19.4      reported
+attenuation at 8 MHz (dB)          46.2       45.7       45.0       >= 35
+input noise, 20 kHz-2.2 MHz (uV)   80.1       87.1       94.9       <= 100
+supply power (mW)                  4.66       6.19       7.74       <= 8 (tt)
 Ron/R, replica branch (%)          1.21       0.82       0.84
-Ron/R, filter input branch (%)     1.26       0.81       0.81
+Ron/R, filter input branch (%)     1.28       0.82       0.82
 =================================  =========  =========  =========  ==========
 
-The 2.2 MHz code sits 1.5 to 1.9 % above the 280 kHz code at every corner. This is the OTAs'
-finite bandwidth: at a 100 to 135 MHz crossover the Q enhancement of the Q = 1.307 stage
-raises the cutoff, as the plan budgets (+1.4 % at 100 MHz).
-
-The ff_hot corner is about 1.5 % higher than tt at both codes. Part of it is the off leakage
-of the replica's capbank switches, which drains charge into the off units and makes the
-replica look larger, so the search picks a smaller code. Doubling every capbank switch moves
-the ff_hot code from 92 to 77 (runs/switch_width), so the replica's fixed trim does not follow
-the switches' own capacitance and leakage. That is open, and the drawn capbank must be
-measured on the replica node after extraction before the trim is fixed.
+The corners spread the calibrated cutoff over 3 %, from -1.6 % at ss_cold to +1.7 % at
+ff_hot, at both codes alike. Two causes are known. At ff_hot the replica's off capbank
+switches still leak 1.7 nA/um from the replica node into the off units, so the replica looks
+larger and the search stops low (runs/replica_cap shows the charge 2.9 % short at code 0 and
+2.4 % short at code 48). The replica node's extra capacitance also moves with the corner.
+Both are open. Wider capbank switches make both worse (runs/switch_width moves the ff_hot
+code from 89 to 81 and the cutoff by +3.7 %), so the drawn capbank must be measured on the
+replica node after extraction before the trim is final.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic. Each finding is kept
 below with its failing case, its severity, the fix taken into the design and the test or run
 that covers it. Figures are on the schematic, and each names its bench and corner. Runs under
-runs/ hold the command that made them and what they printed.
+runs/ hold the command that made them (runs/README.rst) and what they printed.
 
 .. list-table::
    :header-rows: 1
@@ -21,60 +21,77 @@ runs/ hold the command that made them and what they printed.
      - blocking
      - One control session reads the code back from the logic, holds the code nets at it
        through bench resistors and runs .ac and .noise without parsing again
-     - The filter bench prints the code it read back (45 at tt). runs/ac_tran_check compares
-       the .ac gain at 2.2 MHz with a transient sine at the held code: RESULT_AC_TRAN
+     - The filter bench prints the code it read back (8, 45 and 89 at ss_cold, tt and
+       ff_hot). runs/ac_tran_check at tt compares the .ac gain at 2.2 MHz with a transient
+       sine at the held code: -3.2896 and -3.2938 dB, 0.025 % of cutoff apart, within the 0.3 %
+       asked for
    * - 2
      - Switches at a 0.60 V virtual ground need huge W, and the replica's dummy switch is
        biased unlike them, a 0.55 to 0.8 % error over corners
      - blocking
      - VREF = 0.40 V sets the common mode and the calibration level, PMOS-input OTAs, the
        replica's always-on switch at VREF, every switch sized to its branch
-     - Filter bench at ss_cold: Ron/R RESULT_RON_SS. runs/switch_width: RESULT_SWITCH
+     - Filter bench at ss_cold: Ron/R is 1.21 % in the replica branch and 1.28 % in a filter
+       input branch. With every rarray switch twice as wide (runs/switch_width) the calibrated
+       2.2 MHz cutoff moves -0.22 % at ss_cold and +0.16 % at ff_hot while the uncalibrated
+       one moves 0.6 %. The 0.2 % asked for is missed by 0.02 % at ss_cold, within one code
+       step (0.5 % at code 8). With the capbank switches doubled as well the cutoff moves
+       +1.3 % and +3.7 %, which is open (see finding 6)
    * - 3
      - The error amplifier's output cannot reach the drive gate at ff_hot, and the branch
        settles several percent off
      - blocking
      - Drive and copy devices at about 0.3 V overdrive at ss_cold, a headroom column for
        ff_hot, and the comparator referred to the branch voltage itself
-     - ealoop at ff_hot: RESULT_EALOOP
+     - ealoop at ff_hot: DC gain 31.0 dB, branch minus VREF +4.3 mV, phase margin 71.0
+       degrees. Because the comparator refers to the branch, that error cancels out of the
+       calibration
    * - 4
      - Power does not close with a 150 MHz crossover and the output load
      - blocking for power
      - Crossover of 100 MHz or more, load of 1 pF a side and 50 kOhm differential
-     - Loop bench at codes 0 and 127, output OTA (biquad 2, integrator 2): RESULT_LOOP.
-       Power at tt 6.20 mW (filter bench)
+     - Loop bench, output OTA (biquad 2, integrator 2), codes 0 and 127: 76.6 and 71.9
+       degrees at ss_cold, 76.0 and 70.8 at tt, 74.2 and 68.4 at ff_hot, the lowest of the
+       four OTAs. Power row at tt: 6.19 mW (filter bench)
    * - 5
      - The plan took the OTA bandwidth term as -f0/ft, while Q enhancement makes it positive
      - major
      - Budget +1.4 %, and the model uses the OTA's measured A(s)
-     - Not yet shown: the model is not built. The filter bench puts the 2.2 MHz code
-       RESULT_BW above the 280 kHz code at every corner, which has the reviewed sign
+     - Not yet shown for the model, which is not built. Before the phase-lead resistor went
+       in, the filter bench put the 2.2 MHz code 1.6 to 2.0 % above the 280 kHz code at every
+       corner, which is the reviewed sign. A 58 Ohm rppd in series with each integrating
+       capacitor now cancels it (0.01 % apart at tt)
    * - 6
      - Charged from its common plate, the replica sees off-switch junctions that the filter
        does not, and a railed code is silent
      - major
      - The replica is the capbank charged from its switch side with its common plate at VSS,
        and CAL_SAT flags codes 0 and 127
-     - runs/replica_cap at ss_cold and ff_hot: RESULT_REPCAP. The high-passive 105 C
-       crossing was not run
+     - runs/replica_cap: against code 0 the replica moves +0.07 % and +1.05 % at codes 48 and
+       127 at ss_cold, and -0.49 % and +0.46 % at ff_hot, so 0.4 % is missed at code 127.
+       The switched-in units' switch junctions charge with the replica, and at ff_hot the off
+       switches leak 2.9 % of the charge at code 0. Open. CAL_SAT is checked by the logic
+       test. The high-passive 105 C crossing was not run
    * - 7
      - Resistor noise rises toward the band edge, so the noise budget is understated
      - major
      - OTA white noise of 4.5 nV/rtHz at 105 C, 88 uVrms budgeted at ff_hot
-     - Noise row at ff_hot: RESULT_NOISE (filter bench). The high-rppd 105 C crossing was
-       not run
+     - Noise row at ff_hot: 94.9 uVrms (filter bench), met with 5 % to spare. The high-rppd
+       105 C crossing was not run
    * - 8
      - The rows need 44 calibrating transients of 3 to 5 minutes, so CI time was undercounted
      - major
      - Attenuation, noise and power come from the filter bench's own calibrating run
-     - One ss_cold filter run took RESULT_TIME_SS. The whole sign-off run: RESULT_TIME_ALL
+     - One ss_cold filter run took 222 s with another run on the second core, and the 10 mismatch samples with the nominal run at ff_hot took 1290 s on two
+       cores. The whole sign-off run is timed by CI
    * - 9
      - Each capbank switch's Ron in series with its unit lowers the 2.2 MHz cutoff, which the
        replica never sees
      - major
      - Ron x C of each bit at most 0.4 ns
-     - Ron x C is 0.38 ns a bit at ss_cold (1.6 um per unit at L = 0.13 um). Filter bench at
-       ff_hot: RESULT_FF. The share of the phase lead alone was not separated
+     - Ron x C is 0.38 ns a bit at ss_cold, and about 0.05 ns at ff_hot from the gm/ID tables (1.6 um per unit at
+       L = 0.13 um). Filter bench at ff_hot: code 89, 2.2 MHz cutoff +1.47 %. The share of
+       the phase lead alone was not separated
    * - 10
      - The search truncates instead of rounding, a one-sided error up to 0.5 % at low codes
      - minor
@@ -85,13 +102,14 @@ runs/ hold the command that made them and what they printed.
      - minor
      - Every replica bit is closed during reset
      - The logic test checks that the replica code is 127 in the first half of every reset
-       period. Not yet shown on the circuit: two searches that reach one code by different
-       paths were not run
+       period. Not yet shown on the circuit, because two searches that reach one code by
+       different paths were not run
 
 Second review
 -------------
 
-Two further cases were found by reading the plan and the specification.
+Two further cases were found by reading the plan and the specification. Both held for the
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -107,13 +125,14 @@ Two further cases were found by reading the plan and the specification.
        loads cannot pull the outputs down, so the filter stays latched.
      - The CMFB's VCM side feeds the first-stage outputs, so outputs high also pull the
        first-stage outputs up and turn the second stage on
-     - Row startup (own row in signoff/purcal.toml, every corner): the whole circuit powers
-       up with every OTA output held at VDD and its first-stage outputs at VSS, then is
-       released. ss_cold: RESULT_STARTUP
+     - Row startup of signoff/purcal.toml, every corner. The whole circuit powers up with
+       every OTA output held at VDD and its first-stage outputs at VSS, then is released.
+       It leaves that state within 0.3 us at every corner, and the output common-mode error
+       is then 2.0, 2.8 and 10.7 mV at ss_cold, tt and ff_hot (start-up bench)
    * - S2
      - The replica is charged from the switch side, so plate and wiring capacitance there
        adds to the replica but sits on a virtual ground in the filter. With the schematic
-       array the cutoff rows can pass while the drawn one is 2 % off
+       array the cutoff rows can pass while the drawn one is 2 % off.
      - The cutoff rows must run with the extracted capbank, mismatch kept, for the replica
        and all eight filter arrays, with the trim set from that extraction
-     - Not built yet: the capbank is not drawn. Listed in signoff/pending
+     - Not built yet, because the capbank is not drawn. Listed in signoff/pending

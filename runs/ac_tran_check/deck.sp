@@ -117,6 +117,7 @@ let h = mag(v(outp) - v(outn))
 meas ac gain_ac find h at=2.2meg
 let gain_ac_db = 20*log10(gain_ac)
 print gain_ac_db
+set gacdb = "$&gain_ac_db"
 
 * the same gain from a transient sine, 11 whole periods after the filter has settled
 alter @vind[sin] = [ 0 0.05 2.2meg ]
@@ -135,7 +136,8 @@ let gain_tran_db = 10*log10((oc^2 + os^2)/(ic^2 + is^2))
 print gain_tran_db
 
 * 0.17 dB of gain at the cutoff is 1 % of cutoff
-let diff_db = gain_tran_db - gain_ac_db
+* the transient has a plot of its own, so the .ac figure comes from a variable
+let diff_db = gain_tran_db - $gacdb
 let diff_pct = diff_db/0.17
 print diff_db diff_pct
 .endc

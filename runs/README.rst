@@ -1,0 +1,158 @@
+Design runs
+===========
+
+These runs back the design review and the design notes. None of them is judged by a row.
+Each is run from the project's root after ``make corners logic``, and each figure below is on
+the schematic.
+
+Benches in runs/design.toml run through the sign-off command at one corner::
+
+   signoff sim runs/design.toml BENCH --corner CORNER --samples 0 -j 1 --out build/runs/BENCH.CORNER
+
+The row benches are run the same way from signoff/purcal.toml::
+
+   signoff sim signoff/purcal.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim_CORNER
+
+Filter bench at the three corners
+---------------------------------
+
+``signoff sim signoff/purcal.toml filter --corner C --samples 0``. The wall time is for one
+run with one other ngspice run beside it on two cores.
+
+=========  ====  =============  =============  ==========  ========  ======  ======  ======
+Corner     Code  2.2 MHz code   280 kHz code   Code 48     Noise     Power   Ron/R   Time
+                 error          error          uncal.                        rep./fil.
+=========  ====  =============  =============  ==========  ========  ======  ======  ======
+ss_cold    8     -1.35 %        -1.60 %        -18.3 %     80.1 uV   4.66    1.21 %  222 s
+                                                                     mW      1.28 %
+tt         45    -0.27 %        -0.28 %        -1.53 %     87.1 uV   6.19    0.82 %  229 s
+                                                                     mW      0.82 %
+ff_hot     89    +1.47 %        +1.66 %        +19.4 %     94.9 uV   7.74    0.84 %  229 s
+                                                                     mW      0.82 %
+=========  ====  =============  =============  ==========  ========  ======  ======  ======
+
+With 10 mismatch samples at ff_hot (``--samples 10 -j 2``, 1290 s for 11 runs) the code
+ranged from 86 to 91, the 2.2 MHz error from +0.47 to +2.52 % (sigma 0.58 %) and the 280 kHz
+error from +0.89 to +2.60 % (sigma 0.47 %).
+
+Cutoff from .ac against a transient sine (ac_tran_check)
+--------------------------------------------------------
+
+The whole circuit calibrates, the code read back is held on the code nets, and the gain at
+2.2 MHz is taken from .ac and from a transient sine of 50 mV peak over 11 whole periods after
+the filter has settled. At the cutoff 0.17 dB of gain is 1 % of cutoff.
+
+At tt the loop read back code 45. The .ac gain at 2.2 MHz was -3.2896 dB and the transient
+gain -3.2938 dB, 0.0042 dB apart, which is -0.025 % of cutoff (419.8 s for the whole run).
+
+Switches twice as wide (switch_width)
+-------------------------------------
+
+``runs/switch_width/run.sh CORNER CELL...`` copies the project to build/, doubles the width,
+junction areas and perimeters of every NMOS switch in the named cells (runs/switch_width/widen.py),
+and runs the filter bench there. It is run with the rarray switches alone, which holds
+finding 2 to Ron, and with the capbank switches as well.
+
+Change of the filter bench's figures against the runs above:
+
+=========================  =======  ===========  ============  ==============
+Switches twice as wide     Corner   Code         2.2 MHz code  Uncalibrated
+=========================  =======  ===========  ============  ==============
+rarray                     ss_cold  8 to 10      -0.22 %       +0.60 %
+rarray                     ff_hot   89 to 90     +0.16 %       +0.65 %
+rarray and capbank         ss_cold  8 to 7       +1.32 %       +0.67 %
+rarray and capbank         ff_hot   89 to 81     +3.66 %       +0.73 %
+=========================  =======  ===========  ============  ==============
+
+Ron/R fell from 1.21 to 0.54 % in the replica and from 1.28 to 0.56 % in the filter at
+ss_cold. Calibration removes most of the rarray switches' Ron, and what is left is within one
+code step (0.5 % at code 8). Wider capbank switches, though, move the calibrated cutoff by
+far more, through the replica node's switch capacitance and, at ff_hot, the off switches'
+leakage, neither of which the fixed trim follows.
+
+Replica capacitance against the capbank (replica_cap)
+-----------------------------------------------------
+
+Each code is charged twice from the calibration block as the search logic drives it, the
+second time with 0.5 pF more on the replica node. That gives the node's whole capacitance
+(crep) and its charge (q) without taking the mirror as ideal. The capbank's own capacitance
+(cbank) is taken by .ac in its filter use, against a virtual ground at VREF, and qideal is
+the charge that the branch current gives in 568.4 ns.
+
+Capacitance in pF and charge in pC, with the design as it stands:
+
+=========  ====  =======  =======  =======  =======  =======
+Corner     Code  cbank    crep     extra    q        qideal
+=========  ====  =======  =======  =======  =======  =======
+ss_cold    0      13.359   13.846    0.487    5.698    5.696
+ss_cold    48     16.904   17.404    0.500    5.664    5.714
+ss_cold    127    22.738   23.472    0.734    5.675    5.726
+tt         0      12.149   12.632    0.484    6.299    6.301
+tt         48     15.374   15.904    0.530    6.275    6.317
+tt         127    20.680   21.508    0.828    6.311    6.333
+ff_hot     0      10.939   11.726    0.787    6.768    6.973
+ff_hot     48     13.843   14.560    0.717    6.827    6.995
+ff_hot     127    18.622   19.499    0.877    7.015    7.011
+=========  ====  =======  =======  =======  =======  =======
+
+The extra capacitance grows with the code by about 2 to 3 fF a unit at ss_cold and tt, because
+the switched-in units' switch junctions charge with the replica. Against code 0 it moves the
+replica by +0.07 % and +1.05 % of its capacitance at codes 48 and 127 at ss_cold, and by
+-0.49 % and +0.46 % at ff_hot, so the 0.4 % that finding 6 asks for is missed at code 127. At
+ff_hot the charge falls 2.9 % short of qideal at code 0 and 2.4 % at code 48, the off switches'
+leakage into the off units. The trim of 0.652 pF was set from an earlier run of this deck at
+tt (0.618 pF at code 48, with the capbank's first fixed plate).
+
+Comparator decision at the replica (decision)
+---------------------------------------------
+
+The calibration block charges the replica at codes 46 to 51 and clocks the comparator as the
+search logic does. It runs once with the code set 100 ns before the reset opens and once with
+the code set on the same edge, as the first search logic did.
+
+Replica voltage minus branch voltage just before the latch, at tt, with the design as it
+stands. Every decision was 0 (clear the bit).
+
+====  ===================  ===================
+Code  Code set early (mV)  Code set on the edge
+====  ===================  ===================
+46    -0.35                -8.65
+47    -2.13                -10.32
+48    -3.72                -11.84
+51    -8.92                -16.70
+====  ===================  ===================
+
+Setting the code on the edge that opens the reset lowers the replica by 8.3 mV, about four
+codes. The search logic now sets it half a period before that edge.
+
+Error-amplifier loop (ealoop)
+-----------------------------
+
+``signoff sim signoff/purcal.toml ealoop --corner C``, with the 10 pF compensation capacitor:
+
+=========  ===========  ==============  ============  ==============
+Corner     DC gain      Branch - VREF   Crossover     Phase margin
+=========  ===========  ==============  ============  ==============
+ss_cold    30.1 dB      -4.72 mV        1.14 MHz      62.1 deg
+tt         30.9 dB      -0.43 mV        1.02 MHz      66.5 deg
+ff_hot     31.0 dB      +4.33 mV        0.87 MHz      71.0 deg
+=========  ===========  ==============  ============  ==============
+
+Without the capacitor the crossover was 2.8 to 3.6 MHz with 27 to 39 degrees.
+
+OTA with an ideal stand-in (ota_gain_effect)
+--------------------------------------------
+
+``runs/ota_gain_effect/run.sh CORNER CODE`` runs the filter at FSEL 0 with a forced capacitor
+code, once with the transistor OTA and once with a high-gain stand-in. It was made with the
+first OTA and the first rarray wiring, at the codes that the loop reached then, and showed that the OTA's
+finite gain moved the 280 kHz cutoff by at most 1 %, so the ff_hot error of that time lay
+elsewhere.
+
+=========  ====  ==============  ==============
+Corner     Code  Transistor OTA  Stand-in
+=========  ====  ==============  ==============
+ss_cold    8     276.6 kHz       276.7 kHz
+tt         45    279.3 kHz       280.7 kHz
+ff_hot     116   259.4 kHz       262.0 kHz
+=========  ====  ==============  ==============

@@ -31,7 +31,31 @@ is not met or not built, with its reason.
 
 | Row | Limit | ss_cold | tt | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| fc_2m2 | within +-4 % | -1.35 % | -0.27 % | +1.47 % | met on the schematic; 10 ff_hot samples +0.47 to +2.52 % | filter, schematic |
+| fc_280k | within +-4 % | -1.60 % | -0.28 % | +1.66 % | met on the schematic; 10 ff_hot samples +0.89 to +2.60 % | filter, schematic |
+| func_tt | within +-4 % | | -0.28 % | | met | filter, schematic |
+| func_corners | within +-4 % | -1.60 % | -0.28 % | +1.66 % | met | filter, schematic |
+| atten_8m | at least 35 dB | 46.2 dB | 45.7 dB | 45.0 dB | met | filter, schematic |
+| noise | at most 100 uVrms | 80.1 uV | 87.1 uV | 94.9 uV | met | filter (.noise), schematic |
+| im3 | at most -60 dBc | -102.5 dBc | -97.5 dBc | -83.2 dBc | met | im3, schematic |
+| pm | at least 60 deg | 71.9 deg | 70.8 deg | 68.4 deg | met | loop, codes 0 and 127, schematic |
+| cm_pm | at least 45 deg | 79.7 deg | 75.7 deg | 64.2 deg | met | cmloop, schematic |
+| ea_pm | at least 45 deg | 62.1 deg | 66.5 deg | 71.0 deg | met | ealoop, schematic |
+| power | at most 8 mW at tt | | 6.19 mW | | met | filter, schematic |
+| startup (own row) | at most 20 mV | 2.0 mV | 2.8 mV | 10.7 mV | met | startup, schematic |
+| uncal_spread (reported) | | -18.3 % | -1.53 % | +19.4 % | reported | filter, code 48, schematic |
+| dnl (capbank) | at most 0.5 LSB | | | 0.017 LSB | pending: not drawn, schematic only | capdnl, schematic |
+| model_fc | within +-2 % | | | | pending: model not built | |
+| logic_bench, logic_reset | 0 | | | | pending: bench not built | |
+| flow_setup, flow_hold, flow_drc | 0 ns, 0 | | | | pending: flow not run | |
+
+The cutoff rows are met on the schematic capbank only. The specification holds them with the
+extracted array, which is not drawn yet, so they stand in signoff/pending under
+fc-extracted-array. The corner columns are the runs without mismatch. Mismatch samples were
+run at ff_hot (10 samples with signoff's fixed seeds) while designing, and CI runs them at
+every corner. The stretch rows are printed by `signoff run` and gate nothing. The cutoff within 2 % misses
+at ff_hot sample 9 (+2.52 % at 2.2 MHz, +2.60 % at 280 kHz), and IM3 at most -66 dBc is met at
+every corner.
 
 ## Use
 
