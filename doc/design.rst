@@ -49,16 +49,16 @@ first-stage outputs directly, so an OTA whose outputs sit at VDD has its first-s
 pulled up and its second stage turned on, and cannot stay latched there.
 
 The CMFB's load mirror has a ratio of 8 (XM3P against XMC3), and its replica cascode's drain
-is dropped by a 4 kOhm rppd to about the first-stage output level. Without it the short
-cascode's DIBL ran the mirror at 7.74 at ff_hot, and the output common mode sat 21 mV below
-VREF.
+is dropped by a 4 kOhm rppd to about the first-stage output level. Without it that drain sat
+0.14 V above the first-stage outputs at ff_hot, the mirror ran at 7.74, and the output common
+mode sat 21 mV below VREF.
 
 The Miller capacitor is 3.75 pF a side. Its zero sits below the loop crossover, so the
 crossover follows gm1 x gm2 x Rz. With an rppd alone the crossover spread 2:1 over the
 corners and the phase margin at 21.33 pF fell to 55.6 degrees. The nulling resistor is
 therefore a triode NMOS (gate one diode above a replica of the second-stage gate) in series
 with a 370 Ohm rppd. The NMOS part falls where gm rises, which holds the crossover between
-100 and 135 MHz at every corner.
+about 90 and 120 MHz in the filter at every corner (loop bench).
 
 ==========================================  =========  =========  =========
 OTA in the filter (schematic)               ss_cold    tt         ff_hot
@@ -70,8 +70,8 @@ output common-mode error after start-up     2.0        2.8        10.7
 ==========================================  =========  =========  =========
 
 The phase margins come from the loop and cmloop benches at FSEL 63, and the common-mode
-error from the start-up bench. In every case the lowest margin is the output OTA (biquad 2,
-integrator 2) at capacitor code 127.
+error from the start-up bench. The lowest phase margin is the output OTA's (biquad 2,
+integrator 2) at capacitor code 127, at every corner.
 
 Calibration
 -----------

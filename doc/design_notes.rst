@@ -70,7 +70,7 @@ OTA phase margin below 60 degrees at 21.33 pF
   gm1 x gm2 x Rz, and an rppd nulling resistor let it spread 2:1 over the
   corners. The nulling resistor is now a triode NMOS, biased one diode above a
   replica of the second-stage gate, in series with a short rppd, and the Miller
-  capacitor is 3.75 pF. The loop bench now reads 68.6 to 84.8 degrees.
+  capacitor is 3.75 pF. The loop bench now reads 68.4 to 82.8 degrees.
 
 Replica code changed on the edge that opened the reset
   The loop settled about four codes below the code where the replica voltage
@@ -103,8 +103,9 @@ Output common mode 21 mV low at ff_hot
   corner, but then read a common-mode error of 21.4 mV at ff_hot, which the
   normal operating point has as well. The CMFB's load mirror (XM3P against
   XMC3) ran at a ratio of 7.74 instead of 8, because the replica cascode's drain
-  sat at the diode voltage, 0.14 V above the first-stage outputs, and the
-  short cascode's DIBL moved its source. The degenerated CMFB pair then needed
+  sat at the diode voltage, 0.14 V above the first-stage outputs, and its source
+  sat higher too (0.155 V against 0.147 V), with both mirror devices close to
+  triode at that VDS. The degenerated CMFB pair then needed
   0.8 uA of imbalance. A 4 kOhm rppd now drops XMC5's drain to about the
   first-stage output level, and the error is 10.7 mV at ff_hot and 2.8 mV at tt
   (start-up bench).

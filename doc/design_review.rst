@@ -83,7 +83,8 @@ runs/ hold the command that made them (runs/README.rst) and what they printed.
      - major
      - Attenuation, noise and power come from the filter bench's own calibrating run
      - One ss_cold filter run took 222 s with another run on the second core, and the 10 mismatch samples with the nominal run at ff_hot took 1290 s on two
-       cores. The whole sign-off run is timed by CI
+       cores. The whole CI run, with `signoff run` on both configurations, took 1103 s, against
+       the 30 minutes that CI aims at
    * - 9
      - Each capbank switch's Ron in series with its unit lowers the 2.2 MHz cutoff, which the
        replica never sees

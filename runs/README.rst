@@ -35,6 +35,11 @@ With 10 mismatch samples at ff_hot (``--samples 10 -j 2``, 1290 s for 11 runs) t
 ranged from 86 to 91, the 2.2 MHz error from +0.47 to +2.52 % (sigma 0.58 %) and the 280 kHz
 error from +0.89 to +2.60 % (sigma 0.47 %).
 
+The whole CI run (``.ci/run`` on a fresh clone, empty HOME) took 1103 s. Its ``signoff run``
+gave the same ff_hot samples, and at ss_cold and tt the 2.2 MHz error ranged from -2.16 to
+-0.39 % and from -1.34 to +0.54 %, the 280 kHz error from -2.17 to -0.69 % and from -1.23 to
++0.51 %.
+
 Cutoff from .ac against a transient sine (ac_tran_check)
 --------------------------------------------------------
 

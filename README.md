@@ -31,8 +31,8 @@ is not met or not built, with its reason.
 
 | Row | Limit | ss_cold | tt | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| fc_2m2 | within +-4 % | -1.35 % | -0.27 % | +1.47 % | met on the schematic; 10 ff_hot samples +0.47 to +2.52 % | filter, schematic |
-| fc_280k | within +-4 % | -1.60 % | -0.28 % | +1.66 % | met on the schematic; 10 ff_hot samples +0.89 to +2.60 % | filter, schematic |
+| fc_2m2 | within +-4 % | -1.35 % | -0.27 % | +1.47 % | met on the schematic; 10 samples a corner: -2.16 to -0.39, -1.34 to +0.54, +0.47 to +2.52 % | filter, schematic |
+| fc_280k | within +-4 % | -1.60 % | -0.28 % | +1.66 % | met on the schematic; 10 samples a corner: -2.17 to -0.69, -1.23 to +0.51, +0.89 to +2.60 % | filter, schematic |
 | func_tt | within +-4 % | | -0.28 % | | met | filter, schematic |
 | func_corners | within +-4 % | -1.60 % | -0.28 % | +1.66 % | met | filter, schematic |
 | atten_8m | at least 35 dB | 46.2 dB | 45.7 dB | 45.0 dB | met | filter, schematic |
@@ -51,11 +51,15 @@ is not met or not built, with its reason.
 
 The cutoff rows are met on the schematic capbank only. The specification holds them with the
 extracted array, which is not drawn yet, so they stand in signoff/pending under
-fc-extracted-array. The corner columns are the runs without mismatch. Mismatch samples were
-run at ff_hot (10 samples with signoff's fixed seeds) while designing, and CI runs them at
-every corner. The stretch rows are printed by `signoff run` and gate nothing. The cutoff within 2 % misses
-at ff_hot sample 9 (+2.52 % at 2.2 MHz, +2.60 % at 280 kHz), and IM3 at most -66 dBc is met at
-every corner.
+fc-extracted-array. The corner columns are the runs without mismatch, and the sample ranges
+(ss_cold, tt, ff_hot) come from `signoff run` in CI, with signoff's fixed seeds. The stretch
+rows are printed by `signoff run` and gate nothing. The cutoff within 2 % misses in 2 of 30
+samples at 2.2 MHz (worst +2.52 % at ff_hot) and in 9 of 30 at 280 kHz (worst +2.60 % at
+ff_hot), and IM3 at most -66 dBc is met at every corner.
+
+signoff notes that the filter, im3 and start-up benches reach their time-zero operating point
+only through ngspice's transient fallback. Those benches start with the supply at 0 V and ramp
+it, and the note has not been looked into further.
 
 ## Use
 
