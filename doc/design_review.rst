@@ -19,7 +19,7 @@ runs/ hold the command that made them (runs/README.rst) and what they printed.
      - .ac and .noise solve a new operating point at the logic's reset code, so the cutoff
        reads -6.4 % while the loop converged
      - blocking
-     - One control session reads the code back from the logic, holds the code nets at it
+     - One ngspice run reads the code back from the logic, holds the code nets at it
        through bench resistors and runs .ac and .noise without parsing again
      - The filter bench prints the code it read back (8, 45 and 89 at ss_cold, tt and
        ff_hot). runs/ac_tran_check at tt compares the .ac gain at 2.2 MHz with a transient

@@ -101,36 +101,30 @@ def cm_return_ratio(h):
     return h / (1.0 - h)
 
 
-def _margins(folder, prefix, loop_gain, reader):
+def _print_margins(folder, prefix, loop_gain, reader):
+    """Prints every OTA's phase margin, then every crossover, under the shared and own names."""
     results = []
     for ota in OTAS:
         data = read_wrdata(folder / f"{prefix}_{ota}.txt")
         results.append(reader(data.scale, loop_gain(data)))
-    return results
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("pm_deg", margin)
+        _print(f"{ota}_pm_deg", margin)
+    for ota, (margin, crossover) in zip(OTAS, results):
+        _print("crossover_hz", crossover)
+        _print(f"{ota}_crossover_hz", crossover)
 
 
 def loop_figures(folder):
-    results = _margins(
+    _print_margins(
         folder, "loop", lambda data: measure.middlebrook(data["tv"], data["ti"]), local_margin
     )
-    for ota, (margin, crossover) in zip(OTAS, results):
-        _print("pm_deg", margin)
-        _print(f"{ota}_pm_deg", margin)
-    for ota, (margin, crossover) in zip(OTAS, results):
-        _print("crossover_hz", crossover)
-        _print(f"{ota}_crossover_hz", crossover)
 
 
 def cmloop_figures(folder):
-    results = _margins(
+    _print_margins(
         folder, "cmloop", lambda data: cm_return_ratio(data["h"]), measure.phase_margin_deg
     )
-    for ota, (margin, crossover) in zip(OTAS, results):
-        _print("pm_deg", margin)
-        _print(f"{ota}_pm_deg", margin)
-    for ota, (margin, crossover) in zip(OTAS, results):
-        _print("crossover_hz", crossover)
-        _print(f"{ota}_crossover_hz", crossover)
 
 
 def ealoop_figures(folder):
