@@ -1,6 +1,6 @@
+import filecmp
+import importlib.util
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,15 +11,13 @@ from purcal.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "post"
 
-
-def two_pole(freq, gain, pole1, pole2):
-    s = 1j * np.asarray(freq, dtype=float)
-    return gain / ((1 + s / pole1) * (1 + s / pole2))
-
-
-def allpass(freq, pole):
-    s = 1j * np.asarray(freq, dtype=float)
-    return (s - pole) / (s + pole)
+# the models that the cases were written from
+_spec = importlib.util.spec_from_file_location("post_cases", CASES / "generate.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+two_pole, loop_model, steps_with, write_wrdata = (
+    cases.two_pole, cases.loop_model, cases.steps_with, cases.write_wrdata)
+LOOP, CM = cases.LOOP, cases.CM
 
 
 def exact_margin(loop_gain, low, high):
@@ -41,40 +39,6 @@ def figures(capsys, bench, folder):
         name, value = line.split(" = ")
         printed.setdefault(name, []).append(float(value))
     return printed
-
-
-def write_wrdata(path, scale_name, scale, columns):
-    names = [scale_name]
-    for name, values in columns.items():
-        names += [name, name] if np.iscomplexobj(values) else [name]
-    rows = []
-    for index, point in enumerate(scale):
-        fields = [point]
-        for values in columns.values():
-            value = values[index]
-            fields += [value.real, value.imag] if np.iscomplexobj(values) else [value]
-        rows.append(" ".join(f"{field: .10e}" for field in fields))
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
-
-
-# cases written into tests/cases/post, as (gain, pole1, pole2) and whether the loop starts
-# at -180 degrees like a lossy integrator
-LOOP = {
-    "b1i1": (1e4, 13e3, 171e6, True),
-    "b1i2": (1e4, 12e3, 300e6, False),
-    "b2i1": (1e4, 11e3, 120e6, True),
-    "b2i2": (1e4, 14e3, 240e6, False),
-}
-CM = {
-    "b1i1": (30.0, 0.7e6, 25e6),
-    "b1i2": (30.0, 0.6e6, 60e6),
-    "b2i1": (30.0, 0.8e6, 16e6),
-    "b2i2": (30.0, 0.5e6, 40e6),
-}
-
-
-def loop_model(gain, pole1, pole2, flipped):
-    return lambda freq: two_pole(freq, gain, pole1, pole2) * (allpass(freq, 1e6) if flipped else 1)
 
 
 # differential loop
@@ -162,13 +126,6 @@ def test_ealoop_needs_an_input(tmp_path):
 
 
 # capacitor array
-
-def steps_with(errors):
-    steps = np.full(127, 67e-15)
-    for index, factor in errors.items():
-        steps[index] *= factor
-    return 12e-12 + np.concatenate(([0.0], np.cumsum(steps))), steps
-
 
 @pytest.mark.parametrize("wide, narrow", [(1.30, 0.80), (1.20, 0.70)])
 def test_dnl_takes_the_largest_step_error_either_sign(wide, narrow):
@@ -272,10 +229,13 @@ def test_startup_levels(capsys):
     assert printed["inner_diff_mv"] == pytest.approx([3.0], abs=0.01)
 
 
-def test_startup_case_matches_its_generator(tmp_path):
-    generator = CASES / "startup" / "generate.py"
-    subprocess.run([sys.executable, str(generator), str(tmp_path / "startup.txt")], check=True)
-    assert (tmp_path / "startup.txt").read_text() == (CASES / "startup" / "startup.txt").read_text()
+def test_cases_match_their_generator(tmp_path):
+    cases.write_all(tmp_path)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
+    committed = sorted(path.relative_to(CASES) for path in CASES.rglob("*.txt"))
+    assert written == committed
+    for name in written:
+        assert filecmp.cmp(tmp_path / name, CASES / name, shallow=False), name
 
 
 @pytest.mark.parametrize("pair", [("outp", "outn"), ("mp", "mn")])

@@ -1,0 +1,159 @@
+"""Writes the post-processing cases in this folder from the models below (generated files)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+OTAS = ("b1i1", "b1i2", "b2i1", "b2i2")
+
+# differential loops as (gain, pole1, pole2) and whether the loop starts at -180 degrees like
+# a lossy integrator
+LOOP = {
+    "b1i1": (1e4, 13e3, 171e6, True),
+    "b1i2": (1e4, 12e3, 300e6, False),
+    "b2i1": (1e4, 11e3, 120e6, True),
+    "b2i2": (1e4, 14e3, 240e6, False),
+}
+
+# common-mode loops as (gain, pole1, pole2)
+CM = {
+    "b1i1": (30.0, 0.7e6, 25e6),
+    "b1i2": (30.0, 0.6e6, 60e6),
+    "b2i1": (30.0, 0.8e6, 16e6),
+    "b2i2": (30.0, 0.5e6, 40e6),
+}
+
+# error-amplifier loop as (gain, pole1, pole2), and the amplifier's own gain
+EA_LOOP = (50.0, 80e3, 3e6)
+EA_GAIN = 31.6
+
+# capacitor array: unit, fixed part, steps off by a factor, and the replica's extra capacitance
+UNIT_F = 67e-15
+FIXED_F = 12e-12
+STEP_ERRORS = {63: 1.30, 31: 0.80}
+REPLICA_EXTRA_F = {0: 80e-15, 48: 230e-15, 127: 475e-15}
+
+# two tones of 0.1 V, third-order products at 600 and 900 kHz, calibration done at 9 us
+IM3_STEP_S = 10e-9
+IM3_STOP_S = 22e-6
+IM3_DONE_S = 9e-6
+
+# start-up: supply ramp, outputs held below VDD until the release, then settling
+RAMP_S = 0.5e-6
+RELEASE_S = 1.5e-6
+STARTUP_STOP_S = 4e-6
+STARTUP_STEP_S = 5e-9
+SUPPLY_V = 1.2
+SETTLING_S = 150e-9
+STARTUP_LEVELS = {
+    "outp": (0.003, 0.403),
+    "outn": (0.003, 0.401),
+    "mp": (0.020, 0.395),
+    "mn": (0.020, 0.398),
+}
+
+
+def two_pole(freq, gain, pole1, pole2):
+    s = 1j * np.asarray(freq, dtype=float)
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def allpass(freq, pole):
+    s = 1j * np.asarray(freq, dtype=float)
+    return (s - pole) / (s + pole)
+
+
+def loop_model(gain, pole1, pole2, flipped):
+    return lambda freq: two_pole(freq, gain, pole1, pole2) * (allpass(freq, 1e6) if flipped else 1)
+
+
+def steps_with(errors):
+    steps = np.full(127, UNIT_F)
+    for index, factor in errors.items():
+        steps[index] *= factor
+    return FIXED_F + np.concatenate(([0.0], np.cumsum(steps))), steps
+
+
+def middlebrook_pair(loop_gain):
+    """Voltage and current ratios whose Middlebrook combination is loop_gain."""
+    voltage = (3 * loop_gain + 1) / 2
+    return voltage, 2 * voltage + 1
+
+
+def write_wrdata(path, scale_name, scale, columns):
+    names = [scale_name]
+    for name, values in columns.items():
+        names += [name, name] if np.iscomplexobj(values) else [name]
+    rows = []
+    for index, point in enumerate(scale):
+        fields = [point]
+        for values in columns.values():
+            value = values[index]
+            fields += [value.real, value.imag] if np.iscomplexobj(values) else [value]
+        rows.append(" ".join(f"{field: .10e}" for field in fields))
+    Path(path).write_text(" ".join(f"{name:<16}" for name in names) + "\n" + "\n".join(rows) + "\n")
+
+
+def loop_cases(folder):
+    freq = np.logspace(3, np.log10(2e9), 127)
+    for ota in OTAS:
+        voltage, current = middlebrook_pair(loop_model(*LOOP[ota])(freq))
+        write_wrdata(folder / "loop" / f"loop_{ota}.txt", "frequency", freq,
+                     {"tv": voltage, "ti": current})
+        loop_gain = two_pole(freq, *CM[ota])
+        write_wrdata(folder / "cmloop" / f"cmloop_{ota}.txt", "frequency", freq,
+                     {"h": loop_gain / (1 + loop_gain)})
+
+
+def ealoop_case(folder):
+    freq = np.logspace(0, 9, 181)
+    voltage, current = middlebrook_pair(two_pole(freq, *EA_LOOP))
+    vin = 1e-3 * np.exp(-1j * freq * 1e-8)
+    write_wrdata(folder / "ealoop" / "ealoop.txt", "frequency", freq,
+                 {"tv": voltage, "ti": current, "vout": -EA_GAIN * vin, "vin": vin})
+
+
+def capdnl_cases(folder):
+    caps, _ = steps_with(STEP_ERRORS)
+    codes = np.arange(128.0)
+    write_wrdata(folder / "capdnl" / "capdnl_filter.txt", "code", codes, {"cap": caps})
+    replica_codes = np.array(sorted(REPLICA_EXTRA_F), dtype=float)
+    replica = np.array([caps[code] + REPLICA_EXTRA_F[code] for code in sorted(REPLICA_EXTRA_F)])
+    write_wrdata(folder / "capdnl" / "capdnl_replica.txt", "code", replica_codes, {"cap": replica})
+
+
+def im3_case(folder):
+    time = np.linspace(0.0, IM3_STOP_S, round(IM3_STOP_S / IM3_STEP_S) + 1)
+    vout = (0.1 * np.sin(2 * np.pi * 700e3 * time) + 0.1 * np.sin(2 * np.pi * 800e3 * time + 0.3)
+            + 1e-4 * np.sin(2 * np.pi * 600e3 * time) + 3e-4 * np.cos(2 * np.pi * 900e3 * time))
+    write_wrdata(folder / "im3" / "im3.txt", "time", time,
+                 {"vout": vout, "done_level": (time > IM3_DONE_S).astype(float)})
+
+
+def startup_case(folder):
+    time = np.round(np.arange(0.0, STARTUP_STOP_S + STARTUP_STEP_S / 2, STARTUP_STEP_S), 15)
+    supply = SUPPLY_V * np.clip(time / RAMP_S, 0.0, 1.0)
+    decay = np.exp(-np.clip(time - RELEASE_S, 0.0, None) / SETTLING_S)
+    columns = {}
+    for name, (drop, settled) in STARTUP_LEVELS.items():
+        held = np.clip(supply - drop, 0.0, None)
+        columns[name] = np.where(time < RELEASE_S, held, settled + (held - settled) * decay)
+    columns["vref"] = np.full(time.size, 0.4)
+    columns["vdd"] = supply
+    write_wrdata(folder / "startup" / "startup.txt", "time", time, columns)
+
+
+def write_all(folder):
+    folder = Path(folder)
+    for bench in ("loop", "cmloop", "ealoop", "capdnl", "im3", "startup"):
+        (folder / bench).mkdir(parents=True, exist_ok=True)
+    loop_cases(folder)
+    ealoop_case(folder)
+    capdnl_cases(folder)
+    im3_case(folder)
+    startup_case(folder)
+
+
+if __name__ == "__main__":
+    write_all(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
