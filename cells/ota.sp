@@ -32,7 +32,7 @@ XM4N OUTN pb VDD VDD sg13_lv_pmos w=75u l=0.5u ng=30 as=14.3p ad=14.3p ps=87.5u 
 * alone moves with the resistor corner and the crossover spread 2:1 over the corners, so each
 * nulling resistor is a triode NMOS in series with a short rppd. The NMOS gate sits one
 * diode (XNZ1) above a replica of XM2's gate (XNZ2), so the NMOS part falls where gm rises.
-* Together they hold the crossover between 100 and 135 MHz at every corner.
+* Together they hold the crossover between about 90 and 130 MHz at every corner.
 XBZ gz IB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u  ; 10 uA
 XNZ1 gz gz sz VSS sg13_lv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.6u pd=10.6u  ; 2 uA/um, weak inversion keeps gz 0.1 V below VDD at ss_cold
 XNZ2 sz sz VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; XM2's 10 uA/um, so sz follows d1p and d1n
