@@ -109,3 +109,11 @@ Output common mode 21 mV low at ff_hot
   0.8 uA of imbalance. A 4 kOhm rppd now drops XMC5's drain to about the
   first-stage output level, and the error is 10.7 mV at ff_hot and 2.8 mV at tt
   (start-up bench).
+
+im3 at ss_cold stopped on a too small timestep after a reordering
+  With the whole-circuit benches' common sources moved into one shared file,
+  which changed only the order of the elements, the im3 bench at ss_cold
+  stopped at 0.42 us, during the supply ramp, with "timestep too small". The
+  benches went back to their own order, with which every corner runs. The cause
+  inside the ramp was not found, so this bench's convergence at ss_cold depends
+  on the netlist order and is open.
