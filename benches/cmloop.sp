@@ -60,6 +60,10 @@ COUTN outn 0 1p
 RLOAD outp outn 50k
 
 .control
+* Newton, gmin and source stepping all fail on this operating point, and ngspice then falls
+* back on a transient, which finds it. Going to a transient from rest at once saves most of
+* the run, with the same margins; 100 ns steps stopped on a time step too small at code 127.
+optran 0 0 0 20n 3u 0
 set wr_singlescale
 set wr_vecnames
 

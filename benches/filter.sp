@@ -1,14 +1,6 @@
 * filter: calibration of the whole circuit, then AC and noise at the code read back
 .include circuit.sp
-
-.param tclk=71.05n tramp=0.5u trelease=1u
-.csparam supply={vdd}
-
-* supply ramped from zero, reference, bias current
-VDD vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
-VREF vrefs 0 0.4
-RREF vrefs vref 100
-IBIAS vdd ibias dc 10u
+.include stimulus.sp
 
 * mixer, 100 Ohm a side, common mode at VREF
 VIND vind 0 dc 0 ac 1
@@ -16,26 +8,6 @@ EINP inps vref vind 0 0.5
 EINN inns vref vind 0 -0.5
 RINP inps inp 100
 RINN inns inn 100
-
-* clock and reset, real edges through 50 Ohm
-VCLK clks 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clks clk 50
-VRST rsts 0 dc 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
-RRST rsts rst_n 50
-
-* cutoff code 44, 2.2 MHz
-VF0 f0s 0 0
-VF1 f1s 0 0
-VF2 f2s 0 {vdd}
-VF3 f3s 0 {vdd}
-VF4 f4s 0 0
-VF5 f5s 0 {vdd}
-RF0 f0s fsel0 1k
-RF1 f1s fsel1 1k
-RF2 f2s fsel2 1k
-RF3 f3s fsel3 1k
-RF4 f4s fsel4 1k
-RF5 f5s fsel5 1k
 
 * code hold, open until the control script closes it
 VH0 h0 0 0
@@ -63,7 +35,8 @@ RLOAD outp outn 50k
 CDONE cal_done 0 20f
 CSAT cal_sat 0 20f
 
-.options method=gear reltol=1e-4 sparse
+* rshunt as in benches/im3.sp, for the floating nodes of the supply at 0 V
+.options method=gear reltol=1e-4 sparse rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
@@ -97,8 +70,14 @@ let b6 = v(ccode6)[last] gt supply/2
 let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6
 print code
 
-* hold the code nets at that code, supply at its DC level
+* Hold the code nets at that code, supply at its DC level. No operating point at the full
+* supply converges by Newton, gmin or source stepping, and ngspice's transient fallback takes
+* the supply ramp's value at time zero, 0 V, which leaves a dead filter for .ac. So the supply
+* is made constant, and each operating point is a transient from rest at the full supply.
+* optran's own source ramp is left off: with it, IBIAS stayed at 0.16 V and the OTAs starved.
 alter vdd dc = $&supply
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+optran 0 0 0 20n 3u 0
 let h0 = b0*supply
 let h1 = b1*supply
 let h2 = b2*supply

@@ -1,14 +1,6 @@
 * im3: calibration, then two tones through the filter at the 2.2 MHz code
 .include circuit.sp
-
-.param tclk=71.05n tramp=0.5u trelease=1u
-.csparam supply={vdd}
-
-* supply ramped from zero, reference, bias current
-VDD vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
-VREF vrefs 0 0.4
-RREF vrefs vref 100
-IBIAS vdd ibias dc 10u
+.include stimulus.sp
 
 * two tones of 100 mV peak differential each, mixer 100 Ohm a side
 VT1 vt1 0 dc 0 sin(0 0.1 700k)
@@ -17,26 +9,6 @@ EINP inps vref vind 0 0.5
 EINN inns vref vind 0 -0.5
 RINP inps inp 100
 RINN inns inn 100
-
-* clock and reset, real edges through 50 Ohm
-VCLK clks 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clks clk 50
-VRST rsts 0 dc 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
-RRST rsts rst_n 50
-
-* cutoff code 44, 2.2 MHz
-VF0 f0s 0 0
-VF1 f1s 0 0
-VF2 f2s 0 {vdd}
-VF3 f3s 0 {vdd}
-VF4 f4s 0 0
-VF5 f5s 0 {vdd}
-RF0 f0s fsel0 1k
-RF1 f1s fsel1 1k
-RF2 f2s fsel2 1k
-RF3 f3s fsel3 1k
-RF4 f4s fsel4 1k
-RF5 f5s fsel5 1k
 
 XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5
 + cal_done cal_sat ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd 0 purcal
@@ -55,7 +27,11 @@ CC4 ccode4 0 20f
 CC5 ccode5 0 20f
 CC6 ccode6 0 20f
 
-.options method=gear reltol=1e-4
+* Each node has 1 TOhm to ground. With the supply at 0 V every switch of the filter is off,
+* so its summing nodes, OTA outputs and capbank switch nodes see only off devices and
+* capacitors, and the PSP devices add no gmin there. Without rshunt the first operating point
+* has no solution but the transient fallback, which fails or not with the element order.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

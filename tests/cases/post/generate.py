@@ -39,6 +39,13 @@ IM3_STEP_S = 10e-9
 IM3_STOP_S = 22e-6
 IM3_DONE_S = 9e-6
 
+# filter: 4th-order Butterworth responses off their programmed cutoffs, and a flat input noise
+BUTTERWORTH_Q = (0.5411961001, 1.3065629649)
+FILTER_CUTOFF_HZ = {"ac_fsel44": 2.2e6 * 1.012, "ac_fsel0": 280e3 * 0.985, "ac_code48": 2.2e6 * 1.08}
+FILTER_START_HZ = {"ac_fsel44": 10e3, "ac_fsel0": 1e3, "ac_code48": 10e3}
+FILTER_GAIN = 0.98
+NOISE_DENSITY = 60e-9
+
 # start-up: supply ramp, outputs held below VDD until the release, then settling
 RAMP_S = 0.5e-6
 RELEASE_S = 1.5e-6
@@ -95,6 +102,19 @@ def write_wrdata(path, scale_name, scale, columns):
     Path(path).write_text(" ".join(f"{name:<16}" for name in names) + "\n" + "\n".join(rows) + "\n")
 
 
+def butterworth(freq, cutoff):
+    response = FILTER_GAIN
+    for q in BUTTERWORTH_Q:
+        s = 1j * np.asarray(freq, dtype=float) / cutoff
+        response = response / (s**2 + s / q + 1.0)
+    return response
+
+
+def log_sweep(start, stop, per_decade):
+    return np.logspace(np.log10(start), np.log10(stop),
+                       round(per_decade * np.log10(stop / start)) + 1)
+
+
 def loop_cases(folder):
     freq = np.logspace(3, np.log10(2e9), 127)
     for ota in OTAS:
@@ -131,6 +151,16 @@ def im3_case(folder):
                  {"vout": vout, "done_level": (time > IM3_DONE_S).astype(float)})
 
 
+def filter_case(folder):
+    for name, cutoff in FILTER_CUTOFF_HZ.items():
+        freq = log_sweep(FILTER_START_HZ[name], 30e6, 50)
+        write_wrdata(folder / "filter" / f"{name}.txt", "frequency", freq,
+                     {"h": butterworth(freq, cutoff)})
+    freq = log_sweep(10e3, 3e6, 20)
+    write_wrdata(folder / "filter" / "noise_fsel44.txt", "frequency", freq,
+                 {"inoise_spectrum": np.full(freq.size, NOISE_DENSITY)})
+
+
 def startup_case(folder):
     time = np.round(np.arange(0.0, STARTUP_STOP_S + STARTUP_STEP_S / 2, STARTUP_STEP_S), 15)
     supply = SUPPLY_V * np.clip(time / RAMP_S, 0.0, 1.0)
@@ -146,13 +176,14 @@ def startup_case(folder):
 
 def write_all(folder):
     folder = Path(folder)
-    for bench in ("loop", "cmloop", "ealoop", "capdnl", "im3", "startup"):
+    for bench in ("loop", "cmloop", "ealoop", "capdnl", "im3", "startup", "filter"):
         (folder / bench).mkdir(parents=True, exist_ok=True)
     loop_cases(folder)
     ealoop_case(folder)
     capdnl_cases(folder)
     im3_case(folder)
     startup_case(folder)
+    filter_case(folder)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,383 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from purcal import filter_split, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "post"
+
+
+def elements(path, name):
+    """Element lines of one subcircuit, continuations joined, comments and blank lines left out."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    inside, found = False, []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return found
+        elif inside and line and not line.startswith("*"):
+            found.append(" ".join(words))
+    raise AssertionError(f"{path} has no subcircuit {name}")
+
+
+# netlist levels
+
+def test_calibration_top_is_purcal_less_its_filter_and_logic():
+    whole = elements(ROOT / "design" / "purcal.sp", "purcal")
+    filters = [line for line in whole if line.split()[-1] == "filter"]
+    assert len(filters) == 1
+    assert whole[-1] == filters[0], "the filter must come last in purcal, after every draw of the rest"
+    rest = [line for line in whole[:-1] if line.split()[-1] != "afc_logic"]
+    assert len(rest) == len(whole) - 2
+    assert elements(ROOT / "design" / "calibration_top.sp", "calibration_top") == rest
+
+
+def test_calibration_top_brings_out_the_logic_nets():
+    logic = next(line for line in elements(ROOT / "design" / "purcal.sp", "purcal")
+                 if line.split()[-1] == "afc_logic")
+    ports = re.sub(r"\n\+", " ", (ROOT / "design" / "calibration_top.sp").read_text())
+    ports = ports.split(".subckt calibration_top", 1)[1].split("\n")[0].split()
+    assert [net.lower() for net in logic.split()[1:-1]] == filter_split.LOGIC_NETS.split()
+    assert set(logic.split()[1:-1]) <= set(ports)
+
+
+def test_calibration_top_brings_out_every_net_of_the_filter():
+    ports = Path(ROOT / "design" / "calibration_top.sp").read_text()
+    ports = re.sub(r"\n\+", " ", ports).split(".subckt calibration_top", 1)[1].split("\n")[0].split()
+    filter_nets = elements(ROOT / "design" / "purcal.sp", "purcal")[-1].split()[1:-1]
+    own = {"INP", "INN", "OUTP", "OUTN"}
+    assert {net for net in filter_nets if net not in own} <= set(ports)
+
+
+# decks
+
+def test_filter_deck_holds_the_code_read_back(tmp_path):
+    deck = filter_split.filter_deck("header.spice", "cells.spice", tmp_path, 45)
+    held = dict(re.findall(r"(?m)^VK(\d) k\d 0 \{(\d)\*vdd\}$", deck))
+    assert [int(held[str(bit)]) for bit in range(7)] == [1, 0, 1, 1, 0, 1, 0]
+    levels = dict(re.findall(r"(?m)^V(RESET|CHARGE|LATCH|DONE|SAT|R6) \S+ 0 \{(\d)\*vdd\}$", deck))
+    assert levels == {"RESET": "1", "CHARGE": "0", "LATCH": "0", "DONE": "1", "SAT": "0", "R6": "1"}
+    # code 48 for the uncalibrated response
+    alters = dict(re.findall(r"(?m)^alter vk(\d) dc = (\S+)$", deck))
+    assert [alters[str(bit)] for bit in range(7)] == ["0", "0", "0", "0", "$&supply", "$&supply", "0"]
+    assert re.search(r"(?m)^XFIL .* ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vddf 0 filter$", deck)
+    assert "afc_logic" not in deck
+    assert re.search(r"(?m)^VSAT sat 0 \{1\*vdd\}$",
+                     filter_split.filter_deck("header.spice", "cells.spice", tmp_path, 127))
+    # the calibration side before the filter, so that the draws follow purcal's order
+    assert deck.index("\nXDUT ") < deck.index("\nXFIL ")
+    # operating points from rest at the full supply, without optran's source ramp
+    assert re.findall(r"(?m)^optran .*$", deck) == ["optran 0 0 0 20n 3u 0"]
+
+
+def test_filter_deck_refuses_a_code_out_of_range(tmp_path):
+    for code in (-1, 128):
+        with pytest.raises(ValueError):
+            filter_split.filter_deck("header.spice", "cells.spice", tmp_path, code)
+
+
+CAPBANK = """* capbank
+.subckt capbank TOP VG C0 C1 C2 C3 C4 C5 C6 VSS
+XCF TOP VG cap_cmim w=86.741u l=86.741u
+XC0 TOP N0 cap_cmim w=7.43u l=7.43u
+XM0 N0 C0 VG VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM1 N1 C1 VG VSS sg13_lv_nmos w=4u l=0.13u
++ as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM2 N2 C2 VG VSS sg13_lv_nmos w=8u l=0.13u   ; a comment
+XM3 N3 C3 VG VSS sg13_lv_nmos w=16u l=0.13u
+XM4 N4 C4 VG VSS sg13_lv_nmos w=32u l=0.13u ng=2
+XM5 N5 C5 VG VSS sg13_lv_nmos w=64u l=0.13u ng=4
+XM6A N6 C6 VG VSS sg13_lv_nmos w=64u l=0.13u ng=4
+XM6B N6 C6 VG VSS sg13_lv_nmos w=64u l=0.13u ng=4
+.ends capbank
+.subckt other A C0 C1 C2 C3 C4 C5 C6
+XM9 A C0 A A sg13_lv_nmos w=99u l=0.13u
+.ends other
+"""
+
+
+def test_code_load_sums_every_switch_of_eight_copies_into_a_device_a_bit():
+    load = filter_split.code_load(CAPBANK).splitlines()
+    assert [line.split()[2] for line in load] == [f"ccode{bit}" for bit in range(7)]
+    assert load[1] == ("XLOAD1 vground ccode1 vground 0 sg13_lv_nmos l=0.13u "
+                       "w=3.2e-05 ad=9.28e-12 as=9.28e-12 pd=6.864e-05 ps=6.864e-05 ng=8")
+    assert load[2].endswith("ccode2 vground 0 sg13_lv_nmos l=0.13u w=6.4e-05 ng=8")
+    # two devices of four fingers on C6, eight copies
+    assert load[6].endswith("l=0.13u w=0.001024 ng=64")
+    assert "w=99u" not in "\n".join(load) and "0.000792" not in "\n".join(load)
+
+
+def test_code_load_keeps_the_width_of_each_bit_in_both_orders():
+    swapped = CAPBANK.replace("XM6A N6 C6 VG VSS sg13_lv_nmos w=64u", "XM6A N6 C6 VG VSS sg13_lv_nmos w=32u")
+    load = filter_split.code_load(swapped).splitlines()
+    assert load[6].endswith("w=0.000768 ng=64")
+    swapped = swapped.replace("XM5 N5 C5 VG VSS sg13_lv_nmos w=64u", "XM5 N5 C5 VG VSS sg13_lv_nmos w=640u")
+    assert filter_split.code_load(swapped).splitlines()[5].endswith("w=0.00512 ng=32")
+
+
+def test_code_load_refuses_switches_that_differ_in_length_or_parameters():
+    with pytest.raises(filter_split.BenchError, match="code pin 6 differ"):
+        filter_split.code_load(CAPBANK.replace("XM6B N6 C6 VG VSS sg13_lv_nmos w=64u l=0.13u",
+                                               "XM6B N6 C6 VG VSS sg13_lv_nmos w=64u l=0.26u"))
+    with pytest.raises(filter_split.BenchError, match="code pin 6 differ"):
+        filter_split.code_load(CAPBANK.replace("XM6B N6 C6 VG VSS sg13_lv_nmos w=64u l=0.13u ng=4",
+                                               "XM6B N6 C6 VG VSS sg13_lv_nmos w=64u l=0.13u ng=4 ad=1p"))
+    with pytest.raises(filter_split.BenchError, match="not a number"):
+        filter_split.code_load(CAPBANK.replace("w=16u", "w=u16"))
+
+
+def test_spice_numbers_take_their_suffix():
+    assert filter_split.spice_number("4.38u") == pytest.approx(4.38e-6)
+    assert filter_split.spice_number("0.76p") == pytest.approx(0.76e-12)
+    assert filter_split.spice_number("2MEG") == pytest.approx(2e6)
+    assert filter_split.spice_number("3m") == pytest.approx(3e-3)
+    assert filter_split.spice_number("1e-6") == pytest.approx(1e-6)
+    for bad in ("", "u4", "1..2"):
+        with pytest.raises(filter_split.BenchError):
+            filter_split.spice_number(bad)
+
+
+def test_code_load_needs_a_switch_on_every_code_pin():
+    with pytest.raises(filter_split.BenchError, match="no switch"):
+        filter_split.code_load(CAPBANK.replace("XM3 N3 C3", "XM3 N3 C2"))
+    with pytest.raises(filter_split.BenchError, match="no subcircuit capbank"):
+        filter_split.code_load(CAPBANK.replace("capbank", "bank"))
+
+
+def test_calibration_deck_loads_the_code_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    deck = filter_split.calibration_deck("header.spice", tmp_path / "cells.spice", tmp_path)
+    assert len(re.findall(r"(?m)^XLOAD\d vground ccode\d vground 0 sg13_lv_nmos ", deck)) == 7
+    assert "set xtrtol=7" in deck
+    assert "XFIL" not in deck
+    logic = (tmp_path / "afc_logic.sp").read_text()
+    assert "$ROOT" not in logic and str(ROOT / "build" / "logic" / "afc_cosim.so") in logic
+
+
+# results
+
+def test_code_margin_is_the_distance_to_the_nearer_rail():
+    assert [filter_split.code_margin(code) for code in (0, 8, 45, 63, 64, 100, 127)] == [
+        0, 8, 45, 63, 63, 27, 0]
+    for bad in (-1, 128, 45.0, "45", None):
+        with pytest.raises(ValueError):
+            filter_split.code_margin(bad)
+
+
+def test_read_code_takes_only_whole_codes():
+    assert filter_split.read_code(45.0, "log") == 45
+    for bad in (45.5, -1.0, 128.0):
+        with pytest.raises(filter_split.BenchError):
+            filter_split.read_code(bad, "log")
+
+
+def test_printed_takes_the_last_value_of_each_name():
+    text = "code = 4.400000e+01\nivdd = -1e-3 from= 9.1e-06 to= 9.6e-06\ncode = 4.500000e+01\n"
+    assert filter_split.printed(text, ["code"], "log") == {"code": 45.0}
+    with pytest.raises(filter_split.BenchError, match="no line 'ivdd"):
+        filter_split.printed(text, ["ivdd"], "log")
+    with pytest.raises(filter_split.BenchError, match="not a number"):
+        filter_split.printed("code = 4.5e+01x\n", ["code"], "log")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  ivdd  : no such vector",
+    "doAnalyses: TRAN:  Timestep too small; time = 4.2e-07, timestep = 1.25e-20: trouble with node",
+    "tran simulation(s) aborted",
+    "Error on line 12 : xdut ... unknown subckt",
+])
+def test_a_failed_simulation_raises(line):
+    with pytest.raises(filter_split.BenchError):
+        filter_split.check_log(f"Circuit: * deck\n{line}\ncode = 45\n", "log")
+
+
+def test_a_nonzero_exit_raises():
+    with pytest.raises(filter_split.BenchError, match="exit code 1"):
+        filter_split.check_log("code = 45\n", "log (exit code 1)", 1)
+
+
+# the whole bench on recorded logs
+
+CALIBRATION_LOG = """p_calibration_mw = 4.100000e-01
+ron_r_replica = 8.200000e-03
+cal_done_level = 1.000000e+00
+cal_sat_level = 0.000000e+00
+branch_err_mv = -4.300000e-01
+code = 4.500000e+01
+"""
+FILTER_LOG = """p_filter_mw = 5.780000e+00
+p_rest_mw = 4.000000e-01
+ron_r_filter = 8.200000e-03
+"""
+
+
+def bench_on(monkeypatch, tmp_path, calibration_log, filter_log=FILTER_LOG):
+    shutil.copytree(CASES / "filter", tmp_path, dirs_exist_ok=True)
+    decks = {}
+
+    def simulate(deck, folder, name):
+        decks[name] = deck
+        return filter_split.check_log({"calibration": calibration_log, "filter": filter_log}[name], name)
+
+    monkeypatch.setattr(filter_split, "simulate", simulate)
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    filter_split.run(tmp_path, "header.spice", tmp_path / "cells.spice")
+    return decks
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def test_bench_prints_the_figures_of_both_netlists(monkeypatch, tmp_path, capsys):
+    decks = bench_on(monkeypatch, tmp_path, CALIBRATION_LOG)
+    printed = figures(capsys)
+    assert printed["code"] == [45] and printed["code_margin"] == [45]
+    assert printed["p_mw"] == pytest.approx([6.19])
+    assert printed["fc_err_2m2_pct"] == pytest.approx([1.2], abs=0.15)
+    assert printed["fc_err_280k_pct"] == pytest.approx([-1.5], abs=0.15)
+    assert printed["fc_err_pct"] == pytest.approx([1.2, -1.5], abs=0.15)
+    assert printed["uncal_err_pct"] == pytest.approx([8.0], abs=0.15)
+    assert printed["vin_uvrms"] == pytest.approx([60e-3 * np.sqrt(2.2e6 - 20e3)], rel=1e-3)
+    freq = np.logspace(4, np.log10(30e6), 500)
+    response = np.abs(butterworth(freq, 2.2e6 * 1.012))
+    expected = 20 * np.log10(response[0]) - 20 * np.log10(np.abs(butterworth(np.array([8e6]), 2.2e6 * 1.012))[0])
+    assert printed["atten_8m_db"] == pytest.approx([expected], abs=0.05)
+    # the filter deck holds the code that the calibration deck read back
+    assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", decks["filter"])
+    assert re.search(r"(?m)^XLOG clki rsti cmp .* afc_logic$", decks["calibration"])
+
+
+def butterworth(freq, cutoff):
+    response = 1.0
+    for q in (0.5411961001, 1.3065629649):
+        s = 1j * freq / cutoff
+        response = response / (s**2 + s / q + 1.0)
+    return response
+
+
+def test_bench_code_margin_near_the_high_rail(monkeypatch, tmp_path, capsys):
+    bench_on(monkeypatch, tmp_path, CALIBRATION_LOG.replace("4.500000e+01", "1.230000e+02"))
+    printed = figures(capsys)
+    assert printed["code"] == [123] and printed["code_margin"] == [4]
+
+
+def test_bench_stops_when_calibration_never_finished(monkeypatch, tmp_path):
+    with pytest.raises(filter_split.BenchError, match="CAL_DONE"):
+        bench_on(monkeypatch, tmp_path, CALIBRATION_LOG.replace(
+            "cal_done_level = 1.000000e+00", "cal_done_level = 0.000000e+00"))
+
+
+def test_bench_stops_on_a_missing_figure(monkeypatch, tmp_path):
+    with pytest.raises(filter_split.BenchError, match="p_filter_mw"):
+        bench_on(monkeypatch, tmp_path, CALIBRATION_LOG, FILTER_LOG.replace("p_filter_mw", "p_other"))
+
+
+def test_bench_stops_on_a_missing_response(monkeypatch, tmp_path):
+    (tmp_path / "sub").mkdir()
+    shutil.copytree(CASES / "filter", tmp_path / "sub", dirs_exist_ok=True)
+    (tmp_path / "sub" / "ac_fsel0.txt").unlink()
+    monkeypatch.setattr(filter_split, "simulate", lambda deck, folder, name: filter_split.check_log(
+        {"calibration": CALIBRATION_LOG, "filter": FILTER_LOG}[name], name))
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    with pytest.raises(ValueError, match="cannot read"):
+        filter_split.run(tmp_path / "sub", "header.spice", tmp_path / "cells.spice")
+
+
+def test_bench_stops_on_a_dead_filter(monkeypatch, tmp_path):
+    (tmp_path / "sub").mkdir()
+    shutil.copytree(CASES / "filter", tmp_path / "sub", dirs_exist_ok=True)
+    path = tmp_path / "sub" / "ac_code48.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[1] = "1.0e-2"
+    path.write_text("\n".join([lines[0], " ".join(fields), *lines[2:]]) + "\n")
+    monkeypatch.setattr(filter_split, "simulate", lambda deck, folder, name: filter_split.check_log(
+        {"calibration": CALIBRATION_LOG, "filter": FILTER_LOG}[name], name))
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    with pytest.raises(filter_split.BenchError, match="ac_code48.txt: the gain"):
+        filter_split.run(tmp_path / "sub", "header.spice", tmp_path / "cells.spice")
+
+
+def test_main_needs_the_signoff_files(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
+        filter_split.main([])
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(SystemExit, match="no file"):
+        filter_split.main(["im3"])
+    with pytest.raises(SystemExit, match="usage"):
+        filter_split.main(["noise"])
+
+
+def test_filter_bench_lists_every_cell_of_its_decks():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "purcal.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "filter")
+    assert bench["command"] == "python3 -m purcal.filter_split"
+    used = set()
+    for path in [*(ROOT / "design").glob("*.sp"), *(ROOT / "cells").glob("*.sp")]:
+        text = re.sub(r"\n\+", " ", path.read_text())
+        used |= {line.split()[-1] for line in text.splitlines()
+                 if re.match(r"(?i)x\S*\s", line) and re.search(r"\ssg13g2_\w+\s*$", line)}
+    used |= set(config["library"]["cells"])
+    assert used <= set(bench["cell"]), f"add {sorted(used - set(bench['cell']))} to the filter bench's cell"
+
+
+# im3
+
+def test_im3_deck_starts_the_tones_after_the_power_up(tmp_path):
+    deck = filter_split.im3_deck("header.spice", "cells.spice", tmp_path, 45)
+    assert re.search(r"(?m)^VT1 vt1 0 dc 0 sin\(0 0\.1 700k 1\.5u\)$", deck)
+    assert re.search(r"(?m)^VT2 vind vt1 dc 0 sin\(0 0\.1 800k 1\.5u\)$", deck)
+    assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", deck) and re.search(r"(?m)^VK1 k1 0 \{0\*vdd\}$", deck)
+    assert re.search(r"(?m)^tran 5n 14u 0 5n$", deck)
+    assert "ac dec" not in deck and "afc_logic" not in deck
+    start, length = filter_split.IM3_WINDOW_S
+    assert start >= 1.5e-6 + 2e-6 and start + length <= 14e-6 * (1 + 1e-9)
+
+
+def test_im3_bench_measures_the_window_after_calibration(monkeypatch, tmp_path, capsys):
+    time = np.linspace(0, 14e-6, 2801)
+    tone = lambda freq, amplitude: amplitude * np.sin(2 * np.pi * freq * (time - 1.5e-6)) * (time > 1.5e-6)
+    vout = tone(700e3, 0.2) + tone(800e3, 0.19) + tone(900e3, 0.19e-3) + tone(600e3, 0.05e-3)
+    decks = {}
+
+    def simulate(deck, folder, name):
+        decks[name] = deck
+        if name == "im3":
+            with open(Path(folder) / "im3.txt", "w") as stream:
+                stream.write("time vout done_level\n")
+                for row in zip(time, vout, np.ones_like(time)):
+                    stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return filter_split.check_log(CALIBRATION_LOG if name == "calibration" else "", name)
+
+    monkeypatch.setattr(filter_split, "simulate", simulate)
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    filter_split.run_im3(tmp_path, "header.spice", tmp_path / "cells.spice")
+    printed = figures(capsys)
+    assert printed["code"] == [45]
+    assert printed["im3_dbc"] == pytest.approx([20 * np.log10(0.19e-3 / 0.19)], abs=0.1)
+    assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", decks["im3"])
+
+
+def test_im3_bench_stops_when_calibration_never_finished(monkeypatch, tmp_path):
+    monkeypatch.setattr(filter_split, "simulate", lambda deck, folder, name: filter_split.check_log(
+        CALIBRATION_LOG.replace("cal_done_level = 1.000000e+00", "cal_done_level = 0.000000e+00"), name))
+    (tmp_path / "cells.spice").write_text(CAPBANK)
+    with pytest.raises(filter_split.BenchError, match="CAL_DONE"):
+        filter_split.run_im3(tmp_path, "header.spice", tmp_path / "cells.spice")
