@@ -19,9 +19,11 @@ XBN TN SN C0 C1 C2 C3 C4 C5 C6 VSS capbank
 XRSP OUTP TP VSS rppd w=6u l=1.075u                               ; 58 Ohm, 0.93 ns with 16 pF
 XRSN OUTN TN VSS rppd w=6u l=1.075u
 
-* trim: the replica node's own capacitance plus half a unit
-XTP TP SP cap_cmim w=20.796u l=20.796u                           ; 0.652 pF, replica node 0.618 pF at tt and code 48, plus 33.6 fF
-XTN TN SN cap_cmim w=20.796u l=20.796u
+* trim
+* The replica node's extra capacitance (1.60 pF, extracted, tt) plus half a unit, less 0.27 pF.
+* Without that last part the filter bench reads 1.65 % low at tt at both cutoff codes.
+XTP TP SP cap_cmim w=30.27u l=30.27u                             ; 1.379 pF
+XTN TN SN cap_cmim w=30.27u l=30.27u
 
 * wiring
 CPARSP SP VSS 60f

@@ -14,8 +14,8 @@ XMN2 PP PP VSS VSS sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * StrongARM latch
 XMT2 S CLK VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u       ; tail switch
-XMI1 DN PN S VSS sg13_lv_nmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMI2 DP PP S VSS sg13_lv_nmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMI1 DN PN S VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=2.32p ad=2.32p ps=18.6u pd=18.6u   ; 8 um2, took the input offset sigma from 2.7 to 1.5 mV (runs/residual, tt)
+XMI2 DP PP S VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=2.32p ad=2.32p ps=18.6u pd=18.6u
 XMX1 ON OP DN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMX2 OP ON DP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMX3 ON OP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u

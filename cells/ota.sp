@@ -7,8 +7,6 @@ XB0 IB IB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.
 XB1 cg IB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u  ; 10 uA into the cascode bias
 XRC cg nc VSS rppd w=1u l=70u  ; 18 kOhm, about 0.16 V across the load under the cascode
 XNC nc nc VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.73p ad=0.73p ps=5.6u pd=5.6u  ; replica of XM5 at 4 uA/um
-XN1 pb nc VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.73p ad=0.73p ps=5.6u pd=5.6u  ; 10 uA into the output source reference
-XB2 pb pb VDD VDD sg13_lv_pmos w=2.5u l=0.5u as=0.73p ad=0.73p ps=5.6u pd=5.6u  ; one finger of XM4
 
 * input pair and tail
 XT tail IB VDD VDD sg13_lv_pmos w=600u l=1u ng=75 as=114p ad=114p ps=657u pd=657u  ; 375 uA, gm/ID 13, VSD,sat 0.15 V at ss_cold
@@ -24,22 +22,23 @@ XM5N d1n cg xn VSS sg13_lv_nmos w=50u l=0.5u ng=20 as=9.5p ad=9.5p ps=57.6u pd=5
 * output stage
 XM2P OUTP d1p VSS VSS sg13_lv_nmos w=36u l=0.5u ng=4 as=6.84p ad=6.84p ps=38u pd=38u  ; 360 uA, gm/ID 10, VGS kept high enough for the cascode
 XM2N OUTN d1n VSS VSS sg13_lv_nmos w=36u l=0.5u ng=4 as=6.84p ad=6.84p ps=38u pd=38u  ; as XM2P
-XM4P OUTP pb VDD VDD sg13_lv_pmos w=75u l=0.5u ng=30 as=14.3p ad=14.3p ps=87.5u pd=87.5u  ; 350 uA, gm/ID 8
-XM4N OUTN pb VDD VDD sg13_lv_pmos w=75u l=0.5u ng=30 as=14.3p ad=14.3p ps=87.5u pd=87.5u  ; as XM4P
+* The output sources mirror XB0 directly, finger for finger at L = 1 um, and carry 360 to
+* 370 uA at every corner. Fed through a chain of L = 0.5 um mirrors their current ran from
+* 297 uA at ss_cold to 401 uA at ff_cold, and gm2 and the loop crossover with it.
+XM4P OUTP IB VDD VDD sg13_lv_pmos w=568u l=1u ng=71 as=108p ad=108p ps=625u pd=625u  ; 355 uA, 71 fingers of XB0's 8 um, gm/ID 14, VSD,sat 0.18 V at ff_hot
+XM4N OUTN IB VDD VDD sg13_lv_pmos w=568u l=1u ng=71 as=108p ad=108p ps=625u pd=625u  ; as XM4P
 
 * Miller compensation
 * The zero sits below the loop crossover, so the crossover follows gm1 x gm2 x Rz. An rppd
-* alone moves with the resistor corner and the crossover spread 2:1 over the corners, so each
-* nulling resistor is a triode NMOS in series with a short rppd. The NMOS gate sits one
-* diode (XNZ1) above a replica of XM2's gate (XNZ2), so the NMOS part falls where gm rises.
-* Together they hold the crossover between about 90 and 130 MHz at every corner.
+* moves with the resistor corner, and with high passives at -40 C it took the crossover to
+* 200 MHz, so each nulling resistor is a triode NMOS alone. Its gate sits one diode (XNZ1)
+* above a replica of XM2's gate (XNZ2), so it falls with temperature where gm rises. This
+* holds the crossover between about 80 and 130 MHz at every corner.
 XBZ gz IB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u  ; 10 uA
 XNZ1 gz gz sz VSS sg13_lv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.6u pd=10.6u  ; 2 uA/um, weak inversion keeps gz 0.1 V below VDD at ss_cold
 XNZ2 sz sz VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; XM2's 10 uA/um, so sz follows d1p and d1n
-XRZP d1p gz zrp VSS sg13_lv_nmos w=21u l=0.5u as=6.09p ad=6.09p ps=42.6u pd=42.6u  ; 620 Ohm at tt, x0.73 at ss_cold, x1.5 at ff_hot
-XRZN d1n gz zrn VSS sg13_lv_nmos w=21u l=0.5u as=6.09p ad=6.09p ps=42.6u pd=42.6u
-XRSZP zrp zp VSS rppd w=2u l=2.6u  ; 370 Ohm, the share that rises at ss
-XRSZN zrn zn VSS rppd w=2u l=2.6u
+XRZP d1p gz zp VSS sg13_lv_nmos w=15u l=0.5u as=4.35p ad=4.35p ps=30.6u pd=30.6u  ; 960 Ohm at tt, x0.78 at ff_cold, x1.34 at ss_hot
+XRZN d1n gz zn VSS sg13_lv_nmos w=15u l=0.5u as=4.35p ad=4.35p ps=30.6u pd=30.6u
 XCCP zp OUTP cap_cmim w=50u l=50u  ; 3.75 pF, sets the zero below the output pole
 XCCN zn OUTN cap_cmim w=50u l=50u
 

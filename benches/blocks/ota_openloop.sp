@@ -33,7 +33,7 @@ op
 let idd = -i(vdd)
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
-print idd*1e6 v(outp) v(outn) v(inp) v(xdut.d1p) v(xdut.tail) v(xdut.xp) v(xdut.cmo) v(ib) v(xdut.cg) v(xdut.pb) v(xdut.cmb)
+print idd*1e6 v(outp) v(outn) v(inp) v(xdut.d1p) v(xdut.tail) v(xdut.xp) v(xdut.cmo) v(ib) v(xdut.cg) v(xdut.gz) v(xdut.cmb)
 print @n.xdut.xt.nsg13_lv_pmos[ids] @n.xdut.xm2p.nsg13_lv_nmos[ids] @n.xdut.xm1p.nsg13_lv_pmos[gm]
 print @n.xdut.xt.nsg13_lv_pmos[vds] @n.xdut.xt.nsg13_lv_pmos[vdss] @n.xdut.xm1p.nsg13_lv_pmos[vds] @n.xdut.xm1p.nsg13_lv_pmos[vdss]
 print @n.xdut.xm2p.nsg13_lv_nmos[vds] @n.xdut.xm2p.nsg13_lv_nmos[vdss] @n.xdut.xm4p.nsg13_lv_pmos[vds] @n.xdut.xm4p.nsg13_lv_pmos[vdss]

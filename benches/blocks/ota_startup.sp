@@ -11,11 +11,11 @@ IREF vbr nref 10u
 XBR nref nref 0 0 sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 XBO ib nref 0 0 sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
-* integrator, 12.8 pF, 3 MHz code
+* integrator, 11.97 pF, 3 MHz code
 XRIP vref vgp 0 rppd w=2u l=25.2u
 XRIN vref vgn 0 rppd w=2u l=25.2u
-XCIP outn vgp cap_cmim w=92.4u l=92.4u
-XCIN outp vgn cap_cmim w=92.4u l=92.4u
+XCIP outn vgp cap_cmim w=89.33u l=89.33u
+XCIN outp vgn cap_cmim w=89.33u l=89.33u
 XRDP outn vgp 0 rppd w=2u l=13.7u
 XRDN outp vgn 0 rppd w=2u l=13.7u
 Cw1 vgp 0 0.3p  ; cparasitic wiring and array switch junctions
