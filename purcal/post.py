@@ -198,12 +198,12 @@ IM3_TONES_HZ = (700e3, 800e3)
 IM3_WINDOW_S = (12e-6, 10e-6)
 
 
-def im3_figures(folder):
+def im3_figures(folder, window=IM3_WINDOW_S):
     data = read_wrdata(folder / "im3.txt")
     time = data.scale
-    start, length = IM3_WINDOW_S
-    window = (time >= start) & (time <= start + length)
-    if not np.any(window) or np.min(data["done_level"][window]) < 0.5:
+    start, length = window
+    inside = (time >= start) & (time <= start + length)
+    if not np.any(inside) or np.min(data["done_level"][inside]) < 0.5:
         raise ValueError(f"{data.path}: CAL_DONE is not high through the window")
     _print("im3_dbc", measure.im3_dbc(time, data["vout"], start, length, *IM3_TONES_HZ))
 

@@ -2,8 +2,10 @@ Design runs
 ===========
 
 These runs back the design review and the design notes. None of them is judged by a row.
-Each is run from the project's root after ``make corners logic``, and each figure below is on
-the schematic.
+Each is run from the project's root after ``make corners logic``. A figure is on the
+schematic capbank unless its section names the extracted array. Filter cutoffs and noise in
+every section before the last were read at .ac operating points that left the OTAs starved
+(doc/design_notes.rst), and are kept as the record of their time.
 
 Benches in runs/design.toml run through the sign-off command at one corner::
 
@@ -19,17 +21,17 @@ Filter bench at the three corners
 ``signoff sim signoff/purcal.toml filter --corner C --samples 0``. The wall time is for one
 run with one other ngspice run beside it on two cores.
 
-=========  ====  =============  =============  ==========  ========  ======  ======  ======
-Corner     Code  2.2 MHz code   280 kHz code   Code 48     Noise     Power   Ron/R   Time
+=========  ====  =============  =============  ==========  ========  ======  =========  ======
+Corner     Code  2.2 MHz code   280 kHz code   Code 48     Noise     Power   Ron/R      Time
                  error          error          uncal.                        rep./fil.
-=========  ====  =============  =============  ==========  ========  ======  ======  ======
-ss_cold    8     -1.35 %        -1.60 %        -18.3 %     80.1 uV   4.66    1.21 %  222 s
+=========  ====  =============  =============  ==========  ========  ======  =========  ======
+ss_cold    8     -1.35 %        -1.60 %        -18.3 %     80.1 uV   4.66    1.21 %     222 s
                                                                      mW      1.28 %
-tt         45    -0.27 %        -0.28 %        -1.53 %     87.1 uV   6.19    0.82 %  229 s
+tt         45    -0.27 %        -0.28 %        -1.53 %     87.1 uV   6.19    0.82 %     229 s
                                                                      mW      0.82 %
-ff_hot     89    +1.47 %        +1.66 %        +19.4 %     94.9 uV   7.74    0.84 %  229 s
+ff_hot     89    +1.47 %        +1.66 %        +19.4 %     94.9 uV   7.74    0.84 %     229 s
                                                                      mW      0.82 %
-=========  ====  =============  =============  ==========  ========  ======  ======  ======
+=========  ====  =============  =============  ==========  ========  ======  =========  ======
 
 With 10 mismatch samples at ff_hot (``--samples 10 -j 2``, 1290 s for 11 runs) the code
 ranged from 86 to 91, the 2.2 MHz error from +0.47 to +2.52 % (sigma 0.58 %) and the 280 kHz
@@ -161,3 +163,113 @@ ss_cold    8     276.6 kHz       276.7 kHz
 tt         45    279.3 kHz       280.7 kHz
 ff_hot     116   259.4 kHz       262.0 kHz
 =========  ====  ==============  ==============
+
+Crossings (crossings.toml)
+--------------------------
+
+``signoff sim runs/crossings.toml BENCH --corner C --samples 0 -j 1`` runs the sign-off's
+benches at three corners outside the five: ff_hot_lowv (ff, 1.08 V, 105 C, bcs), ss_cold_bcs
+(ss, 1.08 V, -40 C, bcs) and sf_hot_wcs (sf, 1.08 V, 105 C, wcs). Schematic capbank, with the
+OTA, replica and section order of this revision.
+
+=============  ==============  ============  ============  ================
+Corner         pm, lowest      cm_pm         ea_pm         startup error
+=============  ==============  ============  ============  ================
+ff_hot_lowv    70.1 deg        64.3 deg      72.8 deg      12.0 mV
+ss_cold_bcs    67.6 deg        73.2 deg      65.0 deg      0.04 mV
+sf_hot_wcs     71.8 deg        75.0 deg      70.3 deg      7.2 mV
+=============  ==============  ============  ============  ================
+
+Every row holds there. The filter and im3 benches were run at the same crossings on the
+extracted array, with the trim at 1.379 pF and the .ac operating points from rest:
+
+=============  ====  ===========  ===========  ========  ==========
+Corner         Code  2.2 MHz      280 kHz      Noise     IM3
+=============  ====  ===========  ===========  ========  ==========
+ff_hot_lowv    77    +0.66 %      +1.01 %      77.8 uV   -82.4 dBc
+ss_cold_bcs    80    +1.69 %      +2.12 %      60.6 uV   -102.8 dBc
+sf_hot_wcs     12    +0.21 %      -0.17 %      83.1 uV   -85.9 dBc
+=============  ====  ===========  ===========  ========  ==========
+
+Every row holds there too. The 280 kHz code at ss_cold_bcs is outside the 2 % of the stretch
+row, which CI's corners do not include.
+
+Replica node by small signal (replica_ac)
+-----------------------------------------
+
+``signoff sim runs/design.toml replica_ac --corner C`` holds the replica node at 0.2 V,
+mid-ramp, with the reset open and the mirror steered to it, and reads its capacitance at
+1 MHz at nine codes, against the capbank's own capacitance in its filter use. The charge-run
+method of replica_cap overstates the slope at high codes, where the 0.5 pF step moves the
+replica by only a few millivolts.
+
+Extra capacitance of the replica node over the capbank, pF:
+
+===============================  ========  ========  ========  ========
+Case                             code 0    code 48   code 127  slope
+===============================  ========  ========  ========  ========
+schematic, no dummies, tt        0.603     0.735     0.955     2.8 fF
+schematic, dummies 1.65x, tt     1.506     1.506     1.512     0.0 fF
+schematic, dummies, ss_cold      1.397     1.400     1.409     0.1 fF
+schematic, dummies, ff_hot       1.556     1.556     1.558     0.0 fF
+extracted, dummies, preset, tt   1.596     1.601     1.610     0.1 fF
+extracted, ss_cold               1.488     1.497     1.514     0.2 fF
+===============================  ========  ========  ========  ========
+
+Finding 6 asked for the replica within 0.4 % of the capbank over the codes; the extracted
+array holds 14 fF at tt and 26 fF at ss_cold, 0.06 and 0.1 % of the node. The trim is the
+extracted tt figure plus half a unit, 1.645 pF. The extra capacitance is MOS and junction
+capacitance that does not follow the MIM corner, while the trim is a MIM and does, which is
+the largest systematic term left (doc/design.rst).
+
+Random terms of the calibrated cutoff (residual)
+------------------------------------------------
+
+``signoff sim runs/design.toml res_NAME --corner tt --samples 30 -j 2`` runs each block alone
+with the kit's mismatch, 30 fixed-seed samples.
+
+=================================  =================  ==================  ==================
+Term                               Deck               Sigma               Cutoff, sigma
+=================================  =================  ==================  ==================
+comparator offset, first latch     comparator.sp      2.7 mV              0.68 %
+comparator offset, 8 um2 latch     comparator.sp      1.5 mV              0.38 %
+pair
+mirror ratio                       mirror.sp          0.10 %              0.10 %
+replica branch R x replica C       rc.sp              0.064 %             0.064 %
+filter at a held code (the four    filter_fixed.sp    0.08 %              0.08 %
+integrators and their arrays)
+=================================  =================  ==================  ==================
+
+The comparator sigmas leave out one sample (the same seed in both runs) whose output was
+high at the first latch of the ramp, which reads as the ramp's start and not as an offset.
+The four terms add in quadrature to 0.71 % with the first latch pair, as the 30-sample run
+at tt of the last review found (0.70 %), and to 0.41 % with the larger one.
+
+rc.sp first read R at the replica's mid-ramp bias of 0.2 V, where the operating point falls
+back on ngspice's transient operating point. That point read R 2.5 % low at tt (34.91
+against 35.82 kOhm) and the R x C sigma as 0.17 %. R is now read with the switch side at
+0 V, where Newton converges, and C at 0.2 V as before.
+
+Filter bench, split, extracted capbank
+--------------------------------------
+
+``signoff sim signoff/purcal.toml filter --corner C --samples 0 -j 1``, extracted capbank,
+operating points of .ac and .noise from rest at the full supply, trim 1.379 pF. About 4 to
+4.5 minutes a run with six other runs beside it.
+
+=========  ====  ============  ============  ==============  ========  ========
+Corner     Code  2.2 MHz       280 kHz       Uncalibrated    Noise     Power
+=========  ====  ============  ============  ==============  ========  ========
+tt         44    +0.01 %       +0.10 %       -2.10 %         70.9 uV   6.30 mW
+ss_cold    17    -0.90 %       -0.97 %       -18.6 %         65.2 uV   5.19 mW
+ff_hot     79    +0.14 %       +0.62 %       +18.2 %         77.3 uV   7.34 mW
+ss_hot     10    +1.70 %       +1.12 %       -20.8 %         83.7 uV   5.34 mW
+ff_cold    18    -0.95 %       -0.83 %       -18.0 %         64.1 uV   7.46 mW
+=========  ====  ============  ============  ==============  ========  ========
+
+With the first trim (1.645 pF) and the same operating points the cutoffs were -1.66 and
+-1.64 % at tt, -2.84 and -2.91 % at ss_cold, -1.26 and -0.85 % at ff_hot, -0.52 and -1.02 %
+at ss_hot and -2.88 and -2.77 % at ff_cold. Before that, the .ac and .noise operating
+points came from optran with a source ramp, which left IBIAS at 0.165 V and the OTAs
+starved. The 2.2 MHz code then read 0.7 to 1.9 % above the 280 kHz code, and the noise 5 to
+12 uVrms high (79.1 against 70.9 uVrms at tt).
