@@ -4,13 +4,14 @@ BUILD := build
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all test clean corners deps calibrate
+.PHONY: all test clean corners deps calibrate results
 all: corners
 
 include $(wildcard mk/*.mk)
 
 # ngspice start-up file and corner headers for design-time decks
-corners: $(BUILD)/spice/.spiceinit $(BUILD)/corners/tt.spice $(BUILD)/corners/ss_cold.spice $(BUILD)/corners/ff_hot.spice
+corners: $(BUILD)/spice/.spiceinit $(BUILD)/corners/tt.spice $(BUILD)/corners/ss_cold.spice $(BUILD)/corners/ff_hot.spice \
+	$(BUILD)/corners/ss_hot.spice $(BUILD)/corners/ff_cold.spice
 
 $(BUILD)/spice/.spiceinit:
 	@mkdir -p $(@D)
@@ -23,7 +24,7 @@ $(BUILD)/corners/%.spice: mk/corners.txt
 
 # Python packages that the measurements and tests import
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
 
 test: deps corners logic gmid
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +35,11 @@ calibrate: deps corners logic
 		> $(BUILD)/calibrate.log 2>&1 || { cat $(BUILD)/calibrate.log; exit 1; }
 	@cat $(BUILD)/calibrate.log
 	@tr ',' '\n' < $(BUILD)/calibrate.log | sed -n 's/^ *\(code\|fc_2m2_hz\|fc_280k_hz\)=/\1 = /p'
+
+# README results, from the folders that the last whole sign-off left (.ci/run or signoff run)
+results:
+	$(PYTHON) -m purcal.results README.md $(BUILD)/signoff/purcal $(BUILD)/signoff/capbank \
+		--corners tt,ss_cold,ff_hot,ss_hot,ff_cold
 
 clean:
 	rm -rf $(BUILD)
