@@ -7,8 +7,8 @@ resistor code (FSEL) sets the cutoff, f(n) = 280 kHz x (1 + 12n/77), and a 7-bit
 code (CCODE), found by an on-chip loop, cancels the spread of the RC product. Everything runs
 from one supply of 1.08 to 1.32 V, from -40 to 105 C.
 
-Every figure below names its bench and corner, and all of them are on the schematic. No block
-is drawn yet.
+Every figure below names its bench and corner, and says whether the capbank in it was the
+schematic or the extracted array. The capbank is the one drawn block.
 
 Signal path
 -----------
@@ -25,12 +25,26 @@ The binary branches have their own far-end pin (ABIN). The filter ties it to the
 input. The replica ties it to its branch node, because with that end at VSS the off switches
 leak 8.7 nA/um at ff_hot and make the replica's resistance 7 % lower than the filter's.
 
-The capbank holds a fixed plate of 12.15 pF and 127 units of 67.2 fF, switched on the
-virtual-ground side by NMOS switches of 1.6 um per unit at L = 0.13 um. Code 48 with the trim
-is the nominal 16 pF, and the range runs from 12.8 to 21.33 pF. L = 0.13 um has twice the Ron
-of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um), and
-that leakage matters in the replica (see below). Ron x C is 0.38 ns for every bit at
-ss_cold.
+The capbank holds a fixed plate of 10.19 pF in four pieces and 127 units of 84 fF, switched
+on the virtual-ground side by NMOS switches of 2.0 um per unit at L = 0.13 um. Drawn, each
+unit's bit line adds about 6 fF, so the extracted array steps 90.2 fF from 10.34 pF at tt
+(capdnl). The replica, the array plus its node's own 1.60 pF, covers an RC product from 0.68
+to 1.34 of nominal, and nominal sits near code 46. With the 1.379 pF trim the filter's
+integrating capacitance runs from 11.71 to 23.18 pF. The first range, 0.75 to 1.25, railed
+at code 0 at ss_hot, where the RC product is 1.26 of nominal. L = 0.13 um has twice the Ron
+of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um). Ron x C
+is 0.38 ns a bit at ss_cold on the schematic and about 0.41 ns drawn.
+
+Every MIM has its Metal5 bottom plate on the common node and its top plate on the switch side,
+so the replica, which holds the common node at VSS, never charges the bottom plates'
+substrate capacitance. The units sit in common-centroid order, and Metal1 strips tied to the
+common node run under the bit lines so that their capacitance counts alike in the filter and
+the replica. The extracted array's largest step error is 0.35 LSB over four corners with
+mismatch (capdnl, 10 samples), set by coupling between bit lines.
+
+The filter runs the high-Q biquad first. With the low-Q one first, its noise reached the
+output through the Q = 1.307 section's 3 dB of peaking, and the input noise was 97 to
+104 uVrms at ss_hot. It is 83.7 uVrms there now (filter bench, ss_hot, extracted array).
 
 Each integrating capacitor (capbank and trim) has a 58 Ohm rppd in series on the output
 side. The OTAs' finite bandwidth raises the cutoff through Q enhancement of the Q = 1.307
@@ -54,24 +68,26 @@ is dropped by a 4 kOhm rppd to about the first-stage output level. Without it th
 mode sat 21 mV below VREF.
 
 The Miller capacitor is 3.75 pF a side. Its zero sits below the loop crossover, so the
-crossover follows gm1 x gm2 x Rz. With an rppd alone the crossover spread 2:1 over the
-corners and the phase margin at 21.33 pF fell to 55.6 degrees. The nulling resistor is
-therefore a triode NMOS (gate one diode above a replica of the second-stage gate) in series
-with a 370 Ohm rppd. The NMOS part falls where gm rises, which holds the crossover between
-about 90 and 120 MHz in the filter at every corner (loop bench).
+crossover follows gm1 x gm2 x Rz. The output sources mirror the bias diode directly at
+L = 1 um, so the second stage runs at 360 to 370 uA at every corner, and the nulling resistor
+is a 15/0.5 um triode NMOS whose gate sits one diode above a replica of the second-stage gate.
+Its resistance rises with temperature where gm falls, which holds the crossover between 84
+and 132 MHz in the filter at every corner (loop bench). Fed through a chain of L = 0.5 um
+mirrors and with a share of rppd in the nulling resistor, the crossover reached 196 MHz and
+the margin 55.7 degrees at ff_cold.
 
-==========================================  =========  =========  =========
-OTA in the filter (schematic)               ss_cold    tt         ff_hot
-==========================================  =========  =========  =========
-lowest phase margin, codes 0 and 127 (deg)  71.9       70.8       68.4
-lowest common-mode phase margin (deg)       79.7       75.7       64.2
-output common-mode error after start-up     2.0        2.8        10.7
-(mV)
-==========================================  =========  =========  =========
+=====================================  =======  =======  =======  =======  =======
+OTA in the filter (schematic)          tt       ss_cold  ff_hot   ss_hot   ff_cold
+=====================================  =======  =======  =======  =======  =======
+lowest phase margin, code 0 (deg)      76.3     75.7     75.6     77.9     74.4
+lowest phase margin, code 127 (deg)    70.5     70.2     69.2     72.5     68.8
+lowest common-mode margin (deg)        76.4     80.7     64.9     75.6     82.0
+output CM error after start-up (mV)    2.5      2.65     12.1     6.27     0.88
+=====================================  =======  =======  =======  =======  =======
 
 The phase margins come from the loop and cmloop benches at FSEL 63, and the common-mode
-error from the start-up bench. The lowest phase margin is the output OTA's (biquad 2,
-integrator 2) at capacitor code 127, at every corner.
+error from the start-up bench. The lowest margin is the output OTA's (biquad 2, integrator 2)
+at capacitor code 127, at every corner.
 
 Calibration
 -----------
@@ -90,14 +106,20 @@ the calibrated product. A 10 pF capacitor from the amplifier's output to VDD mak
 pole dominant, and the loop crosses near 1 MHz with 62 to 71 degrees of phase margin (ealoop).
 
 The replica node carries capacitance that the filter's integrators do not see (comparator
-input, switch junctions on the switch side, mirror, reset switch, wiring). The integrators'
-trim is that amount plus half a unit, 0.652 pF, so the search rounds instead of truncating.
-The extra capacitance, 0.618 pF at code 48, was measured at tt from charge runs with 0.5 pF
-added (runs/replica_cap, with the capbank's first fixed plate). The same deck on the design
-as it stands reads 0.530 pF, so the method itself is uncertain by about 0.1 pF, 0.6 % of the
-cutoff. It grows by about 2 to 3 fF a unit with the code, because the
-switched-in units' switch junctions charge with the replica but sit at the virtual ground in
-the filter.
+input, switch junctions and channels on the switch side, mirror, reset and preset switches,
+wiring). Each on switch adds its channel and drain junction, which grew the node by 2.8 fF a
+unit with the code. Each bit therefore has a shorted NMOS dummy of 1.65 times its switch's
+width, driven on while its switch is off, and the node's own capacitance is then flat within
+14 fF over the codes on the extracted array (runs/replica_ac). The integrators' trim is that
+amount at tt plus half a unit, so the search rounds instead of truncating, less 0.27 pF
+(1.379 pF in all). Without that last part the calibrated cutoff read 1.65 % low at tt at
+both codes, a systematic term whose split is given below.
+
+In the first half of each reset period every bit is closed and a PMOS pulls the replica to
+VDD, then the trial code opens the off bits and the reset holds the replica at VSS until the
+charge. The off units thus keep their switch-side plates near VDD - VTN. Left at VSS they
+leaked 3.9 % of the charge out of the replica at code 0 at ff_hot. Now a short leak flows the
+other way while the replica is near VSS.
 
 The replica code changes on the falling clock edge in the middle of the reset period. The
 switches of the bits being cleared then open while the reset switch (5/0.13 um, 145 Ohm at
@@ -149,31 +171,64 @@ margin at ss_cold is thin (31 mV) and holds only because the replica stops at ab
 The rarray switches use L = 0.26 um, which gives the lowest Ron for a given width at ss_cold of the
 lengths swept. The capbank switches use L = 0.13 um for the leakage reason above.
 
-Results at the three corners
-----------------------------
+Calibration residual
+--------------------
 
-All from the filter bench (``signoff sim signoff/purcal.toml filter --corner C --samples 0``),
-on the schematic, without mismatch.
+The calibrated cutoff error splits into the terms below. Each systematic term was taken on
+its own by the run named, and each random term by 30 mismatch samples of its block alone at
+tt (runs/residual). Percent of cutoff at the 2.2 MHz code.
 
-=================================  =========  =========  =========  ==========
-Figure                             ss_cold    tt         ff_hot     Limit
-=================================  =========  =========  =========  ==========
-code read back                     8          45         89
-cutoff error, 2.2 MHz code (%)     -1.35      -0.27      +1.47      +-4
-cutoff error, 280 kHz code (%)     -1.60      -0.28      +1.66      +-4
-uncalibrated error, code 48 (%)    -18.3      -1.53      +19.4      reported
-attenuation at 8 MHz (dB)          46.2       45.7       45.0       >= 35
-input noise, 20 kHz-2.2 MHz (uV)   80.1       87.1       94.9       <= 100
-supply power (mW)                  4.66       6.19       7.74       <= 8 (tt)
-Ron/R, replica branch (%)          1.21       0.82       0.84
-Ron/R, filter input branch (%)     1.28       0.82       0.82
-=================================  =========  =========  =========  ==========
+=====================================  =============  ==================================
+Term                                   Size           Run
+=====================================  =============  ==================================
+replica capacitance against code       +-0.05 %       replica_ac, extracted, tt and
+                                                      ss_cold (flat within 26 fF)
+trim: MIM against the node's MOS       about -1.0 %   replica_ac, schematic, five corners
+capacitance                            (ss_cold) to   (trim x 1.1 or 0.9 against the
+                                       +1.2 %         node, both at the corner's code)
+                                       (ff_hot)
+leakage into the off units             -0.7 % to      preset deck at ff_hot, code 85
+                                       +0.9 %         and 0 against 127
+rounding                               +-0.27 %       half a unit at code 46
+mirror ratio, systematic               +0.1 %         res_mirror, tt, no mismatch
+                                                      (-0.11 % of current)
+filter below 1/(2 pi R C) at a held    -1.0 %         filter bench, tt, code 48
+code (OTA gain and bandwidth, phase                   uncalibrated, against R of
+lead, wiring)                                         res_rc and C of capdnl + trim
+replica against its static figures     within         code 44 found, 43.5 from R,
+                                       rounding       node, mirror and 8 periods
+not yet split                          about -0.5 %   tt, before the trim's last
+                                                      0.27 pF; open
+OTA bandwidth and phase lead           -0.1 %         filter_fixed, tt, code 48,
+                                                      FSEL 44 against FSEL 0
+280 kHz against 2.2 MHz code after     -0.58 to       filter bench, five corners,
+calibration                            +0.48 %        extracted
+comparator offset (sigma)              0.38 %         res_comparator (1.5 mV)
+mirror ratio (sigma)                   0.10 %         res_mirror
+replica R x C (sigma)                  0.064 %        res_rc
+four integrators and arrays (sigma)    0.08 %         res_filter, held code
+random, in quadrature (sigma)          0.41 %
+=====================================  =============  ==================================
 
-The corners spread the calibrated cutoff over 3 %, from -1.6 % at ss_cold to +1.7 % at
-ff_hot, at both codes alike. Two causes are known. At ff_hot the replica's off capbank
-switches still leak 1.7 nA/um from the replica node into the off units, so the replica looks
-larger and the search stops low (runs/replica_cap shows the charge 2.9 % short at code 0 and
-2.4 % short at code 48). The replica node's extra capacitance also moves with the corner.
-Both are open. Wider capbank switches make both worse (runs/switch_width moves the ff_hot
-code from 89 to 81 and the cutoff by +3.7 %), so the drawn capbank must be measured on the
-replica node after extraction before the trim is final.
+The comparator was the largest random term, 2.7 mV (0.68 %) with its first 1.04 um2 latch
+pair, whose offset the preamplifier's gain of about 3 divides only a little. The latch pair is
+now 8 um2. The largest systematic term is the trim, because the replica node's extra
+capacitance is MOS and junction capacitance while the trim is a MIM that moves 10 % with the
+MIM corner. The comparator's delay does not enter, because the replica is held still from the
+end of the charge to the latch. The comparator's offset sigma leaves out one sample whose
+output was high at the first latch.
+
+A gap of 0.7 to 1.9 % between the two cutoff codes after calibration came from the bench,
+not the circuit. The .ac and .noise operating points were taken by optran with a source
+ramp, which left IBIAS at 0.165 V and the OTAs starved. From rest at the full supply the two
+codes sit within 0.6 % of each other at every corner, as the held-code run said.
+
+Results
+-------
+
+The README's results table is written by ``make results`` from the spec table of the last
+whole sign-off. Without mismatch, the split filter bench on the extracted array puts the
+calibrated cutoff at +0.01 % (2.2 MHz code) and +0.10 % (280 kHz code) at tt, and within
+-0.97 % (ss_cold) to +1.70 % (ss_hot) over the five corners. Cold corners read low and hot
+ones high at both codes. The MIM trim against the replica node's MOS capacitance and the off
+units' leakage at 105 C are the known parts of that spread (table above).

@@ -137,3 +137,78 @@ plan.
      - The cutoff rows must run with the extracted capbank, mismatch kept, for the replica
        and all eight filter arrays, with the trim set from that extraction
      - Not built yet, because the capbank is not drawn. Listed in signoff/pending
+
+Review of the first landing
+---------------------------
+
+The landed schematic was run at the crossings of the specification's ranges and with 30
+mismatch samples at tt. Two crossings broke rows, so ss_hot and ff_cold became corners of the
+locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - L1
+     - ss, 1.08 V, 105 C, wcs: RC at 1.26 of nominal, the search rails at code 0
+     - 84 fF units and a 10.19 pF fixed plate, 0.68 to 1.34 of nominal RC on the extracted
+       array
+     - Rows code_margin (every corner) and code_margin_samples. Filter bench at ss_hot,
+       extracted: code 10
+   * - L2
+     - Noise 103.8 uVrms at ss_hot
+     - High-Q section first
+     - Noise row at ss_hot: 83.7 uVrms (filter bench, extracted, operating point from
+       rest at the full supply)
+   * - L3
+     - Output OTA 55.9 degrees at ff_cold, crossover near 200 MHz
+     - Output sources mirrored straight from the bias diode, nulling resistor a triode NMOS
+       alone
+     - Loop bench: lowest 68.4 degrees at ff_cold and code 127, 68.4 to 86.8 over the five
+       corners and both codes (trim 1.379 pF)
+   * - L4
+     - Calibrated error follows the code (replica switch capacitance, off-switch leakage)
+     - Channel dummies on the replica node, replica preset to VDD before the trial code
+     - runs/replica_ac: node flat within 14 fF over the codes, extracted, tt. The residual
+       table of doc/design.rst. The trim's MIM corner against the node's MOS capacitance
+       is left, about -1.0 to +1.2 %
+   * - L5
+     - Cutoff sigma 0.70 % over 30 samples at tt
+     - Comparator latch pair from 1.04 to 8 um2
+     - runs/residual: comparator offset sigma 2.7 to 1.5 mV, random terms in quadrature
+       0.71 to 0.41 % (R x C term re-read at a converged operating point)
+   * - L6
+     - About 285 core-minutes for the sign-off
+     - Filter and im3 benches split into a calibration netlist and a filter netlist (same
+       seeds, same element order for shared devices); the code nets' load as one device a
+       bit; xtrtol=7; loop and cmloop straight to their transient operating point. No CI
+       bench keeps the whole circuit calibrating in one transient (signoff/pending)
+     - runs/filter_split: same code and cutoffs as the whole-circuit deck at the five
+       corners. The sum that .ci/run prints
+   * - L7
+     - im3 at ss_cold converged or not by element order; first operating point only by the
+       transient fallback
+     - Capbank switch nodes float at 0 V supply; rshunt=1e12 in the whole-circuit benches,
+       which share benches/stimulus.sp
+     - im3 at ss_cold with the shared file: -102.8 dBc, code 8, first operating point by gmin
+       stepping
+   * - L8
+     - Findings 6, 9, 11 not shown on the circuit
+     - See below
+     - Finding 6: runs/replica_ac (above). Finding 9: not separated from the phase lead.
+       Finding 11: the replica is preset and reset before every trial, so no unit keeps an
+       earlier step's charge; two searches to one code by different paths were not run
+   * - L9
+     - One cap_cmim per bit, no match with a drawn array in LVS
+     - cells/capbank.sp is the array as drawn, one instance a unit, dummies on one net
+     - signoff run signoff/capbank.toml: DRC 0, LVS match, dnl 0.35 LSB at most with
+       mismatch; planted wrong-bit fault fails lvs
+   * - S2
+     - The replica's switch-side capacitance, schematic against extracted
+     - Cutoff rows on the extracted array, trim from it
+     - replica_ac: 1.506 pF schematic, 1.601 pF extracted at tt and code 48. Every bench of
+       signoff/purcal.toml simulates the extracted capbank
