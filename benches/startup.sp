@@ -1,4 +1,5 @@
-* startup: power-up of the whole circuit with every OTA output held at the supply
+* startup: power-up of the whole circuit with every OTA output held at the supply, then its
+* calibration in the same transient, the logic acting from power-up to CAL_DONE
 .include circuit.sp
 .include stimulus.sp
 .param thold=1.5u
@@ -59,13 +60,25 @@ XL8 xdut.xfil.xb2.xi2.xa.d1n holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xfil.mp) v(xdut.xfil.mn) v(vref) v(vdd)
+save v(outp) v(outn) v(xdut.xfil.mp) v(xdut.xfil.mn) v(vref) v(vdd) v(cal_done)
++ v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
 * With a code model in the circuit ngspice lowers trtol from SPICE's 7 to 1, and xtrtol puts
 * it back (fewer time points, the same levels at tt)
 set xtrtol=7
-tran 2n 4u
+
+* CAL_DONE rises and the filter takes its code 112 clock periods after the reset release,
+* at 8.96 us. The run ends 0.64 us later, where the levels are read.
+tran 5n 9.6u
 let mp = v(xdut.xfil.mp)
 let mn = v(xdut.xfil.mn)
-wrdata startup.txt outp outn mp mn vref vdd
+let done = v(cal_done)
+let k0 = v(ccode0)
+let k1 = v(ccode1)
+let k2 = v(ccode2)
+let k3 = v(ccode3)
+let k4 = v(ccode4)
+let k5 = v(ccode5)
+let k6 = v(ccode6)
+wrdata startup.txt outp outn mp mn vref vdd done k0 k1 k2 k3 k4 k5 k6
 .endc
 .end

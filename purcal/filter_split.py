@@ -10,8 +10,8 @@ from purcal import post
 from purcal.spicedata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CODE_BITS = 7
-CODE_MAX = 2**CODE_BITS - 1
+CODE_BITS = post.CODE_BITS
+CODE_MAX = post.CODE_MAX
 NOMINAL_CODE = 48
 CAPBANKS = 8
 
@@ -19,9 +19,8 @@ CAPBANKS = 8
 CALIBRATION_STOP = "9.6u"
 POWER_WINDOW = ("9.1u", "9.6u")
 
-# The filter deck's power-up: supply ramp, then the window of its supply current
+# The im3 deck's supply ramp; the filter deck holds its supplies constant
 RAMP = "0.5u"
-SETTLE = ("1u", "1.5u")
 OPERATING_POINT = ("20n", "3u")
 
 _ERROR = re.compile(
@@ -288,15 +287,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* supply current of the filter at its code, powered up from 0 V as in the other benches
-save i(vddf) i(vdd)
-tran 5n {SETTLE[1]}
-meas tran ivddf avg i(vddf) from={SETTLE[0]} to={SETTLE[1]}
-meas tran ivdd avg i(vdd) from={SETTLE[0]} to={SETTLE[1]}
-let p_filter_mw = -ivddf*supply*1000
-let p_rest_mw = -ivdd*supply*1000
-print p_filter_mw p_rest_mw
-
 * No operating point at the full supply converges by Newton, gmin or source stepping, and
 * ngspice's transient fallback takes the supply ramp's value at time zero, 0 V. So the
 * supplies are made constant, and each operating point is a transient from rest at the full
@@ -306,8 +296,13 @@ alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
 optran 0 0 0 {OPERATING_POINT[0]} {OPERATING_POINT[1]} 0
 
-* 2.2 MHz code, every node saved from here, since .noise refuses a save list
-delete all
+* supply currents at the operating point, where the filter draws DC alone
+op
+let p_filter_mw = -i(vddf)*supply*1000
+let p_rest_mw = -i(vdd)*supply*1000
+print p_filter_mw p_rest_mw
+
+* 2.2 MHz code, every node saved
 ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)
 let ron_branch = abs((v(xfil.xb1.xrip.nf) - v(xfil.xb1.s1p))/(v(inp) - v(xfil.xb1.xrip.nf)))
@@ -415,11 +410,7 @@ def read_code(value, where):
     return int(round(value))
 
 
-def code_margin(code):
-    """Codes between the code and the nearer rail."""
-    if not isinstance(code, int) or not 0 <= code <= CODE_MAX:
-        raise ValueError(f"code {code!r} is not an integer from 0 to {CODE_MAX}")
-    return min(code, CODE_MAX - code)
+code_margin = post.code_margin
 
 
 RESPONSES = ("ac_fsel44.txt", "ac_fsel0.txt", "ac_code48.txt")

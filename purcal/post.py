@@ -208,6 +208,30 @@ def im3_figures(folder, window=IM3_WINDOW_S):
     _print("im3_dbc", measure.im3_dbc(time, data["vout"], start, length, *IM3_TONES_HZ))
 
 
+# calibrated code
+
+CODE_BITS = 7
+CODE_MAX = 2**CODE_BITS - 1
+
+
+def code_margin(code):
+    """Codes between the code and the nearer rail."""
+    if not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+        raise ValueError(f"code {code!r} is not an integer from 0 to {CODE_MAX}")
+    return min(code, CODE_MAX - code)
+
+
+def final_code(data):
+    """The code on the pins k0 to k6 at the end of a run, and CAL_DONE there against the supply."""
+    supply = data["vdd"][-1]
+    done_level = data["done"][-1] / supply
+    if not done_level > 0.5:
+        raise ValueError(f"{data.path}: CAL_DONE is low at the end of the run, so the circuit did not "
+                         "calibrate")
+    code = sum(2**bit for bit in range(CODE_BITS) if data[f"k{bit}"][-1] > supply / 2)
+    return code, float(done_level)
+
+
 # start-up
 
 SETTLED_S = 100e-9
@@ -287,6 +311,12 @@ def startup_figures(folder):
     _print("out_diff_mv", out_diff * 1e3)
     _print("inner_cm_err_mv", inner_cm * 1e3)
     _print("inner_diff_mv", inner_diff * 1e3)
+
+    # the whole circuit's calibration, in the same transient
+    code, done_level = final_code(data)
+    _print("cal_done_level", done_level)
+    _print("code", code)
+    _print("code_margin", code_margin(code))
 
 
 BENCHES = {

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from purcal import filter_split, measure
+from purcal import filter_split, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "post"
@@ -75,6 +75,10 @@ def test_filter_deck_holds_the_code_read_back(tmp_path):
     assert deck.index("\nXDUT ") < deck.index("\nXFIL ")
     # operating points from rest at the full supply, without optran's source ramp
     assert re.findall(r"(?m)^optran .*$", deck) == ["optran 0 0 0 20n 3u 0"]
+    # power at the operating point, before the analyses
+    control = deck[deck.index(".control"):]
+    assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
+    assert "\ntran " not in control
 
 
 def test_filter_deck_refuses_a_code_out_of_range(tmp_path):
@@ -164,6 +168,8 @@ def test_calibration_deck_loads_the_code_nets(tmp_path):
 # results
 
 def test_code_margin_is_the_distance_to_the_nearer_rail():
+    # post's, which filter_split takes
+    assert filter_split.code_margin is post.code_margin
     assert [filter_split.code_margin(code) for code in (0, 8, 45, 63, 64, 100, 127)] == [
         0, 8, 45, 63, 63, 27, 0]
     for bad in (-1, 128, 45.0, "45", None):

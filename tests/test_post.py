@@ -227,6 +227,19 @@ def test_startup_levels(capsys):
     assert printed["out_diff_mv"] == pytest.approx([2.0], abs=0.01)
     assert printed["inner_cm_err_mv"] == pytest.approx([3.5], abs=0.01)
     assert printed["inner_diff_mv"] == pytest.approx([3.0], abs=0.01)
+    # the code that CAL_DONE brings, 45, not the 48 held before it
+    assert printed["cal_done_level"] == pytest.approx([1.0])
+    assert printed["code"] == [45.0]
+    assert printed["code_margin"] == [45.0]
+
+
+def test_startup_refuses_a_run_that_did_not_calibrate(tmp_path):
+    data = read_wrdata(CASES / "startup" / "startup.txt")
+    columns = {name: data[name] for name in data if name != "time"}
+    columns["done"] = np.zeros(data.scale.size)
+    write_wrdata(tmp_path / "startup.txt", "time", data.scale, columns)
+    with pytest.raises(ValueError, match="did not calibrate"):
+        post.startup_figures(tmp_path)
 
 
 def test_cases_match_their_generator(tmp_path):

@@ -49,8 +49,10 @@ NOISE_DENSITY = 60e-9
 # start-up: supply ramp, outputs held below VDD until the release, then settling
 RAMP_S = 0.5e-6
 RELEASE_S = 1.5e-6
-STARTUP_STOP_S = 4e-6
+STARTUP_STOP_S = 9.6e-6
 STARTUP_STEP_S = 5e-9
+STARTUP_DONE_S = 8.96e-6
+STARTUP_CODE = 45
 SUPPLY_V = 1.2
 SETTLING_S = 150e-9
 STARTUP_LEVELS = {
@@ -171,6 +173,12 @@ def startup_case(folder):
         columns[name] = np.where(time < RELEASE_S, held, settled + (held - settled) * decay)
     columns["vref"] = np.full(time.size, 0.4)
     columns["vdd"] = supply
+    # CAL_DONE and the filter's code, 48 until CAL_DONE rises
+    done = time >= STARTUP_DONE_S
+    columns["done"] = np.where(done, supply, 0.0)
+    for bit in range(7):
+        level = np.where(done, (STARTUP_CODE >> bit) & 1, (48 >> bit) & 1)
+        columns[f"k{bit}"] = level * supply
     write_wrdata(folder / "startup" / "startup.txt", "time", time, columns)
 
 
