@@ -11,15 +11,19 @@ XBIAS ibias vdd vdd vdd vdd ibea ibcmp ibmir vdd 0 bias
 XEA branch vref ga ibea vdd 0 afc_ea
 VINJ ga gate dc 0 ac 0
 IINJ 0 gate dc 0 ac 0
-XMIR gate branch rep chg chgb ibmir vdd 0 afc_mirror
+XMIR gate branch sense rep chg chgb ibmir vdd 0 afc_mirror
 
 * replica branch, every select pin low
 XRR 0 branch branch 0 0 0 0 0 0 vdd 0 rarray scale=1   ; idle branches across the branch node, as in the replica
 CPARBR branch 0 30f
 
-* comparator idle, its INN on the branch
+* sense branch, as in the calibration block
+XRS 0 sense sense 0 0 0 0 0 0 vdd 0 rarray scale=1
+CPARSN sense 0 30f
+
+* comparator idle, its INN on the sense branch
 VLAT lat 0 0
-XCMP rep branch lat cmp ibcmp vdd 0 afc_cmp
+XCMP rep sense lat cmp ibcmp vdd 0 afc_cmp
 CCMP cmp 0 5f
 
 * copy into the dump, replica held empty at code 127 as after reset

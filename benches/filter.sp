@@ -42,7 +42,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) i(vdd) v(vdd) v(cal_done) v(cal_sat)
 + v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
-+ v(xdut.xcal.branch) v(xdut.xcal.xrr.nf) v(xdut.xfil.xb1.xrip.nf) v(xdut.xfil.xb1.s1p)
++ v(xdut.xcal.branch) v(xdut.xcal.sense) v(xdut.xcal.xrs.nf) v(xdut.xfil.xb1.xrip.nf) v(xdut.xfil.xb1.s1p)
+* trtol 20, as in the filter bench's calibration deck (purcal/filter_split.py)
+set xtrtol=20
 tran 5n 9.6u
 
 * power over the end of the run, calibration done
@@ -50,9 +52,11 @@ meas tran ivdd avg i(vdd) from=9.1u to=9.6u
 meas tran done find v(cal_done) at=9.6u
 meas tran saturated find v(cal_sat) at=9.6u
 meas tran vbranch find v(xdut.xcal.branch) at=9.6u
-meas tran vbranch_r find v(xdut.xcal.xrr.nf) at=9.6u
+meas tran vsense find v(xdut.xcal.sense) at=9.6u
+meas tran vsense_r find v(xdut.xcal.xrs.nf) at=9.6u
 let p_mw = -ivdd*supply*1000
-let ron_r_replica = (vbranch - vbranch_r)/vbranch_r
+* Ron against R of the sense branch, which the replica is compared with
+let ron_r_replica = (vsense - vsense_r)/vsense_r
 let cal_done_level = done/supply
 let cal_sat_level = saturated/supply
 let branch_err_mv = (vbranch - 0.4)*1000

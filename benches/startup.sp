@@ -62,9 +62,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xfil.mp) v(xdut.xfil.mn) v(vref) v(vdd) v(cal_done)
 + v(ccode0) v(ccode1) v(ccode2) v(ccode3) v(ccode4) v(ccode5) v(ccode6)
-* With a code model in the circuit ngspice lowers trtol from SPICE's 7 to 1, and xtrtol puts
-* it back (fewer time points, the same levels at tt)
-set xtrtol=7
+* With a code model in the circuit ngspice lowers trtol from SPICE's 7 to 1. xtrtol sets it to
+* 20, as in the filter bench's calibration deck (purcal/filter_split.py).
+set xtrtol=20
 
 * CAL_DONE rises and the filter takes its code 112 clock periods after the reset release,
 * at 8.96 us. The run ends 0.64 us later, where the levels are read.

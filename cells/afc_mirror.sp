@@ -1,5 +1,5 @@
-* afc_mirror: cascoded PMOS drive and copy, copy steered between replica and dump
-.subckt afc_mirror GATE BRANCH REP CHG CHGB IB VDD VSS
+* afc_mirror: cascoded PMOS drive, sense copy and charge copy, charge copy steered between replica and dump
+.subckt afc_mirror GATE BRANCH SENSE REP CHG CHGB IB VDD VSS
 * Drive and copy run at about 0.3 V overdrive at ss_cold, so the drive gate stays low
 * enough for the error amplifier at ff_hot.
 
@@ -12,7 +12,16 @@ XMD2 D2 GATE D1 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u 
 XMD3 SD GATE D2 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u
 XMDC BRANCH IB SD VDD sg13_lv_pmos w=18u l=1u ng=2 as=2.61p ad=2.61p ps=21.5u pd=21.5u ; cascode
 
-* copy
+* sense copy into the comparator's reference branch
+* The comparator's input pair draws its channel charge from the node it compares against when
+* the replica swings past it. On BRANCH that charge upset the error amplifier's loop, whose
+* state then set the next trial's charge current by the last decision (runs/replica_path).
+XMS1 S1 GATE VDD VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u   ; equal to the drive and the copy
+XMS2 S2 GATE S1 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u
+XMS3 SS GATE S2 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u
+XMSC SENSE IB SS VDD sg13_lv_pmos w=18u l=1u ng=2 as=2.61p ad=2.61p ps=21.5u pd=21.5u ; cascode
+
+* charge copy
 XMC1 C1 GATE VDD VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u   ; equal to the drive
 XMC2 C2 GATE C1 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u
 XMC3 SC GATE C2 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u

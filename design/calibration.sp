@@ -26,8 +26,11 @@ XDN6 RN6 R6 VDD VSS sg13g2_inv_1
 
 * current reference: VREF across a fixed rarray branch
 XEA BRANCH VREF GATE IBEA VDD VSS afc_ea
-XMIR GATE BRANCH REP CHG CHGB IBMIR VDD VSS afc_mirror
+XMIR GATE BRANCH SENSE REP CHG CHGB IBMIR VDD VSS afc_mirror
 XRR VSS BRANCH BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1   ; idle branches across BRANCH, so their off switches see no voltage
+
+* sense branch: the mirror's sense copy into an equal resistor, the comparator's reference
+XRS VSS SENSE SENSE VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1     ; as the replica branch
 
 * replica capacitor, charged from the switch side
 XRC VSS REP RB0 RB1 RB2 RB3 RB4 RB5 RB6 VSS capbank
@@ -55,10 +58,13 @@ XMD6 REP RN6 REP VSS sg13_lv_nmos w=211.2u l=0.13u ng=8 as=38.3p ad=30.6p ps=267
 XMPRE REP PRB VDD VDD sg13_lv_pmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.6u pd=20.6u       ; about 1 mA, 24 pF to VDD in 20 ns
 XMRST REP RSTD VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u   ; 145 Ohm at ss_cold, ten time constants of 24 pF in the half period from the code change to the charge
 
-* decision against the branch voltage itself, so the error amplifier's offset and finite gain cancel
-XCMP REP BRANCH LAT CMP IBCMP VDD VSS afc_cmp
+* Decision against the sense branch, I x R from the same gate as the charge, so the error
+* amplifier's offset and finite gain cancel. The comparator's input charge lands on SENSE, which
+* settles through its own resistor and never reaches the error amplifier's loop.
+XCMP REP SENSE LAT CMP IBCMP VDD VSS afc_cmp
 
 * wiring
 CPARREP REP VSS 50f
 CPARBR BRANCH VSS 30f
+CPARSN SENSE VSS 30f
 .ends calibration

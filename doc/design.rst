@@ -29,8 +29,8 @@ The capbank holds a fixed plate of 10.19 pF in four pieces and 127 units of 84 f
 on the virtual-ground side by NMOS switches of 2.0 um per unit at L = 0.13 um. Drawn, each
 unit's bit line adds about 6 fF, so the extracted array steps 90.2 fF from 10.34 pF at tt
 (capdnl). The replica, the array plus its node's own 1.60 pF, covers an RC product from 0.68
-to 1.34 of nominal, and nominal sits near code 46. With the 1.379 pF trim the filter's
-integrating capacitance runs from 11.71 to 23.18 pF. The first range, 0.75 to 1.25, railed
+to 1.34 of nominal, and the search finds code 42 at tt. With the 1.560 pF trim the filter's
+integrating capacitance runs from 11.89 to 23.36 pF. The first range, 0.75 to 1.25, railed
 at code 0 at ss_hot, where the RC product is 1.26 of nominal. L = 0.13 um has twice the Ron
 of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um). Ron x C
 is 0.38 ns a bit at ss_cold on the schematic and about 0.41 ns drawn.
@@ -93,17 +93,24 @@ Calibration
 -----------
 
 The error amplifier (afc_ea, five transistors, PMOS input) forces VREF onto a fixed rarray
-branch through a cascoded PMOS drive (afc_mirror). A copy of that current, 11.3 uA at tt,
-charges the replica capbank from its switch side for eight periods of the 14.074 MHz clock,
-with its common plate at VSS. The comparator (afc_cmp: preamplifier, StrongARM latch, SR
-latch) then decides whether the replica voltage is above the branch voltage, and the search
-logic (rtl/afc_sar.sv) keeps or clears the bit under test.
+branch through a cascoded PMOS drive (afc_mirror). Two equal copies of that current, 11.3 uA
+at tt, come from the same gate. The charge copy charges the replica capbank from its switch
+side for eight periods of the 14.074 MHz clock, with its common plate at VSS. The sense copy
+runs into an rarray branch equal to the first (SENSE). The comparator (afc_cmp:
+preamplifier, StrongARM latch, SR latch) then decides whether the replica voltage is above
+SENSE, and the search logic (rtl/afc_sar.sv) keeps or clears the bit under test.
 
-The comparator takes the branch voltage itself, not VREF, as its reference. The error
+The comparator's reference is I x R from the same gate as the charge, not VREF. The error
 amplifier has only about 31 dB of gain, so the branch misses VREF by -4.8 mV at ss_cold and
-+4.0 mV at ff_hot (filter bench), and comparing against the branch cancels that error out of
-the calibrated product. A 10 pF capacitor from the amplifier's output to VDD makes its output
-pole dominant, and the loop crosses near 1 MHz with 62 to 71 degrees of phase margin (ealoop).
++4.0 mV at ff_hot (filter bench), and comparing against a copy of the branch cancels that
+error out of the calibrated product. A 10 pF capacitor from the amplifier's output to VDD
+makes its output pole dominant, and the loop crosses near 1 MHz with 62 to 71 degrees of phase
+margin (ealoop). The reference is a copy and not the branch itself because the comparator's
+input pair moves its channel charge onto its reference node whenever the replica swings past
+it. On the branch that charge upset the error amplifier's loop, which was still settling when
+the next charge began, so the charge current followed the last decision, 0.6 to 0.9 of a code
+step (review finding 11, runs/replica_path). SENSE settles through its own resistor within
+the step and holds two histories within 0.03 mV.
 
 The replica node carries capacitance that the filter's integrators do not see (comparator
 input, switch junctions and channels on the switch side, mirror, reset and preset switches,
@@ -111,9 +118,9 @@ wiring). Each on switch adds its channel and drain junction, which grew the node
 unit with the code. Each bit therefore has a shorted NMOS dummy of 1.65 times its switch's
 width, driven on while its switch is off, and the node's own capacitance is then flat within
 14 fF over the codes on the extracted array (runs/replica_ac). The integrators' trim is that
-amount at tt plus half a unit, so the search rounds instead of truncating, less 0.27 pF
-(1.379 pF in all). Without that last part the calibrated cutoff read 1.65 % low at tt at
-both codes, a systematic term whose split is given below.
+amount at tt plus half a unit, so the search rounds instead of truncating, less 0.085 pF
+(1.560 pF in all), which centres the calibrated cutoff at tt (-0.06 and +0.02 %, filter
+bench, extracted array, no mismatch). The systematic terms are split below.
 
 In the first half of each reset period every bit is closed and a PMOS pulls the replica to
 VDD, then the trial code opens the off bits and the reset holds the replica at VSS until the

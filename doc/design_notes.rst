@@ -214,3 +214,39 @@ Sign-off runs slowed each other
   With eight runs at once on eight cores, a filter run took 4.2 minutes against
   about 3 alone, and the whole sign-off summed 204 core-minutes before its
   faults. .ci/run now lets signoff run four at a time.
+
+Replica charge set by the last decision
+  Two trials of one code after different earlier trials (runs/replica_path, tt)
+  ended their charge 1.2 to 1.9 mV apart, 0.6 to 0.9 of a code step, against the
+  0.1 mV of review finding 11. The comparator compared the replica with BRANCH,
+  the error amplifier's own input. When the preset lifted the replica past
+  BRANCH after a trial that had ended below it, the comparator's input pair
+  moved its channel charge onto BRANCH (+34 mV against +10 mV), and the error
+  amplifier's loop, near 1 MHz, was still settling when the next charge began
+  four periods later, 3 mV apart on its gate. With the comparator's other input
+  on VREF instead, the two histories ended 0.005 mV apart. An RC of 100 kOhm and
+  1 pF between BRANCH and the comparator did not help (1.66 mV), because the
+  charge still reached BRANCH through the resistor. The mirror now has a third
+  copy, equal to the drive and the charge copy, into its own rarray branch
+  (SENSE), and the comparator compares the replica with SENSE. The error
+  amplifier's offset and gain still cancel, and the two histories end 0.02 to
+  0.03 mV apart. The search had been biased by about -1.1 % at tt: the
+  calibrated cutoff went from +0.01 to +1.17 % there, and the trim went from
+  1.379 to 1.560 pF.
+
+Operating points from nodesets
+  Each .ac and .noise of the filter deck takes its operating point by optran,
+  about 7 s of a 48 s deck. Writing the operating point of one optran into a
+  .nodeset for every circuit node did not let Newton converge from it: the PSP
+  and r3_cmc internal nodes take no nodeset, gmin stepping reached NaN at VREF,
+  and the optran that followed took twice as long. Not kept. The 1.5 us power-up
+  transient that measured the filter's supply current went instead: the
+  current is read at the operating point, where the filter draws DC alone
+  (6.1816 against 6.1813 mW at tt sample 1; both cutoffs unchanged at ff_cold
+  and ff_hot).
+
+Gain from the noise run
+  Taking the 2.2 MHz code's gain as output over input-referred noise of the
+  .noise run would save one operating point. At ff_cold it put the cutoff
+  0.063 % above the .ac run of the same deck, and 15 % apart in gain near
+  30 MHz, so it is not the same measurement and was not kept.

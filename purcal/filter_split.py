@@ -21,7 +21,11 @@ POWER_WINDOW = ("9.1u", "9.6u")
 
 # The im3 deck's supply ramp; the filter deck holds its supplies constant
 RAMP = "0.5u"
+# optran's step and stop for the operating points. At the 280 kHz code the filter's envelope
+# decays in about 1.5 us, and 1.5 us of optran moved that cutoff by 0.04 % against 3 us at
+# ss_cold; at the 2.2 MHz code 1.5 us gave every figure of 3 us.
 OPERATING_POINT = ("20n", "3u")
+OPERATING_POINT_2M2 = ("20n", "1.5u")
 
 _ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -173,9 +177,11 @@ CSAT cal_sat 0 20f
 set num_threads=1
 
 * With a code model in the circuit ngspice lowers the truncation-error tolerance trtol from
-* SPICE's 7 to 1. xtrtol puts it back, which takes 40 % fewer time points for the same code.
-set xtrtol=7
-save i(vdd) v(cal_done) v(cal_sat) {saved} v(xdut.xcal.branch) v(xdut.xcal.xrr.nf)
+* SPICE's 7 to 1. xtrtol sets it: 7 took 40 % fewer time points than 1 for the same code, and
+* 20 a further 20 %, with the same code at the five corners and the replica's end of charge
+* within 0.006 mV of trtol 7 (runs/replica_path, tt).
+set xtrtol=20
+save i(vdd) v(cal_done) v(cal_sat) {saved} v(xdut.xcal.branch) v(xdut.xcal.sense) v(xdut.xcal.xrs.nf)
 tran 5n {CALIBRATION_STOP}
 
 * supply current over the end of the run, calibration done
@@ -183,9 +189,11 @@ meas tran ivdd avg i(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}
 meas tran done find v(cal_done) at={CALIBRATION_STOP}
 meas tran saturated find v(cal_sat) at={CALIBRATION_STOP}
 meas tran vbranch find v(xdut.xcal.branch) at={CALIBRATION_STOP}
-meas tran vbranch_r find v(xdut.xcal.xrr.nf) at={CALIBRATION_STOP}
+meas tran vsense find v(xdut.xcal.sense) at={CALIBRATION_STOP}
+meas tran vsense_r find v(xdut.xcal.xrs.nf) at={CALIBRATION_STOP}
 let p_calibration_mw = -ivdd*supply*1000
-let ron_r_replica = (vbranch - vbranch_r)/vbranch_r
+* Ron against R of the sense branch, which the replica is compared with
+let ron_r_replica = (vsense - vsense_r)/vsense_r
 let cal_done_level = done/supply
 let cal_sat_level = saturated/supply
 let branch_err_mv = (vbranch - 0.4)*1000
@@ -294,7 +302,7 @@ set wr_vecnames
 * 0.39 V and every OTA ran starved in .ac and .noise.
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
-optran 0 0 0 {OPERATING_POINT[0]} {OPERATING_POINT[1]} 0
+optran 0 0 0 {OPERATING_POINT_2M2[0]} {OPERATING_POINT_2M2[1]} 0
 
 * supply currents at the operating point, where the filter draws DC alone
 op
@@ -315,22 +323,21 @@ noise v(outp,outn) vind dec 20 10k 3Meg
 setplot noise1
 wrdata noise_fsel44.txt inoise_spectrum
 
-* 280 kHz code
-alter vf2 dc = 0
-alter vf3 dc = 0
-alter vf5 dc = 0
-ac dec 50 1k 30Meg
-let h = v(outp) - v(outn)
-wrdata ac_fsel0.txt h
-
 * capacitor code {NOMINAL_CODE} before calibration, 2.2 MHz code
-alter vf2 dc = $&supply
-alter vf3 dc = $&supply
-alter vf5 dc = $&supply
 {_code_alters(NOMINAL_CODE)}
 ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_code48.txt h
+
+* 280 kHz code at the calibrated code, with the longer operating point
+{_code_alters(code)}
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf5 dc = 0
+optran 0 0 0 {OPERATING_POINT[0]} {OPERATING_POINT[1]} 0
+ac dec 50 1k 30Meg
+let h = v(outp) - v(outn)
+wrdata ac_fsel0.txt h
 .endc
 .end
 """

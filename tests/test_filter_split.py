@@ -64,9 +64,11 @@ def test_filter_deck_holds_the_code_read_back(tmp_path):
     assert [int(held[str(bit)]) for bit in range(7)] == [1, 0, 1, 1, 0, 1, 0]
     levels = dict(re.findall(r"(?m)^V(RESET|CHARGE|LATCH|DONE|SAT|R6) \S+ 0 \{(\d)\*vdd\}$", deck))
     assert levels == {"RESET": "1", "CHARGE": "0", "LATCH": "0", "DONE": "1", "SAT": "0", "R6": "1"}
-    # code 48 for the uncalibrated response
-    alters = dict(re.findall(r"(?m)^alter vk(\d) dc = (\S+)$", deck))
-    assert [alters[str(bit)] for bit in range(7)] == ["0", "0", "0", "0", "$&supply", "$&supply", "0"]
+    # code 48 for the uncalibrated response, then the calibrated code again for 280 kHz
+    alters = re.findall(r"(?m)^alter vk(\d) dc = (\S+)$", deck)
+    assert [value for _, value in alters[:7]] == ["0", "0", "0", "0", "$&supply", "$&supply", "0"]
+    assert [value for _, value in alters[7:]] == ["$&supply", "0", "$&supply", "$&supply", "0", "$&supply", "0"]
+    assert [int(bit) for bit, _ in alters] == list(range(7)) * 2
     assert re.search(r"(?m)^XFIL .* ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vddf 0 filter$", deck)
     assert "afc_logic" not in deck
     assert re.search(r"(?m)^VSAT sat 0 \{1\*vdd\}$",
@@ -74,9 +76,12 @@ def test_filter_deck_holds_the_code_read_back(tmp_path):
     # the calibration side before the filter, so that the draws follow purcal's order
     assert deck.index("\nXDUT ") < deck.index("\nXFIL ")
     # operating points from rest at the full supply, without optran's source ramp
-    assert re.findall(r"(?m)^optran .*$", deck) == ["optran 0 0 0 20n 3u 0"]
-    # power at the operating point, before the analyses
+    # 1.5 us at the 2.2 MHz code, 3 us at the slower 280 kHz code
+    assert re.findall(r"(?m)^optran .*$", deck) == ["optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
     control = deck[deck.index(".control"):]
+    assert control.rindex("alter vk6") < control.index("alter vf2 dc = 0") < control.index(
+        "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
+    # power at the operating point, before the analyses
     assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
     assert "\ntran " not in control
 
@@ -159,7 +164,7 @@ def test_calibration_deck_loads_the_code_nets(tmp_path):
     (tmp_path / "cells.spice").write_text(CAPBANK)
     deck = filter_split.calibration_deck("header.spice", tmp_path / "cells.spice", tmp_path)
     assert len(re.findall(r"(?m)^XLOAD\d vground ccode\d vground 0 sg13_lv_nmos ", deck)) == 7
-    assert "set xtrtol=7" in deck
+    assert "set xtrtol=20" in deck
     assert "XFIL" not in deck
     logic = (tmp_path / "afc_logic.sp").read_text()
     assert "$ROOT" not in logic and str(ROOT / "build" / "logic" / "afc_cosim.so") in logic

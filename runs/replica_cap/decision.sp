@@ -8,7 +8,7 @@
 
 .options method=gear reltol=1e-4
 .control
-save v(xcal.rep) v(xcal.branch) v(cmp)
+save v(xcal.rep) v(xcal.sense) v(cmp)
 * code set 100 ns before the reset opens, then on the same edge as the search logic sets it
 foreach t 2.9u 3u
 alterparam tcode = $t
@@ -16,7 +16,7 @@ foreach c 46 47 48 49 50 51
   alterparam code = $c
   reset
   tran 1n 3.9u
-  let diff = v(xcal.rep) - v(xcal.branch)
+  let diff = v(xcal.rep) - v(xcal.sense)
   meas tran vdiff find diff at=3.639u
   meas tran decision find v(cmp) at=3.8u
   let vdiff_mv_$c = vdiff*1000

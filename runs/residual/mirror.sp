@@ -1,4 +1,5 @@
-* mirror ratio: copy current into the replica node held at mid-ramp against the branch current
+* mirror ratio: charge copy into the replica node held at mid-ramp against the sense copy,
+* which the comparator compares with
 .csparam supply={vdd}
 
 VDD vdd 0 {vdd}
@@ -7,9 +8,10 @@ IBIAS vdd ibias dc 10u
 XBIAS ibias vdd vdd vdd vdd ibea vdd ibmir vdd 0 bias
 
 XEA branch vref gate ibea vdd 0 afc_ea
-XMIR gate branch rep chg chgb ibmir vdd 0 afc_mirror
-VIB branch brr 0
-XRR 0 brr brr 0 0 0 0 0 0 vdd 0 rarray scale=1   ; idle branches across the branch node, as in the replica
+XMIR gate branch sense rep chg chgb ibmir vdd 0 afc_mirror
+XRR 0 branch branch 0 0 0 0 0 0 vdd 0 rarray scale=1   ; idle branches across the branch node, as in the replica
+VIS sense srr 0
+XRS 0 srr srr 0 0 0 0 0 0 vdd 0 rarray scale=1
 
 * charge steered to the replica, which is held at 0.2 V
 VCHG chg 0 {vdd}
@@ -18,7 +20,7 @@ VREP rep 0 0.2
 
 .control
 op
-let ratio_err_pct = 100*(abs(i(vrep))/abs(i(vib)) - 1)
+let ratio_err_pct = 100*(abs(i(vrep))/abs(i(vis)) - 1)
 let branch_err_mv = (v(branch) - 0.4)*1000
 print ratio_err_pct branch_err_mv
 .endc
