@@ -183,7 +183,9 @@ Calibration residual
 
 The calibrated cutoff error splits into the terms below. Each systematic term was taken on
 its own by the run named, and each random term by 30 mismatch samples of its block alone at
-tt (runs/residual). Percent of cutoff at the 2.2 MHz code.
+tt (runs/residual). Percent of cutoff at the 2.2 MHz code. The mirror's terms were run again
+with the comparator on SENSE (charge copy against sense copy: -0.107 % of current, sigma
+0.118 %); the other random terms were run with it on BRANCH and not again.
 
 =====================================  =============  ==================================
 Term                                   Size           Run
@@ -202,16 +204,22 @@ mirror ratio, systematic               +0.1 %         res_mirror, tt, no mismatc
 filter below 1/(2 pi R C) at a held    -1.0 %         filter bench, tt, code 48
 code (OTA gain and bandwidth, phase                   uncalibrated, against R of
 lead, wiring)                                         res_rc and C of capdnl + trim
-replica against its static figures     within         code 44 found, 43.5 from R,
-                                       rounding       node, mirror and 8 periods
-not yet split                          about -0.5 %   tt, before the trim's last
-                                                      0.27 pF; open
+search set by the last decision,       about -1.1 %   replica_path, tt: 0.6 to 0.9
+comparator on BRANCH (removed)         (tt)           step; filter bench tt, code 44
+                                                      on BRANCH against 42 on SENSE
+replica against its static figures,    about +0.9 %   code 42 found at tt, 43.5 from
+comparator on SENSE; not split, open                  R, node, mirror and 8 periods
+capbank switches' Ron                  -0.35 %        switch_share, ff_hot, code 79
+                                       (ff_hot)
+phase-lead resistors                   -2.15 %        switch_share, ff_hot, code 79
+                                       (ff_hot)
 OTA bandwidth and phase lead           -0.1 %         filter_fixed, tt, code 48,
                                                       FSEL 44 against FSEL 0
 280 kHz against 2.2 MHz code after     -0.58 to       filter bench, five corners,
 calibration                            +0.48 %        extracted
 comparator offset (sigma)              0.38 %         res_comparator (1.5 mV)
-mirror ratio (sigma)                   0.10 %         res_mirror
+mirror ratio (sigma)                   0.12 %         res_mirror, charge copy
+                                                      against sense copy
 replica R x C (sigma)                  0.064 %        res_rc
 four integrators and arrays (sigma)    0.08 %         res_filter, held code
 random, in quadrature (sigma)          0.41 %

@@ -91,8 +91,9 @@ runs/ hold the command that made them (runs/README.rst) and what they printed.
      - major
      - Ron x C of each bit at most 0.4 ns
      - Ron x C is 0.38 ns a bit at ss_cold, and about 0.05 ns at ff_hot from the gm/ID tables (1.6 um per unit at
-       L = 0.13 um). Filter bench at ff_hot: code 89, 2.2 MHz cutoff +1.47 %. The share of
-       the phase lead alone was not separated
+       L = 0.13 um). runs/switch_share at ff_hot, code 79, extracted: the switches' Ron
+       lowers the 2.2 MHz cutoff by 0.35 %, the 58 Ohm phase-lead resistors by 2.15 %. The
+       0.2 % share is missed; open (signoff/pending)
    * - 10
      - The search truncates instead of rounding, a one-sided error up to 0.5 % at low codes
      - minor
@@ -103,8 +104,10 @@ runs/ hold the command that made them (runs/README.rst) and what they printed.
      - minor
      - Every replica bit is closed during reset
      - The logic test checks that the replica code is 127 in the first half of every reset
-       period. Not yet shown on the circuit, because two searches that reach one code by
-       different paths were not run
+       period. runs/replica_path: a trial of code k after a trial of 126 and after one of 1
+       ended 1.2 to 1.9 mV apart with the comparator on BRANCH, from the comparator's input
+       charge upsetting the error amplifier. With the comparator on a sense copy of the
+       branch, 0.02 to 0.03 mV apart at tt and 0.06 to 0.09 mV at ff_hot
 
 Second review
 -------------
@@ -185,8 +188,9 @@ locked limits.
      - About 285 core-minutes for the sign-off
      - Filter and im3 benches split into a calibration netlist and a filter netlist (same
        seeds, same element order for shared devices); the code nets' load as one device a
-       bit; xtrtol=7; loop and cmloop straight to their transient operating point. No CI
-       bench keeps the whole circuit calibrating in one transient (signoff/pending)
+       bit; xtrtol=7, then 20; loop and cmloop straight to their transient operating point.
+       The start-up bench runs the whole circuit from power-up through its calibration at
+       every corner, with its own code-margin row
      - runs/filter_split: same code and cutoffs as the whole-circuit deck at the five
        corners. The sum that .ci/run prints
    * - L7
@@ -199,9 +203,9 @@ locked limits.
    * - L8
      - Findings 6, 9, 11 not shown on the circuit
      - See below
-     - Finding 6: runs/replica_ac (above). Finding 9: not separated from the phase lead.
-       Finding 11: the replica is preset and reset before every trial, so no unit keeps an
-       earlier step's charge; two searches to one code by different paths were not run
+     - Finding 6: runs/replica_ac (above). Finding 9: runs/switch_share, 0.35 % at ff_hot
+       against 0.2 %, open. Finding 11: runs/replica_path, met with the comparator on SENSE
+       (rows 9 and 11 above)
    * - L9
      - One cap_cmim per bit, no match with a drawn array in LVS
      - cells/capbank.sp is the array as drawn, one instance a unit, dummies on one net

@@ -235,6 +235,8 @@ comparator offset, first latch     comparator.sp      2.7 mV              0.68 %
 comparator offset, 8 um2 latch     comparator.sp      1.5 mV              0.38 %
 pair
 mirror ratio                       mirror.sp          0.10 %              0.10 %
+mirror ratio, charge copy against  mirror.sp          0.118 %             0.118 %
+sense copy
 replica branch R x replica C       rc.sp              0.064 %             0.064 %
 filter at a held code (the four    filter_fixed.sp    0.08 %              0.08 %
 integrators and their arrays)
@@ -273,3 +275,94 @@ at ss_hot and -2.88 and -2.77 % at ff_cold. Before that, the .ac and .noise oper
 points came from optran with a source ramp, which left IBIAS at 0.165 V and the OTAs
 starved. The 2.2 MHz code then read 0.7 to 1.9 % above the 280 kHz code, and the noise 5 to
 12 uVrms high (79.1 against 70.9 uVrms at tt).
+
+Replica charge after two histories (replica_path)
+-------------------------------------------------
+
+``signoff sim runs/design.toml replica_path --corner C --samples 0 -j 1`` drives the
+calibration block with the search logic's timing (rtl/afc_sar.sv) through two steps: a trial
+of 126 or of 1, then a trial of code k. It reads the replica 1 ns before the second latch,
+and a third run of k + 1 after the trial of 1 gives one code step. Review finding 11 asks for
+two histories within 0.1 mV. Extracted capbank.
+
+===========================  ======  ================  ===============  ==========  ===========
+Case                         k       after 126 (mV)    after 1 (mV)     step (mV)   apart
+===========================  ======  ================  ===============  ==========  ===========
+comparator on BRANCH, tt     10      497.137           499.078          3.157       -1.941 mV
+                             43      400.567           402.136          2.256       -1.569 mV
+                             97      305.999           307.197          1.320       -1.198 mV
+comparator on SENSE, tt      10      497.600           497.631          3.169       -0.031 mV
+                             43      400.450           400.474          2.260       -0.024 mV
+                             97      305.683           305.704          1.315       -0.021 mV
+comparator on SENSE, ff_hot  10      607.955           608.043          3.760       -0.088 mV
+                             43      490.168           490.242          2.751       -0.074 mV
+                             97      374.051           374.109          1.624       -0.058 mV
+===========================  ======  ================  ===============  ==========  ===========
+
+With the comparator on BRANCH the two histories were 0.6 to 0.9 of a step apart. Two
+single runs at tt, code 43, told the cause: with the comparator's other input on VREF they
+ended 0.005 mV apart, and with 100 kOhm and 1 pF between BRANCH and the comparator 1.66 mV
+apart (doc/design_notes.rst). The same deck with trtol 20 moved every level by 0.003 to
+0.006 mV against the default 7.
+
+Capbank switches' share of the 2.2 MHz cutoff (switch_share)
+------------------------------------------------------------
+
+``python3 runs/switch_share/run.py FOLDER`` runs the filter bench's filter deck again in the
+run folder of one filter bench run, at its code: as built, with every capbank NMOS switch
+four times as wide (Ron a quarter), and with the integrators' 58 Ohm phase-lead resistors
+shorted. The switches' whole share is 4/3 of the change that the wider switches give.
+Review finding 9 asks for at most 0.2 %. Run at ff_hot on the folder of
+``signoff sim signoff/purcal.toml filter --corner ff_hot --samples 0``, extracted capbank,
+comparator on SENSE, trim 1.560 pF, code 79.
+
+==========================  ==================
+Case                        2.2 MHz cutoff
+==========================  ==================
+as built                    -0.827 %
+switches four times wide    -0.565 %
+lead resistors shorted      +1.326 %
+==========================  ==================
+
+The capbank switches' Ron lowers the 2.2 MHz cutoff by 0.35 % at ff_hot, which misses the
+0.2 % of finding 9. The phase-lead resistors lower it by 2.15 %, against the OTAs' finite
+bandwidth that raises it. The wider switches also add junction capacitance on the units'
+switch side, which this split counts as Ron.
+
+Filter bench with the comparator on SENSE
+-----------------------------------------
+
+``signoff sim signoff/purcal.toml filter --corner C --samples 0 -j 1``, extracted capbank,
+no mismatch, calibration deck at trtol 7, filter power read at the operating point.
+
+=========  ====  ======================  ======================  ======================
+Corner     Code  trim 1.379 pF           trim 1.560 pF           trim 1.512 pF
+                 2.2 MHz / 280 kHz       2.2 MHz / 280 kHz       2.2 MHz / 280 kHz
+=========  ====  ======================  ======================  ======================
+tt         42    +1.17 / +1.18 %         -0.06 / +0.02 %         +0.26 / +0.36 %
+ss_cold    15                            -0.67 / -0.74 %
+ff_hot     79                            -0.83 / -0.39 %
+ss_hot     9                             +0.94 / +0.47 %
+ff_cold    17                            -1.57 / -1.48 %         -1.23 / -1.12 %
+=========  ====  ======================  ======================  ======================
+
+With the comparator on BRANCH and the 1.379 pF trim the codes were 44, 17, 79, 10 and 18
+(filter bench in CI). The search had been biased low by about 1.1 % at tt, where the code
+fell by two. The 1.512 pF trim centres the corners' range instead of tt. The same run at
+ff_cold gave ea_pm 62.6 degrees, against 58.9 with the comparator's input pair on BRANCH.
+
+Operating point and time step of the filter bench
+-------------------------------------------------
+
+In the run folders above, the filter deck was run by hand with optran to 1.5 us instead of
+3 us. At tt (code 42) and ss_cold (code 15) every figure of the 2.2 MHz code (cutoff,
+uncalibrated cutoff, noise, filter power) came out the same to five digits, while the 280 kHz
+cutoff moved by -0.009 % (tt) and -0.036 % (ss_cold): at that code the filter's envelope
+decays with a time constant of about 1.5 us. The bench now takes 1.5 us at the 2.2 MHz code
+and 3 us at the 280 kHz code; a filter bench run at tt then reproduced the hand-run figures
+(+0.255 and +0.356 %, code 42). About 5 s of each operating point is taken before optran's
+transient starts, whatever its length.
+
+The calibration deck at trtol 20 instead of 7 gave the same code at all five corners (42,
+15, 79, 9, 17) and the same error-amplifier offset to the five digits printed, with 8,048 to 9,133 time
+points against 10,264 to 11,367, and took 57 s against 71 s at tt on one core.

@@ -160,6 +160,13 @@ CI (`.ci/run`) installs what it uses, builds everything from source, runs `make 
 the capbank (`make layout`), then `signoff run` on each configuration in signoff/, prints
 signoff/pending and, last, the core-minutes of signoff's runs.
 
+The filter and im3 benches run the calibration transient on purcal less its filter, with the
+capbanks' switch gates as the code's load, and then the filter at the code read back
+(purcal/filter_split.py), which saves the idle filter's devices at every time point of the
+clocked calibration. The start-up bench runs the whole circuit in one transient at every
+corner, from a power-up with every OTA output at VDD through its calibration to CAL_DONE,
+and its own row (startup_code_margin) holds the code that it reaches.
+
 ## Layout of the project
 
 | Folder | Contents |
