@@ -44,7 +44,7 @@ mismatch (capdnl, 10 samples), set by coupling between bit lines.
 
 The filter runs the high-Q biquad first. With the low-Q one first, its noise reached the
 output through the Q = 1.307 section's 3 dB of peaking, and the input noise was 97 to
-104 uVrms at ss_hot. It is 83.7 uVrms there now (filter bench, ss_hot, extracted array).
+104 uVrms at ss_hot. It is 83.8 uVrms there now (filter bench in CI, ss_hot, extracted array).
 
 Each integrating capacitor (capbank and trim) has a 58 Ohm rppd in series on the output
 side. The OTAs' finite bandwidth raises the cutoff through Q enhancement of the Q = 1.307
@@ -101,10 +101,10 @@ preamplifier, StrongARM latch, SR latch) then decides whether the replica voltag
 SENSE, and the search logic (rtl/afc_sar.sv) keeps or clears the bit under test.
 
 The comparator's reference is I x R from the same gate as the charge, not VREF. The error
-amplifier has only about 31 dB of gain, so the branch misses VREF by -4.8 mV at ss_cold and
-+4.0 mV at ff_hot (filter bench), and comparing against a copy of the branch cancels that
+amplifier has only about 31 dB of gain, so the branch misses VREF by -4.7 mV at ss_cold and
++4.2 mV at ff_hot (filter bench), and comparing against a copy of the branch cancels that
 error out of the calibrated product. A 10 pF capacitor from the amplifier's output to VDD
-makes its output pole dominant, and the loop crosses near 1 MHz with 62 to 71 degrees of phase
+makes its output pole dominant, and the loop crosses near 1 MHz with 63 to 77 degrees of phase
 margin (ealoop). The reference is a copy and not the branch itself because the comparator's
 input pair moves its channel charge onto its reference node whenever the replica swings past
 it. On the branch that charge upset the error amplifier's loop, which was still settling when
@@ -242,8 +242,11 @@ Results
 -------
 
 The README's results table is written by ``make results`` from the spec table of the last
-whole sign-off. Without mismatch, the split filter bench on the extracted array puts the
-calibrated cutoff at +0.01 % (2.2 MHz code) and +0.10 % (280 kHz code) at tt, and within
--0.97 % (ss_cold) to +1.70 % (ss_hot) over the five corners. Cold corners read low and hot
-ones high at both codes. The MIM trim against the replica node's MOS capacitance and the off
-units' leakage at 105 C are the known parts of that spread (table above).
+whole sign-off. In CI (filter bench, extracted array, comparator on SENSE, trim 1.512 pF),
+without mismatch the calibrated cutoff sits at +0.26 % (2.2 MHz code) and +0.36 % (280 kHz
+code) at tt, and within -1.23 % (ff_cold) to +1.35 % (ss_hot) over the five corners; with
+10 mismatch samples at each of tt, ss_cold and ff_hot it runs from -1.15 to +1.46 %, inside
+the stretch rows' 2 %. Cold corners read low and hot ones high at both codes. The MIM trim
+against the replica node's MOS capacitance and the off units' leakage at 105 C are the known
+parts of that spread (table above). The start-up bench, the whole circuit in one transient,
+reaches the filter bench's code at every corner (42, 15, 79, 9 and 17).

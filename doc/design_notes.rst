@@ -231,8 +231,9 @@ Replica charge set by the last decision
   (SENSE), and the comparator compares the replica with SENSE. The error
   amplifier's offset and gain still cancel, and the two histories end 0.02 to
   0.03 mV apart. The search had been biased by about -1.1 % at tt: the
-  calibrated cutoff went from +0.01 to +1.17 % there, and the trim went from
-  1.379 to 1.560 pF.
+  calibrated cutoff went from +0.01 to +1.17 % there. The trim went from 1.379
+  to 1.560 pF, which put tt at -0.06 % and the corners from -1.57 % (ff_cold) to
+  +0.94 % (ss_hot), and then to 1.512 pF, which centres that range.
 
 Operating points from nodesets
   Each .ac and .noise of the filter deck takes its operating point by optran,

@@ -160,19 +160,19 @@ locked limits.
      - ss, 1.08 V, 105 C, wcs: RC at 1.26 of nominal, the search rails at code 0
      - 84 fF units and a 10.19 pF fixed plate, 0.68 to 1.34 of nominal RC on the extracted
        array
-     - Rows code_margin (every corner) and code_margin_samples. Filter bench at ss_hot,
-       extracted: code 10
+     - Rows code_margin (every corner), code_margin_samples and startup_code_margin. Filter
+       and start-up benches at ss_hot, extracted: code 9 (CI, comparator on SENSE)
    * - L2
      - Noise 103.8 uVrms at ss_hot
      - High-Q section first
-     - Noise row at ss_hot: 83.7 uVrms (filter bench, extracted, operating point from
+     - Noise row at ss_hot: 83.8 uVrms (filter bench in CI, extracted, operating point from
        rest at the full supply)
    * - L3
      - Output OTA 55.9 degrees at ff_cold, crossover near 200 MHz
      - Output sources mirrored straight from the bias diode, nulling resistor a triode NMOS
        alone
-     - Loop bench: lowest 68.4 degrees at ff_cold and code 127, 68.4 to 86.8 over the five
-       corners and both codes (trim 1.379 pF)
+     - Loop bench: lowest 68.3 degrees at ff_cold and code 127, 68.3 to 86.6 over the five
+       corners and both codes (CI, trim 1.512 pF)
    * - L4
      - Calibrated error follows the code (replica switch capacitance, off-switch leakage)
      - Channel dummies on the replica node, replica preset to VDD before the trial code

@@ -17,28 +17,32 @@ draws what it draws there too. A listing of the expanded netlists at seed 3, tt,
 same width, length, threshold and mobility draws for all 630 devices that the whole circuit
 and the calibration netlist share.
 
-Figures on the schematic capbank, without mismatch, with the .ac operating points taken
-from rest at the full supply and the trim at 1.379 pF. The time is one core, with about
-seven other ngspice runs beside it on eight cores.
+Figures on the schematic capbank, without mismatch, with the comparator on SENSE, the trim at
+1.512 pF and both calibration transients at trtol 20. The split bench takes its filter power
+at the operating point and its 2.2 MHz operating points from 1.5 us of optran. The time is
+one run, with four other ngspice runs beside it on eight cores.
 
 =========  =====  ====  =============  =============  ========  ======
 Corner     Bench  Code  2.2 MHz code   280 kHz code   Noise     Time
                         error          error
 =========  =====  ====  =============  =============  ========  ======
-tt         ref.   51    -0.4503 %      -0.4239 %      70.88 uV  565 s
-tt         split  51    -0.4500 %      -0.4244 %      70.88 uV  180 s
-ss_cold    ref.   21    -1.3776 %      -1.5070 %      65.22 uV  473 s
-ss_cold    split  21    -1.3766 %      -1.5083 %      65.22 uV  167 s
-ff_hot     ref.   90    -0.6139 %      -0.1958 %      77.35 uV  581 s
-ff_hot     split  90    -0.6138 %      -0.1953 %      77.35 uV  153 s
-ss_hot     ref.   13    +1.2961 %      +0.7722 %      83.75 uV  577 s
-ss_hot     split  13    +1.2967 %      +0.7730 %      83.75 uV  138 s
-ff_cold    ref.   23    -1.9281 %      -1.9038 %      64.11 uV  678 s
-ff_cold    split  23    -1.9272 %      -1.9030 %      64.11 uV  188 s
+tt         ref.   49    -0.2262 %      -0.1906 %      70.87 uV  154 s
+tt         split  49    -0.2257 %      -0.1902 %      70.87 uV  68 s
+ss_cold    ref.   19    -1.1175 %      -1.2440 %      65.21 uV  129 s
+ss_cold    split  19    -1.1164 %      -1.2453 %      65.21 uV  65 s
+ff_hot     ref.   89    -0.8706 %      -0.4683 %      77.36 uV  166 s
+ff_hot     split  89    -0.8703 %      -0.4672 %      77.36 uV  62 s
+ss_hot     ref.   13    +0.1724 %      -0.3220 %      83.79 uV  128 s
+ss_hot     split  13    +0.1730 %      -0.3211 %      83.79 uV  51 s
+ff_cold    ref.   21    -1.6842 %      -1.6505 %      64.10 uV  164 s
+ff_cold    split  21    -1.6832 %      -1.6496 %      64.10 uV  71 s
 =========  =====  ====  =============  =============  ========  ======
 
 The two benches read back the same code at every corner, and their cutoffs agree within
-0.002 %. The reference deck first stopped at ss_cold on its first operating point; it now has
+0.0013 %. The same comparison with the comparator on BRANCH, the trim at 1.379 pF, the split
+calibration at trtol 7 and the reference at the trtol of 1 that ngspice sets beside a code
+model (reference 473 to 678 s a run) also gave the same codes, with cutoffs within 0.002 %.
+The reference deck first stopped at ss_cold on its first operating point; it now has
 rshunt=1e12 as the other whole-circuit benches do. The earlier runs of this comparison (tt,
 ss_cold and ff_hot) took the .ac operating point by optran with a source ramp, which left the
 OTAs starved (doc/design_notes.rst), and gave a dead filter at ff_hot.
@@ -53,4 +57,5 @@ The calibration deck now has ngspice's trtol for XSPICE devices set back to 7
 (``set xtrtol=7``; ngspice prints "Reducing trtol to 1 for xspice 'A' devices" without it),
 and the capbanks' switches on the code nets as one device a bit. At tt on the extracted
 array the deck took 480 s as it was, 191 s with the load summed, and 111 s with both, with
-the same code, 44, and the same power within 0.01 %.
+the same code, 44, and the same power within 0.01 %. It now runs at trtol 20
+(runs/README.rst, operating point and time step of the filter bench).

@@ -56,53 +56,55 @@ the design runs behind them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | -1.7821 | % | ss_cold sample 10 | -1.7821 | 1.0516 | met on the schematic |
-| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | -1.6461 | % | ss_cold sample 10 | -1.6461 | 1.4257 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.095468 | % | tt | 0.0064593 | 0.095468 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | 1.698 | % | ss_hot | -0.96821 | 1.698 | met on the schematic |
-| Attenuation at 8 MHz relative to the passband | at least 35 | 45.292 | dB | ff_hot | 45.292 | 45.984 | met on the schematic |
-| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.748 | uV | ss_hot | 64.088 | 83.748 | met on the schematic |
-| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -81.543 | dBc | ff_hot | -101.19 | -81.543 | met on the schematic |
-| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 68.379 | deg | ff_cold ccode=127 | 68.379 | 86.766 | met on the schematic |
-| Phase margin of each OTA's common-mode loop | at least 45 | 63.919 | deg | ff_hot | 63.919 | 83.562 | met on the schematic |
-| Phase margin of the calibration error-amplifier loop | at least 45 | 58.947 | deg | ff_cold | 58.947 | 74.824 | met on the schematic |
-| Supply power from the transient, filter running, calibration done | at most 8 | 6.3 | mW | tt | 6.3 | 6.3 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | 1.4625 | % | tt sample 10 | -1.1407 | 1.4625 | met on the schematic |
+| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | 1.4433 | % | tt sample 10 | -1.1454 | 1.4433 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.35569 | % | tt | 0.25508 | 0.35569 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | 1.3512 | % | ss_hot | -1.2282 | 1.3512 | met on the schematic |
+| Attenuation at 8 MHz relative to the passband | at least 35 | 45.463 | dB | tt | 45.463 | 45.921 | met on the schematic |
+| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.76 | uV | ss_hot | 64.096 | 83.76 | met on the schematic |
+| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -82.074 | dBc | ff_hot | -103.94 | -82.074 | met on the schematic |
+| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 68.339 | deg | ff_cold ccode=127 | 68.339 | 86.61 | met on the schematic |
+| Phase margin of each OTA's common-mode loop | at least 45 | 63.935 | deg | ff_hot | 63.935 | 83.517 | met on the schematic |
+| Phase margin of the calibration error-amplifier loop | at least 45 | 62.636 | deg | ff_cold | 62.636 | 77.269 | met on the schematic |
+| Supply power from the transient, filter running, calibration done | at most 8 | 6.3137 | mW | tt | 6.3137 | 6.3137 | met on the schematic |
 | Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 |  | % |  |  |  | not measured |
 | Self-checking RTL bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs that are unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | -1.7821 | % | ss_cold sample 10 | -1.7821 | 1.0516 | met on the schematic (stretch) |
-| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | -1.6461 | % | ss_cold sample 10 | -1.6461 | 1.4257 | met on the schematic (stretch) |
-| IM3, tight | at most -66 | -81.543 | dBc | ff_hot | -101.19 | -81.543 | met on the schematic (stretch) |
-| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.0139 | % | tt sample 1 | -19.01 | 18.345 | measured on the schematic (stretch) |
-| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.114 | mV | ff_hot | 0.8837 | 12.114 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 15 | codes | ss_cold sample 4 | 15 | 50 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | 1.4625 | % | tt sample 10 | -1.1407 | 1.4625 | met on the schematic (stretch) |
+| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | 1.4433 | % | tt sample 10 | -1.1454 | 1.4433 | met on the schematic (stretch) |
+| IM3, tight | at most -66 | -82.074 | dBc | ff_hot | -103.94 | -82.074 | met on the schematic (stretch) |
+| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -3.0362 | % | tt sample 1 | -19.491 | 17.313 | measured on the schematic (stretch) |
+| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.113 | mV | ff_hot | 0.88218 | 12.113 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 9 | codes | ss_hot | 9 | 48 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 14 | codes | ss_cold sample 2 | 14 | 51 | met on the schematic |
+| Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 9 | codes | ss_hot | 9 | 48 | met on the schematic |
 
 Every value of purcal by corner: least to greatest, and in parentheses the count where a row has several values (samples, codes or OTAs).
 
 | Row | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| atten_8m | 45.54 | 45.98 | 45.29 | 45.63 | 45.83 |
-| cm_pm | 75.68 to 76.99 (4) | 80.25 to 83.56 (4) | 63.92 to 66.89 (4) | 74.84 to 77.15 (4) | 81.56 to 82.44 (4) |
-| code_margin | 44 | 17 | 48 | 10 | 18 |
-| code_margin_samples | 42 to 44 (10) | 15 to 18 (10) | 47 to 50 (10) |  |  |
-| ea_pm | 66.54 | 62.13 | 70.95 | 74.82 | 58.95 |
-| fc_280k | -0.05847 to 1.143 (10) | -1.646 to 0.6574 (10) | -0.2088 to 1.426 (10) |  |  |
-| fc_280k_tight | -0.05847 to 1.143 (10) | -1.646 to 0.6574 (10) | -0.2088 to 1.426 (10) |  |  |
-| fc_2m2 | -0.179 to 1.052 (10) | -1.782 to 0.6882 (10) | -0.7058 to 0.712 (10) |  |  |
-| fc_2m2_tight | -0.179 to 1.052 (10) | -1.782 to 0.6882 (10) | -0.7058 to 0.712 (10) |  |  |
-| func_corners | 0.006459 to 0.09547 (2) | -0.9682 to -0.9005 (2) | 0.1421 to 0.6167 (2) | 1.121 to 1.698 (2) | -0.9522 to -0.8314 (2) |
-| func_tt | 0.006459 to 0.09547 (2) |  |  |  |  |
-| im3 | -97.99 | -100.5 | -81.54 | -86.43 | -101.2 |
-| im3_tight | -97.99 | -100.5 | -81.54 | -86.43 | -101.2 |
-| noise | 70.87 | 65.22 | 77.33 | 83.75 | 64.09 |
-| pm | 70.13 to 81.94 (8) | 70.31 to 82.56 (8) | 69.43 to 83.01 (8) | 73.23 to 86.77 (8) | 68.38 to 78.56 (8) |
-| power | 6.3 |  |  |  |  |
-| startup | 2.5 | 2.655 | 12.11 | 6.268 | 0.8837 |
-| uncal_spread | -2.426 to -2.014 (10) | -19.01 to -18.58 (10) | 17.84 to 18.35 (10) |  |  |
+| atten_8m | 45.46 | 45.79 | 45.52 | 45.73 | 45.92 |
+| cm_pm | 75.68 to 76.99 (4) | 80.22 to 83.52 (4) | 63.94 to 66.92 (4) | 74.83 to 77.13 (4) | 81.55 to 82.43 (4) |
+| code_margin | 42 | 15 | 48 | 9 | 17 |
+| code_margin_samples | 40 to 43 (10) | 14 to 16 (10) | 48 to 51 (10) |  |  |
+| ea_pm | 69.94 | 65.41 | 73.93 | 77.27 | 62.64 |
+| fc_280k | -0.1096 to 1.443 (10) | -1.145 to 0.3277 (10) | -0.3116 to 1.197 (10) |  |  |
+| fc_280k_tight | -0.1096 to 1.443 (10) | -1.145 to 0.3277 (10) | -0.3116 to 1.197 (10) |  |  |
+| fc_2m2 | -0.2982 to 1.462 (10) | -1.141 to 0.3375 (10) | -0.7601 to 0.7832 (10) |  |  |
+| fc_2m2_tight | -0.2982 to 1.462 (10) | -1.141 to 0.3375 (10) | -0.7601 to 0.7832 (10) |  |  |
+| func_corners | 0.2551 to 0.3557 (2) | -0.3563 to -0.3025 (2) | -0.5752 to -0.1269 (2) | 0.8265 to 1.351 (2) | -1.228 to -1.12 (2) |
+| func_tt | 0.2551 to 0.3557 (2) |  |  |  |  |
+| im3 | -95.72 | -103 | -82.07 | -86.34 | -103.9 |
+| im3_tight | -95.72 | -103 | -82.07 | -86.34 | -103.9 |
+| noise | 70.87 | 65.2 | 77.36 | 83.76 | 64.1 |
+| pm | 70.09 to 81.78 (8) | 70.28 to 82.4 (8) | 69.38 to 82.83 (8) | 73.19 to 86.61 (8) | 68.34 to 78.42 (8) |
+| power | 6.314 |  |  |  |  |
+| startup | 2.501 | 2.653 | 12.11 | 6.269 | 0.8822 |
+| startup_code_margin | 42 | 15 | 48 | 9 | 17 |
+| uncal_spread | -3.173 to -2.886 (10) | -19.49 to -19.24 (10) | 16.98 to 17.31 (10) |  |  |
 
 **capbank**: SIGNOFF PASS, from `build/signoff/capbank`.
 
