@@ -213,7 +213,11 @@ Miller fault ran for half an hour and was not caught
 Sign-off runs slowed each other
   With eight runs at once on eight cores, a filter run took 4.2 minutes against
   about 3 alone, and the whole sign-off summed 204 core-minutes before its
-  faults. .ci/run now lets signoff run four at a time.
+  faults. .ci/run then let signoff run four at a time: 183.2 core-minutes and
+  49.4 minutes in all. With the calibration at trtol 20 and the filter's power
+  read at its operating point, four at a time took 108.9 core-minutes and 31.6
+  minutes, and six at a time 128.3 core-minutes and 24.3 minutes (.ci/run on a
+  clean clone, eight cores), so .ci/run now runs six.
 
 Replica charge set by the last decision
   Two trials of one code after different earlier trials (runs/replica_path, tt)

@@ -192,7 +192,8 @@ locked limits.
        The start-up bench runs the whole circuit from power-up through its calibration at
        every corner, with its own code-margin row
      - runs/filter_split: same code and cutoffs as the whole-circuit deck at the five
-       corners. The sum that .ci/run prints
+       corners. .ci/run on a clean clone of 41b6b9a: 128.3 core-minutes of signoff's runs,
+       24.3 minutes in all on eight cores
    * - L7
      - im3 at ss_cold converged or not by element order; first operating point only by the
        transient fallback
