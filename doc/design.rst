@@ -208,7 +208,14 @@ search set by the last decision,       about -1.1 %   replica_path, tt: 0.6 to 0
 comparator on BRANCH (removed)         (tt)           step; filter bench tt, code 44
                                                       on BRANCH against 42 on SENSE
 replica against its static figures,    about +0.9 %   code 42 found at tt, 43.5 from
-comparator on SENSE; not split, open                  R, node, mirror and 8 periods
+comparator on SENSE                                   R, node, mirror and 8 periods
+part of it: crossing in the            about +0.2 %   replica minus SENSE at the
+transient below the static figures                    latch, tt calibration deck:
+                                                      +2.43 mV at code 42, +0.35 at
+                                                      43, -1.90 at 44; crossing 43.16
+part of it: code 43 cleared 0.35 mV    about +0.6 %   same run; the comparator with
+above SENSE (comparator threshold in                  ideal inputs trips at +0.10 mV
+the transient; not split, open)                       (res_comparator, tt)
 capbank switches' Ron                  -0.35 %        switch_share, ff_hot, code 79
                                        (ff_hot)
 phase-lead resistors                   -2.15 %        switch_share, ff_hot, code 79
