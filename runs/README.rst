@@ -366,3 +366,30 @@ transient starts, whatever its length.
 The calibration deck at trtol 20 instead of 7 gave the same code at all five corners (42,
 15, 79, 9, 17) and the same error-amplifier offset to the five digits printed, with 8,048 to 9,133 time
 points against 10,264 to 11,367, and took 57 s against 71 s at tt on one core.
+
+Last trials of the search at tt
+-------------------------------
+
+The filter bench's calibration deck at tt (the calibration.sp that the filter bench wrote at
+tt in the clean-clone CI run of 41b6b9a, build/signoff/purcal/spec/filter/tt), run again by
+hand with the replica, SENSE, LATCH, CMP and the replica code saved and written by wrdata. Replica minus SENSE 1 ns before each latch, and CMP after it:
+
+====  ============  ===
+Code  Rep. - SENSE  CMP
+====  ============  ===
+64    -42.87 mV     0
+32    +28.31 mV     1
+48    -10.37 mV     0
+40    +7.39 mV      1
+44    -1.90 mV      0
+42    +2.43 mV      1
+43    +0.35 mV      0
+====  ============  ===
+
+The replica crosses SENSE near code 43.16, and the search ends on 42 because code 43 was
+cleared with the replica 0.35 mV above SENSE, where the comparator alone with ideal inputs
+trips at +0.10 mV (res_comparator, tt, no mismatch). At the latch edge SENSE falls by 5.1 mV
+within 0.5 ns and recovers over about 5 ns, while the replica, 24 pF, falls by 0.27 mV. Why
+the threshold in the transient sits above +0.35 mV is not yet found. With 10 pF added on
+SENSE (an analysis run only) the same trial read +0.08 mV and was also cleared, and the code
+was again 42.
