@@ -393,3 +393,11 @@ within 0.5 ns and recovers over about 5 ns, while the replica, 24 pF, falls by 0
 the threshold in the transient sits above +0.35 mV is not yet found. With 10 pF added on
 SENSE (an analysis run only) the same trial read +0.08 mV and was also cleared, and the code
 was again 42.
+
+The same run with the preamplifier's outputs saved: 1 ns before each latch PN - PP follows
+the input with a gain of about -2.9 and crosses zero near +0.04 mV at the input. At code 43 it
+read -0.89 mV (replica above) and the latch still gave 0, while at code 42 (-6.82 mV) it gave
+1. The threshold thus sits in the StrongARM latch and its output stages, near 1 mV at the
+preamplifier's outputs in the transient. In res_comparator the latch fires every period after
+a run of 0 decisions; in the search it fires once a step, here after a 1. Which of the two
+moves its threshold was not run.
