@@ -328,6 +328,10 @@ The capbank switches' Ron lowers the 2.2 MHz cutoff by 0.35 % at ff_hot, which m
 0.2 % of finding 9. The phase-lead resistors lower it by 2.15 %, against the OTAs' finite
 bandwidth that raises it. The wider switches also add junction capacitance on the units'
 switch side, which this split counts as Ron.
+Run again on the filter bench's ff_hot folder of the clean-clone CI of 41b6b9a (trim
+1.512 pF, code 79, the switches widened through runs/switch_width/widen.py): -0.575 % as
+built, -0.309 % with the wider switches, +1.604 % with the lead resistors shorted, so shares
+of -0.355 % (switches) and -2.18 % (lead resistors).
 
 Filter bench with the comparator on SENSE
 -----------------------------------------

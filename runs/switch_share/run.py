@@ -16,26 +16,22 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "switch_width"))
 
 from purcal import filter_split, measure, post  # noqa: E402
 from purcal.spicedata import read_wrdata  # noqa: E402
+from widen import widen  # noqa: E402
 
 WIDER = 4
-SIZES = re.compile(r"\b(w|as|ad|ps|pd)=(\S+)")
 
 
 def widened(cells_text):
+    """cells_text with every NMOS of its capbank widened WIDER times (runs/switch_width/widen.py)."""
     found = re.search(r"(?ims)^\.subckt\s+capbank\b.*?^\.ends", cells_text)
     if not found:
         raise SystemExit("cells.spice has no subcircuit capbank")
     block = found.group(0)
-
-    def wide(line):
-        if "sg13_lv_nmos" not in line or line.startswith("*"):
-            return line
-        return SIZES.sub(lambda m: f"{m.group(1)}={WIDER * filter_split.spice_number(m.group(2)):.6g}", line)
-
-    return cells_text.replace(block, "\n".join(wide(line) for line in block.splitlines()))
+    return cells_text.replace(block, "\n".join(widen(line, WIDER) for line in block.splitlines()))
 
 
 def no_lead(deck, folder):

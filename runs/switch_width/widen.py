@@ -1,4 +1,4 @@
-"""Doubles the width, junction areas and perimeters of every NMOS switch in the given cells."""
+"""Widens every NMOS switch in the given cells: width, junction areas and perimeters, twice."""
 
 import re
 import sys
@@ -6,21 +6,22 @@ import sys
 SIZE = re.compile(r"\b(w|as|ad|ps|pd)=(\{[^}]*\}|\S+)")
 
 
-def widen(line):
+def widen(line, factor=2):
     if "sg13_lv_nmos" not in line or line.startswith("*"):
         return line
     body, sep, comment = line.partition(";")
 
-    def doubled(match):
+    def scaled(match):
         value = match.group(2)
         value = value[1:-1] if value.startswith("{") else value
-        return f"{match.group(1)}={{2*({value})}}"
+        return f"{match.group(1)}={{{factor}*({value})}}"
 
-    return SIZE.sub(doubled, body) + sep + comment
+    return SIZE.sub(scaled, body) + sep + comment
 
 
-for name in sys.argv[1:]:
-    with open(name) as cell:
-        lines = cell.readlines()
-    with open(name, "w") as cell:
-        cell.writelines(widen(line) for line in lines)
+if __name__ == "__main__":
+    for name in sys.argv[1:]:
+        with open(name) as cell:
+            lines = cell.readlines()
+        with open(name, "w") as cell:
+            cell.writelines(widen(line) for line in lines)
