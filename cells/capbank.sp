@@ -1,9 +1,9 @@
 * capbank: 7-bit binary cap_cmim array, switches on the virtual-ground side
 .subckt capbank TOP VG C0 C1 C2 C3 C4 C5 C6 VSS
 * Unit 84.0 fF (7.43 um square MIM with its edge), 127 units, fixed plate 10.19 pF. With the
-* integrator's 1.55 pF trim and the drawn wiring the filter's range is 11.9 to 23.4 pF, an RC
+* integrator's 1.51 pF trim and the drawn wiring the filter's range is 11.9 to 23.4 pF, an RC
 * product from 0.68 to 1.34 of nominal. Switch W is 2.0 um per unit at L = 0.13 um, so
-* Ron x C is 0.38 ns at ss_cold for every bit on the schematic.
+* Ron x C of a bit is 0.26 ns at ss_cold (0.32 ns for bit 0, runs/switch_share).
 * L = 0.26 um has half the Ron, but five times the off leakage at ff_hot (8.7 against
 * 1.7 nA/um). In the replica that leakage drains charge into the off units, and it moved
 * the search by seven codes.
@@ -12,7 +12,7 @@
 * of its charge. Units and dummies are drawn one instance each, as layout/capbank.py places
 * them, so each unit takes its own mismatch draw.
 * Drawn, each unit's bit line adds about 6 fF to TOP, so the extracted array steps 90.2 fF
-* from 11.42 pF (capdnl at tt) and Ron x C grows to about 0.41 ns.
+* from 11.42 pF (capdnl at tt).
 
 * fixed plate, four pieces around the array
 XCF1 VG TOP cap_cmim w=41.15u l=41.15u                            ; 2.546 pF, a quarter of 10.19 pF
