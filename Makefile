@@ -10,13 +10,17 @@ all: corners
 include $(wildcard mk/*.mk)
 
 # ngspice start-up file and corner headers for design-time decks
-corners: $(BUILD)/spice/.spiceinit $(BUILD)/corners/tt.spice $(BUILD)/corners/ss_cold.spice $(BUILD)/corners/ff_hot.spice \
+corners: $(BUILD)/spice/.spiceinit $(BUILD)/corners/stdcells.spice $(BUILD)/corners/tt.spice $(BUILD)/corners/ss_cold.spice $(BUILD)/corners/ff_hot.spice \
 	$(BUILD)/corners/ss_hot.spice $(BUILD)/corners/ff_cold.spice
 
 $(BUILD)/spice/.spiceinit:
 	@mkdir -p $(@D)
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
 	for f in $(OSDI)/*.osdi; do echo "osdi $$f" >> $@; done
+
+$(BUILD)/corners/stdcells.spice:
+	@mkdir -p $(@D)
+	echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' > $@
 
 $(BUILD)/corners/%.spice: mk/corners.txt
 	@mkdir -p $(@D)

@@ -19,6 +19,7 @@ CPARBR branch 0 30f
 
 * sense branch, as in the calibration block
 XRS 0 sense sense 0 0 0 0 0 0 vdd 0 rarray scale=1
+XCSN sense 0 cap_cmim w=51.5u l=51.5u
 CPARSN sense 0 30f
 
 * comparator idle, its INN on the sense branch

@@ -31,6 +31,8 @@ XRR VSS BRANCH BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1   ; idle br
 
 * sense branch: the mirror's sense copy into an equal resistor, the comparator's reference
 XRS VSS SENSE SENSE VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1     ; as the replica branch
+XCSN SENSE VSS cap_cmim w=51.5u l=51.5u                               ; 4 pF against the latch's kickback
+
 
 * replica capacitor, charged from the switch side
 XRC VSS REP RB0 RB1 RB2 RB3 RB4 RB5 RB6 VSS capbank
@@ -60,7 +62,10 @@ XMRST REP RSTD VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=
 
 * Decision against the sense branch, I x R from the same gate as the charge, so the error
 * amplifier's offset and finite gain cancel. The comparator's input charge lands on SENSE, which
-* settles through its own resistor and never reaches the error amplifier's loop.
+* settles through its own resistor and never reaches the error amplifier's loop. When the latch
+* fires, its input pair pulls both preamplifier outputs down by about 240 mV, and the preamplifier
+* couples that onto both inputs. The replica holds on 24 pF, while SENSE alone fell 5.4 mV and the
+* threshold moved to +1.6 mV. XCSN brings that to +0.26 mV (runs/residual/latch, tt).
 XCMP REP SENSE LAT CMP IBCMP VDD VSS afc_cmp
 
 * wiring

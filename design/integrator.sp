@@ -13,11 +13,11 @@ XRSP OUTP TP VSS rppd w=6u l=1.075u                               ; 58 Ohm, 0.93
 XRSN OUTN TN VSS rppd w=6u l=1.075u
 
 * trim
-* The replica node's extra capacitance (1.60 pF, extracted, tt) plus half a unit, less 0.13 pF,
-* which centres the calibrated cutoff between the coldest and hottest corners (filter bench,
-* extracted array, no mismatch: -1.57 % at ff_cold to +0.94 % at ss_hot with 1.560 pF).
-XTP TP SP cap_cmim w=31.7u l=31.7u                               ; 1.512 pF
-XTN TN SN cap_cmim w=31.7u l=31.7u
+* The replica node's extra capacitance (1.60 pF, extracted, tt) plus half a unit, less 0.18 pF,
+* which centres the calibrated cutoff over the five corners (filter bench, extracted array, no
+* mismatch: -1.23 % at ff_cold to +0.55 % at ss_hot with 1.512 pF).
+XTP TP SP cap_cmim w=31.2u l=31.2u                               ; 1.465 pF
+XTN TN SN cap_cmim w=31.2u l=31.2u
 
 * wiring
 CPARSP SP VSS 60f

@@ -29,11 +29,12 @@ The capbank holds a fixed plate of 10.19 pF in four pieces and 127 units of 84 f
 on the virtual-ground side by NMOS switches of 2.0 um per unit at L = 0.13 um. Drawn, each
 unit's bit line adds about 6 fF, so the extracted array steps 90.2 fF from 10.34 pF at tt
 (capdnl). The replica, the array plus its node's own 1.60 pF, covers an RC product from 0.68
-to 1.34 of nominal, and the search finds code 42 at tt. With the 1.560 pF trim the filter's
-integrating capacitance runs from 11.89 to 23.36 pF. The first range, 0.75 to 1.25, railed
+to 1.34 of nominal, and the search finds code 42 at tt. With the 1.512 pF trim the filter's
+integrating capacitance runs from 11.84 to 23.31 pF. The first range, 0.75 to 1.25, railed
 at code 0 at ss_hot, where the RC product is 1.26 of nominal. L = 0.13 um has twice the Ron
 of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um). Ron x C
-is 0.38 ns a bit at ss_cold on the schematic and about 0.41 ns drawn.
+of a drawn bit is 0.26 ns at ss_cold (0.32 ns for bit 0) and 0.05 ns at ff_hot, and the
+switches' Ron lowers the 2.2 MHz cutoff by at most 0.07 % (runs/switch_share).
 
 Every MIM has its Metal5 bottom plate on the common node and its top plate on the switch side,
 so the replica, which holds the common node at VSS, never charges the bottom plates'
@@ -181,24 +182,57 @@ lengths swept. The capbank switches use L = 0.13 um for the leakage reason above
 Calibration residual
 --------------------
 
-The calibrated cutoff error splits into the terms below. Each systematic term was taken on
-its own by the run named, and each random term by 30 mismatch samples of its block alone at
-tt (runs/residual). Percent of cutoff at the 2.2 MHz code. The mirror's terms were run again
-with the comparator on SENSE (charge copy against sense copy: -0.107 % of current, sigma
-0.118 %); the other random terms were run with it on BRANCH and not again.
+We split the calibrated 2.2 MHz cutoff error at each corner in two steps. The search's own
+trials, saved from the filter bench's calibration deck (runs/residual/trials.py), give the
+code where the replica crosses SENSE in the transient. The filter's .ac runs at the found code
+and at code 48 give the code where the filter would sit exactly at 2.2 MHz. The error then
+splits into the replica against the filter, the rounding of the search, and the comparator's
+threshold in the transient. The replica against the filter splits again into the trim
+against the replica node's own capacitance (replica_ac at each corner) and the rest, of which
+the capbank switches' Ron and the phase-lead resistors were each run on their own
+(switch_share). Percent of cutoff, filter bench without mismatch, extracted array, trim
+1.465 pF, 4 pF on SENSE.
+
+=====================================  =======  =======  =======  =======  =======
+Term                                   tt       ss_cold  ff_hot   ss_hot   ff_cold
+=====================================  =======  =======  =======  =======  =======
+code found                             42       15       79       10       17
+calibrated error                       +0.573   +0.067   -0.324   +0.947   -0.880
+comparator threshold in the            0        0        0        0        0
+transient
+rounding                               +0.157   +0.226   +0.033   -0.181   -0.195
+replica against the filter             +0.416   -0.159   -0.357   +1.128   -0.685
+of which trim against the replica      +1.061   -0.651   +2.125   +0.216   -0.131
+node's extra capacitance
+of which the rest                      -0.645   +0.492   -2.482   +0.912   -0.554
+of the rest, capbank switches' Ron     -0.047   -0.069   -0.041   -0.032   -0.013
+of the rest, phase-lead resistors      -2.221   -2.221   -2.179   -1.950   -2.186
+=====================================  =======  =======  =======  =======  =======
+
+The trim term is (node + half a unit - trim) over the filter's capacitance at the code,
+with the node's extra capacitance read at 1 MHz (replica_ac, extracted, at the corner;
+ff_cold from codes 0 and 32, since its operating point at code 16 did not converge) and the
+trim scaled by the MIM corner, as the fixed plate at code 0 is. It runs from -0.65 to
++2.13 %, the largest term, because the node's 1.47 to 1.65 pF is MOS and junction
+capacitance while the trim is a MIM that moves 10 % with the MIM corner. The rest holds the
+OTAs' finite bandwidth, which raises the cutoff most at the slow corners, the phase-lead
+resistors, which lower it by about 2.2 % everywhere, the off units' leakage at 105 C, the
+mirror and the two branches' R. Without the lead resistors and the switches' Ron it is +1.6
+to +2.9 % at every corner but ff_hot (-0.26 %), where the OTAs are fastest and the off units
+leak most. It was not split further at every corner.
+
+Before the 4 pF on SENSE the comparator's threshold in the transient was +1.6 mV, and it
+cost one code (+0.55, +0.71 and +0.75 %) at tt, ss_cold and ss_hot, with the trim at
+1.512 pF (runs/README.rst). The other terms below were each taken on their own by the run
+named, the random ones by 30 mismatch samples of the block alone at tt (runs/residual).
 
 =====================================  =============  ==================================
 Term                                   Size           Run
 =====================================  =============  ==================================
 replica capacitance against code       +-0.05 %       replica_ac, extracted, tt and
                                                       ss_cold (flat within 26 fF)
-trim: MIM against the node's MOS       about -1.0 %   replica_ac, schematic, five corners
-capacitance                            (ss_cold) to   (trim x 1.1 or 0.9 against the
-                                       +1.2 %         node, both at the corner's code)
-                                       (ff_hot)
 leakage into the off units             -0.7 % to      preset deck at ff_hot, code 85
                                        +0.9 %         and 0 against 127
-rounding                               +-0.27 %       half a unit at code 46
 mirror ratio, systematic               +0.1 %         res_mirror, tt, no mismatch
                                                       (-0.11 % of current)
 filter below 1/(2 pi R C) at a held    -1.0 %         filter bench, tt, code 48
@@ -207,23 +241,10 @@ lead, wiring)                                         res_rc and C of capdnl + t
 search set by the last decision,       about -1.1 %   replica_path, tt: 0.6 to 0.9
 comparator on BRANCH (removed)         (tt)           step; filter bench tt, code 44
                                                       on BRANCH against 42 on SENSE
-replica against its static figures,    about +0.9 %   code 42 found at tt, 43.5 from
-comparator on SENSE                                   R, node, mirror and 8 periods
-part of it: crossing in the            about +0.2 %   replica minus SENSE at the
-transient below the static figures                    latch, tt calibration deck:
-                                                      +2.43 mV at code 42, +0.35 at
-                                                      43, -1.90 at 44; crossing 43.16
-part of it: code 43 cleared 0.35 mV    about +0.6 %   same run; the comparator with
-above SENSE (comparator threshold in                  ideal inputs trips at +0.10 mV
-the transient; not split, open)                       (res_comparator, tt)
-capbank switches' Ron                  -0.35 %        switch_share, ff_hot, code 79
-                                       (ff_hot)
-phase-lead resistors                   -2.15 %        switch_share, ff_hot, code 79
-                                       (ff_hot)
 OTA bandwidth and phase lead           -0.1 %         filter_fixed, tt, code 48,
                                                       FSEL 44 against FSEL 0
-280 kHz against 2.2 MHz code after     -0.58 to       filter bench, five corners,
-calibration                            +0.48 %        extracted
+280 kHz against 2.2 MHz code after     -0.47 to       filter bench, five corners,
+calibration                            +0.47 %        extracted, trim 1.465 pF
 comparator offset (sigma)              0.38 %         res_comparator (1.5 mV)
 mirror ratio (sigma)                   0.12 %         res_mirror, charge copy
                                                       against sense copy
@@ -232,11 +253,13 @@ four integrators and arrays (sigma)    0.08 %         res_filter, held code
 random, in quadrature (sigma)          0.41 %
 =====================================  =============  ==================================
 
+The mirror's terms were run with the comparator on SENSE (charge copy against sense copy,
+-0.107 % of current, sigma 0.118 %); the other random terms were run with it on BRANCH and not
+again.
+
 The comparator was the largest random term, 2.7 mV (0.68 %) with its first 1.04 um2 latch
 pair, whose offset the preamplifier's gain of about 3 divides only a little. The latch pair is
-now 8 um2. The largest systematic term is the trim, because the replica node's extra
-capacitance is MOS and junction capacitance while the trim is a MIM that moves 10 % with the
-MIM corner. The comparator's delay does not enter, because the replica is held still from the
+now 8 um2. The comparator's delay does not enter, because the replica is held still from the
 end of the charge to the latch. The comparator's offset sigma leaves out one sample whose
 output was high at the first latch.
 

@@ -255,3 +255,27 @@ Gain from the noise run
   .noise run would save one operating point. At ff_cold it put the cutoff
   0.063 % above the .ac run of the same deck, and 15 % apart in gain near
   30 MHz, so it is not the same measurement and was not kept.
+
+Switch share read from wider switches
+  Finding 9 was first judged by widening every capbank switch four times and
+  taking 4/3 of the cutoff's change, which gave -0.355 % at ff_hot against the
+  0.2 % asked. The wider switches also add junction and channel capacitance at
+  the virtual ground, which lowers the OTAs' feedback factor and raises the
+  cutoff by itself. A resistor of each finger's own Ron in series, which doubles
+  Ron and adds no capacitance, moved the cutoff by -0.041 % at ff_hot and at
+  most -0.069 % over the five corners, so the switches were not changed.
+
+Comparator threshold in the search
+  At tt, ss_cold and ss_hot the search cleared a trial with the replica 0.31 to
+  1.07 mV above SENSE and ended one code low, +0.55 to +0.75 % of cutoff, while
+  the comparator alone trips at +0.10 mV. When the latch fires, its input pair
+  pulls both preamplifier outputs down by about 240 mV, and the preamplifier's
+  gate-drain capacitance passes that to its inputs. The replica holds on 24 pF,
+  but SENSE, a 36 kOhm node, fell 5.4 mV, and the threshold moved to +1.64 mV
+  (runs/residual/latch). Clocking once a step and the previous decision moved
+  it by 0.04 mV at most. 0.5 pF on the preamplifier's outputs took the kick
+  away, but slowed them to about 18 ns and changed the replica's charge through
+  the input pair's gates, so it was not kept. A 4 pF MIM on SENSE brings the
+  threshold to +0.26 mV, and no search at the five corners loses a code to it.
+  The calibrated cutoff then spanned -1.23 to +0.55 % over the corners, and the
+  trim went from 1.512 to 1.465 pF to centre it.

@@ -90,10 +90,11 @@ runs/ hold the command that made them (runs/README.rst) and what they printed.
        replica never sees
      - major
      - Ron x C of each bit at most 0.4 ns
-     - Ron x C is 0.38 ns a bit at ss_cold, and about 0.05 ns at ff_hot from the gm/ID tables (1.6 um per unit at
-       L = 0.13 um). runs/switch_share at ff_hot, code 79, extracted: the switches' Ron
-       lowers the 2.2 MHz cutoff by 0.35 %, the 58 Ohm phase-lead resistors by 2.15 %. The
-       0.2 % share is missed; open (signoff/pending)
+     - runs/switch_share, extracted, five corners: a resistor of each finger's own Ron in
+       series doubles it and moves the 2.2 MHz cutoff by -0.041 % at ff_hot (code 79) and
+       at most -0.069 % (ss_cold). Ron x C is 0.05 ns a bit at ff_hot and 0.26 ns (bit 0
+       0.32 ns) at ss_cold. Met. The -0.35 % first read from 4x wider switches was mostly
+       their added capacitance at the virtual ground
    * - 10
      - The search truncates instead of rounding, a one-sided error up to 0.5 % at low codes
      - minor
@@ -177,8 +178,11 @@ locked limits.
      - Calibrated error follows the code (replica switch capacitance, off-switch leakage)
      - Channel dummies on the replica node, replica preset to VDD before the trial code
      - runs/replica_ac: node flat within 14 fF over the codes, extracted, tt. The residual
-       table of doc/design.rst. The trim's MIM corner against the node's MOS capacitance
-       is left, about -1.0 to +1.2 %
+       table of doc/design.rst splits the error at each corner (runs/residual/trials.py,
+       replica_ac and switch_share at the five corners). The comparator's threshold in the
+       transient, which cost one code at tt, ss_cold and ss_hot, was removed by 4 pF on
+       SENSE. The trim's MIM corner against the node's MOS capacitance is left, -0.65 to
+       +2.13 %, which the OTAs' bandwidth partly offsets
    * - L5
      - Cutoff sigma 0.70 % over 30 samples at tt
      - Comparator latch pair from 1.04 to 8 um2
@@ -204,8 +208,8 @@ locked limits.
    * - L8
      - Findings 6, 9, 11 not shown on the circuit
      - See below
-     - Finding 6: runs/replica_ac (above). Finding 9: runs/switch_share, 0.35 % at ff_hot
-       against 0.2 %, open. Finding 11: runs/replica_path, met with the comparator on SENSE
+     - Finding 6: runs/replica_ac (above). Finding 9: runs/switch_share, -0.041 % at ff_hot
+       against 0.2 %, met. Finding 11: runs/replica_path, met with the comparator on SENSE
        (rows 9 and 11 above)
    * - L9
      - One cap_cmim per bit, no match with a drawn array in LVS

@@ -310,28 +310,41 @@ Capbank switches' share of the 2.2 MHz cutoff (switch_share)
 
 ``python3 runs/switch_share/run.py FOLDER`` runs the filter bench's filter deck again in the
 run folder of one filter bench run, at its code: as built, with every capbank NMOS switch
-four times as wide (Ron a quarter), and with the integrators' 58 Ohm phase-lead resistors
-shorted. The switches' whole share is 4/3 of the change that the wider switches give.
-Review finding 9 asks for at most 0.2 %. Run at ff_hot on the folder of
-``signoff sim signoff/purcal.toml filter --corner ff_hot --samples 0``, extracted capbank,
-comparator on SENSE, trim 1.560 pF, code 79.
+four times as wide, with the integrators' 58 Ohm phase-lead resistors shorted, and with a
+resistor of its own Ron in series with the unit side of every switch finger. The series
+resistors double every bit's Ron and add no capacitance, so their change is the switches'
+whole Ron share. The wider switches also add junction and channel capacitance at the virtual
+ground and on the units' nodes, and 4/3 of their change counts that capacitance as Ron.
+Review finding 9 asks for Ron x C of at most 0.4 ns a bit and a 0.2 % share at ff_hot.
 
-==========================  ==================
-Case                        2.2 MHz cutoff
-==========================  ==================
-as built                    -0.827 %
-switches four times wide    -0.565 %
-lead resistors shorted      +1.326 %
-==========================  ==================
+The Ron of each finger comes from a DC deck of the capbank's fingers alone at the corner,
+gate at VDD and both channel ends at 0.40 V, 1 mV apart. Ron x C takes 90 fF a unit. Bit 0
+has one 2 um finger on one unit and every other bit one 4 um finger for two units, so bits 1
+to 6 share one time constant. Run on the filter bench folders of the clean-clone CI of
+41b6b9a (extracted capbank, trim 1.512 pF, no mismatch); the as-built figures equal the CI's.
 
-The capbank switches' Ron lowers the 2.2 MHz cutoff by 0.35 % at ff_hot, which misses the
-0.2 % of finding 9. The phase-lead resistors lower it by 2.15 %, against the OTAs' finite
-bandwidth that raises it. The wider switches also add junction capacitance on the units'
-switch side, which this split counts as Ron.
-Run again on the filter bench's ff_hot folder of the clean-clone CI of 41b6b9a (trim
-1.512 pF, code 79, the switches widened through runs/switch_width/widen.py): -0.575 % as
-built, -0.309 % with the wider switches, +1.604 % with the lead resistors shorted, so shares
-of -0.355 % (switches) and -2.18 % (lead resistors).
+=======  ====  ========  ===========  =========  ===========  ===========  ==========  ===========
+Corner   Code  As built  Ron doubled  Ron share  4x wide,     Lead share   Ron x C,    Ron x C,
+                                                 4/3 share                 bit 0       bits 1 to 6
+=======  ====  ========  ===========  =========  ===========  ===========  ==========  ===========
+ff_hot   79    -0.575 %  -0.616 %     -0.041 %   -0.355 %     -2.179 %     0.055 ns    0.052 ns
+tt       42    +0.255 %  +0.208 %     -0.047 %   -0.321 %     -2.221 %     0.088 ns    0.079 ns
+ss_cold  15    -0.302 %  -0.371 %     -0.069 %   -0.256 %     -2.221 %     0.317 ns    0.263 ns
+ss_hot   9     +1.351 %  +1.319 %     -0.032 %   -0.315 %     -1.950 %     0.212 ns    0.184 ns
+ff_cold  17    -1.228 %  -1.242 %     -0.013 %   -0.166 %     -2.186 %     0.049 ns    0.046 ns
+=======  ====  ========  ===========  =========  ===========  ===========  ==========  ===========
+
+The switches' Ron lowers the 2.2 MHz cutoff by 0.041 % at ff_hot and by at most 0.069 % (at
+ss_cold), and Ron x C stays below 0.4 ns at every bit and corner, so finding 9 is met. The
+-0.355 % first recorded at ff_hot from the wider switches was mostly their capacitance. The
+phase-lead resistors lower the cutoff by 1.95 to 2.22 %, against the OTAs' finite bandwidth,
+which raises it.
+
+The DC deck puts the channel at 0.40 V, while the virtual grounds sat at 0.388 to 0.392 V at
+ff_hot and 0.402 to 0.403 V at ss_cold. At those two corners the Ron of on fingers in two
+integrators was also read at 2.2 MHz from the Ron-doubled deck, run again up to its first
+.ac, as the real part of the finger's voltage over its resistor's current. It came within
+3 % of the DC figure, which moves the share by less than 0.002 %.
 
 Filter bench with the comparator on SENSE
 -----------------------------------------
@@ -404,4 +417,113 @@ read -0.89 mV (replica above) and the latch still gave 0, while at code 42 (-6.8
 1. The threshold thus sits in the StrongARM latch and its output stages, near 1 mV at the
 preamplifier's outputs in the transient. In res_comparator the latch fires every period after
 a run of 0 decisions; in the search it fires once a step, here after a 1. Which of the two
-moves its threshold was not run.
+moves its threshold was
+run afterwards (residual/latch, below): neither does, and the impedance of SENSE does.
+
+Trials at the five corners (residual/trials.py)
+-----------------------------------------------
+
+``python3 runs/residual/trials.py FOLDER`` runs the calibration deck of one filter bench run
+again in FOLDER/trials with the trials saved, and splits the calibrated 2.2 MHz cutoff error.
+The step is one code in percent of cutoff, the cutoff taken as 1/(a + code) through the .ac
+runs at the found code and at code 48. The exact code is where the filter would sit at
+2.2 MHz, and the crossing is where the replica crosses SENSE between the nearest trials of
+either sign. The error splits into the replica against the filter, step x (exact - crossing +
+0.5), since the trim's half unit makes an ideal search round; the rounding of a comparator
+that trips at zero, step x (crossing - 0.5 - floor(crossing)); and the comparator's threshold
+in the transient, step x (floor(crossing) - code).
+
+First run on the filter bench folders of the clean-clone CI of 41b6b9a (trim 1.512 pF,
+nothing on SENSE but its wiring), no mismatch:
+
+=========  =====  ========  ========  =========  ===================  =========  =========  =========
+Corner     Code   Step      Exact     Crossing   Last trials,         Error      Replica    Threshold
+                                                 replica - SENSE                 against    in the
+                                                                                 filter     transient
+=========  =====  ========  ========  =========  ===================  =========  =========  =========
+tt         42     0.547 %   42.47     43.16      43: +0.35 mV, 0      +0.255 %   -0.105 %   +0.547 %
+ss_cold    15     0.714 %   14.58     16.12      16: +0.31 mV, 0      -0.302 %   -0.746 %   +0.714 %
+ff_hot     79     0.491 %   77.83     79.75      79: +1.93 mV, 1      -0.575 %   -0.695 %   0
+ss_hot     9      0.745 %   10.81     10.41      10: +1.07 mV, 0      +1.351 %   +0.674 %   +0.745 %
+ff_cold    17     0.692 %   15.23     17.55      17: +1.62 mV, 1      -1.228 %   -1.261 %   0
+=========  =====  ========  ========  =========  ===================  =========  =========  =========
+
+At tt, ss_cold and ss_hot a trial with the replica 0.31 to 1.07 mV above SENSE was cleared, so
+the comparator's threshold in the transient cost one code there (residual/latch, below).
+
+With the 4 pF MIM on SENSE, run on the folders of ``signoff sim signoff/purcal.toml filter
+--corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 5``, extracted capbank, first with the
+trim at 1.512 pF and then at 1.465 pF:
+
+=========  =====  =========  ===================  =============  =========  =========  =========
+Corner     Code   Crossing   Last trials,         Error,         Error,     Replica    Rounding
+                             replica - SENSE      1.512 pF       1.465 pF   against
+                                                                            filter,
+                                                                            1.465 pF
+=========  =====  =========  ===================  =============  =========  =========  =========
+tt         42     42.79      43: -0.44 mV, 0      +0.255 %       +0.573 %   +0.416 %   +0.157 %
+ss_cold    15     15.82      16: -0.64 mV, 0      -0.302 %       +0.067 %   -0.159 %   +0.226 %
+ff_hot     79     79.57      79: +1.46 mV, 1      -0.575 %       -0.324 %   -0.357 %   +0.033 %
+ss_hot     10     10.26      10: +0.65 mV, 1      +0.548 %       +0.947 %   +1.128 %   -0.181 %
+ff_cold    17     17.22      17: +0.64 mV, 1      -1.228 %       -0.880 %   -0.685 %   -0.195 %
+=========  =====  =========  ===================  =============  =========  =========  =========
+
+No search lost a code to the threshold. Every crossing moved down by 0.3 to 0.4 of a code,
+because SENSE now sits 0.8 mV higher at the latch: it moves by 13 mV over a step, from the
+preset and reset to the end of the charge, and with 4 pF it follows more slowly. The codes at tt and ss_cold
+stayed, and ss_hot's rose from 9 to 10. The trim of 1.465 pF centres the five corners, -0.880
+to +0.947 %. The same run at tt with 10 mismatch samples gave -0.16 to +1.27 % (codes 41 to
+43), where the CI of 41b6b9a gave -0.30 to +1.46 %.
+
+Comparator threshold in the search (residual/latch)
+---------------------------------------------------
+
+The decks in runs/residual/latch run the comparator (cells/afc_cmp.sp) with the search's latch
+pattern at tt, without mismatch, from a build folder::
+
+   mkdir -p build/runs/latch && cp build/spice/.spiceinit build/runs/latch
+   cd build/runs/latch && ngspice -b ../../../runs/residual/latch/DECK.sp
+   python3 ../../../runs/residual/latch/decisions.py DECK.txt
+
+IB comes from cells/bias.sp and LATCH passes through sg13g2_buf_1. Each deck steps through 61
+pairs of trials of 12 periods each, a previous trial and then a test trial at x, which rises
+by 0.02 mV a pair. The input changes at the start of period 1 and LATCH rises at the start of
+period 10, as in rtl/afc_sar.sv, at a common mode of 0.40 V. The threshold is the smallest x
+above which every test trial gave 1. A deck takes about a minute, every.sp 3.7 minutes.
+
+=================  ===========================  ===============  ========================  =========
+Deck               LATCH                        Previous trial   Inputs                    Threshold
+=================  ===========================  ===============  ========================  =========
+every.sp           every period, half a period  x itself         ideal                     0.04 mV
+half1.sp           once a step, half a period   +2.43 mV, 1      ideal                     0.02 mV
+step1.sp           once a step, whole period    +2.43 mV, 1      ideal                     0.02 mV
+step0.sp           once a step, whole period    -1.90 mV, 0      ideal                     0.00 mV
+sense1.sp          once a step, whole period    +10 mV, 1        INN 36.15 kOhm, 30 fF     6.86 mV
+sense1c.sp         once a step, whole period    +10 mV, 1        as sense1, INP on 24 pF   6.82 mV
+array1.sp          once a step, whole period    +2.43 mV, 1      INN on the sense branch   1.64 mV
+array0.sp          once a step, whole period    -1.90 mV, 0      as array1                 1.64 mV
+array1_pncap.sp    once a step, whole period    +2.43 mV, 1      as array1, 0.5 pF on PN   0.04 mV
+                                                                 and PP
+array1_csense.sp   once a step, whole period    +2.43 mV, 1      as array1, 4 pF MIM on    0.26 mV
+                                                                 SENSE
+array0_csense.sp   once a step, whole period    -1.90 mV, 0      as array1_csense          0.26 mV
+=================  ===========================  ===============  ========================  =========
+
+rth.sp gives the sense branch as 35.82 kOhm at DC, 36.15 kOhm in small signal and 0.55 pF at
+1 GHz. On the array decks INP - INN is 0.02 mV less than x. An ideal 2, 4 and 8 pF capacitor on
+SENSE in array1.sp gave 0.44, 0.26 and 0.16 mV.
+
+The clocking and the previous decision move the threshold by 0.04 mV at most, and the source
+impedance of INN moves it. When LATCH rises, the StrongARM input pair turns on and takes its
+channel charge from PN and PP, which fall by 240 mV (0.57 to 0.33 V) within 0.5 ns. The
+preamplifier's input pair couples that onto both inputs through its gate-drain capacitance.
+INP, on an ideal source or 24 pF, holds, while INN on the sense branch falls 5.4 mV, as SENSE
+did in the search. PP then falls further than PN, so at x = +0.40 mV PN - PP turned from
+-1.1 mV to +4.7 mV within 0.5 ns and the latch decided 0.
+
+0.5 pF on PN and PP (afc_cmp_pncap.sp, a copy of the cell) brings the kick to 52 mV, but in
+the whole search at tt it slowed the preamplifier's outputs from about 2 to 18 ns, so they lagged
+SENSE by 0.65 mV, and the replica ended its charge 2.2 to 3.6 mV higher at every trial, since
+TAIL was 76 mV from its settled value when the reset released the replica. It was not kept. The
+4 pF MIM on SENSE (design/calibration.sp, XCSN) was kept: its time constant with the branch,
+about 160 ns, is short against the eleven periods from one latch to the next.
