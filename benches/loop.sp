@@ -61,10 +61,15 @@ RLOAD outp outn 50k
 .control
 * Newton, gmin and source stepping all fail on this operating point, and ngspice then falls
 * back on a transient, which finds it. Going to a transient from rest at once saves most of
-* the run, with the same margins; 100 ns steps stopped on a time step too small at code 127.
-optran 0 0 0 20n 3u 0
+* the run, with the same margins. 100 ns steps stopped on a time step too small at code 127,
+* and so did 20 ns steps with the Miller capacitors at half size (ss_cold, code 127).
+optran 0 0 0 10n 3u 0
 set wr_singlescale
 set wr_vecnames
+
+* A failed analysis ends the run, because every later one would spend minutes failing on the
+* same operating point.
+let done = 0
 
 * The OTA drives AP and AN inside the probe integrator. The series sources hold the load
 * side at AP - AN - 1 differential, so both ratios come from AP and AN and the sources.
@@ -77,6 +82,10 @@ foreach b 1 2
     alter v.{$ota}.vinjp ac = 0.5
     alter v.{$ota}.vinjn ac = -0.5
     ac dec 20 1k 2G
+    let const.done = length(v({$ota}.ap))
+    if const.done = 0
+      quit
+    end
     let vy = v({$ota}.ap) - v({$ota}.an)
     let tv = -vy/(vy - 1)
     set vplot = $curplot
@@ -88,6 +97,10 @@ foreach b 1 2
     alter i.{$ota}.iinjp ac = 0.5
     alter i.{$ota}.iinjn ac = -0.5
     ac dec 20 1k 2G
+    let const.done = length(i(v.{$ota}.vinjp))
+    if const.done = 0
+      quit
+    end
     let iy = i(v.{$ota}.vinjp) - i(v.{$ota}.vinjn)
     let ti = -iy/(iy + 1)
     let tv = {$vplot}.tv

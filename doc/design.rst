@@ -113,6 +113,13 @@ the next charge began, so the charge current followed the last decision, 0.6 to 
 step (review finding 11, runs/replica_path). SENSE settles through its own resistor within
 the step and holds two histories within 0.03 mV.
 
+SENSE carries a 4 pF MIM to VSS. When the latch fires, its input pair pulls both
+preamplifier outputs down by about 240 mV, and the preamplifier's input pair passes that kick
+to both inputs. The replica holds on its 24 pF, but SENSE alone, 36 kOhm with 0.55 pF of its
+own, fell 5.4 mV and moved the comparator's threshold to +1.6 mV, which cost one code at three
+corners. With the MIM the threshold is +0.26 mV (runs/residual/latch). Its time constant with
+the branch, about 160 ns, is short against the eleven periods from one latch to the next.
+
 The replica node carries capacitance that the filter's integrators do not see (comparator
 input, switch junctions and channels on the switch side, mirror, reset and preset switches,
 wiring). Each on switch adds its channel and drain junction, which grew the node by 2.8 fF a

@@ -279,3 +279,14 @@ Comparator threshold in the search
   threshold to +0.26 mV, and no search at the five corners loses a code to it.
   The calibrated cutoff then spanned -1.23 to +0.55 % over the corners, and the
   trim went from 1.512 to 1.465 pF to centre it.
+
+Loop bench operating point under the Miller fault
+  With the trim at 1.465 pF the planted fault of half-size Miller capacitors
+  made the loop bench's transient from rest (20 ns steps) stop on a time step
+  too small at ss_cold and code 127. Every one of the bench's eight .ac runs then
+  spent about 2.6 minutes failing on the same operating point, and signoff
+  counted the voided run as an error rather than a caught fault. The faulted
+  circuit is stable there (a plain transient settles), and 5, 10 and 40 ns
+  steps all found its operating point, so the step is now 10 ns, which gives the
+  same margins at the five corners (68.35 to 86.67 degrees). A failed .ac now
+  ends the run at once.

@@ -12,13 +12,14 @@ extracted netlist for the replica and all eight filter arrays.
 ```
              FSEL[5:0]                                 CCODE[6:0], CAL_DONE, CAL_SAT
                 |                                              ^
-  INP/INN --> [ biquad 1, Q 0.541 ] --> [ biquad 2, Q 1.307 ] --+--> OUTP/OUTN
+  INP/INN --> [ biquad 1, Q 1.307 ] --> [ biquad 2, Q 0.541 ] --+--> OUTP/OUTN
                 ^  capacitor code to 4 integrators (8 capbanks)  |
                 |                                                |
   VREF --> afc_ea --> afc_mirror drive --> rarray branch (R0)    |
-                        | copy                                   |
+                        | charge and sense copies                |
                         v                                        |
-              replica capbank, charged 8 clock periods           |
+              replica capbank, charged 8 clock periods,          |
+              against the sense branch (SENSE, I x R)            |
                         |                                        |
                         v                                        |
               afc_cmp (preamplifier, StrongARM, SR latch) --> afc_sar (CLK, RST_N)
