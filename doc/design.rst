@@ -29,8 +29,8 @@ The capbank holds a fixed plate of 10.19 pF in four pieces and 127 units of 84 f
 on the virtual-ground side by NMOS switches of 2.0 um per unit at L = 0.13 um. Drawn, each
 unit's bit line adds about 6 fF, so the extracted array steps 90.2 fF from 10.34 pF at tt
 (capdnl). The replica, the array plus its node's own 1.60 pF, covers an RC product from 0.68
-to 1.34 of nominal, and the search finds code 42 at tt. With the 1.512 pF trim the filter's
-integrating capacitance runs from 11.84 to 23.31 pF. The first range, 0.75 to 1.25, railed
+to 1.34 of nominal, and the search finds code 42 at tt. With the 1.465 pF trim the filter's
+integrating capacitance runs from 11.79 to 23.26 pF. The first range, 0.75 to 1.25, railed
 at code 0 at ss_hot, where the RC product is 1.26 of nominal. L = 0.13 um has twice the Ron
 of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um). Ron x C
 of a drawn bit is 0.26 ns at ss_cold (0.32 ns for bit 0) and 0.05 ns at ff_hot, and the
@@ -279,11 +279,10 @@ Results
 -------
 
 The README's results table is written by ``make results`` from the spec table of the last
-whole sign-off. In CI (filter bench, extracted array, comparator on SENSE, trim 1.512 pF),
-without mismatch the calibrated cutoff sits at +0.26 % (2.2 MHz code) and +0.36 % (280 kHz
-code) at tt, and within -1.23 % (ff_cold) to +1.35 % (ss_hot) over the five corners; with
-10 mismatch samples at each of tt, ss_cold and ff_hot it runs from -1.15 to +1.46 %, inside
-the stretch rows' 2 %. Cold corners read low and hot ones high at both codes. The MIM trim
-against the replica node's MOS capacitance and the off units' leakage at 105 C are the known
-parts of that spread (table above). The start-up bench, the whole circuit in one transient,
-reaches the filter bench's code at every corner (42, 15, 79, 9 and 17).
+whole sign-off. In CI (filter bench, extracted array, comparator on SENSE with its 4 pF, trim
+1.465 pF), without mismatch the calibrated cutoff sits at +0.57 % (2.2 MHz code) and +0.66 %
+(280 kHz code) at tt, and within -0.88 % (ff_cold) to +0.95 % (ss_hot) over the five corners;
+with 10 mismatch samples at each of tt, ss_cold and ff_hot it runs from -1.04 to +1.27 %,
+inside the stretch rows' 2 %. The residual table above splits the nominal figures. The
+start-up bench, the whole circuit in one transient, reaches the filter bench's code at every
+corner (42, 15, 79, 10 and 17).

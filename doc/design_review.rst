@@ -162,7 +162,7 @@ locked limits.
      - 84 fF units and a 10.19 pF fixed plate, 0.68 to 1.34 of nominal RC on the extracted
        array
      - Rows code_margin (every corner), code_margin_samples and startup_code_margin. Filter
-       and start-up benches at ss_hot, extracted: code 9 (CI, comparator on SENSE)
+       and start-up benches at ss_hot, extracted: code 10 (CI, comparator on SENSE)
    * - L2
      - Noise 103.8 uVrms at ss_hot
      - High-Q section first
@@ -172,8 +172,8 @@ locked limits.
      - Output OTA 55.9 degrees at ff_cold, crossover near 200 MHz
      - Output sources mirrored straight from the bias diode, nulling resistor a triode NMOS
        alone
-     - Loop bench: lowest 68.3 degrees at ff_cold and code 127, 68.3 to 86.6 over the five
-       corners and both codes (CI, trim 1.512 pF)
+     - Loop bench: lowest 68.35 degrees at ff_cold and code 127, 68.35 to 86.67 over the
+       five corners and both codes (CI, trim 1.465 pF)
    * - L4
      - Calibrated error follows the code (replica switch capacitance, off-switch leakage)
      - Channel dummies on the replica node, replica preset to VDD before the trial code
@@ -196,8 +196,10 @@ locked limits.
        The start-up bench runs the whole circuit from power-up through its calibration at
        every corner, with its own code-margin row
      - runs/filter_split: same code and cutoffs as the whole-circuit deck at the five
-       corners. .ci/run on a clean clone of 41b6b9a: 128.3 core-minutes of signoff's runs,
-       24.3 minutes in all on eight cores
+       corners (run at 41b6b9a, before the 4 pF on SENSE, and not again; in CI of 58041c5
+       the start-up bench's whole-circuit calibration reaches the split bench's code at
+       every corner). .ci/run on a clean clone of 58041c5: 118.2 core-minutes of signoff's runs,
+       22.6 minutes in all on eight cores
    * - L7
      - im3 at ss_cold converged or not by element order; first operating point only by the
        transient fallback

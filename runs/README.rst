@@ -42,6 +42,15 @@ gave the same ff_hot samples, and at ss_cold and tt the 2.2 MHz error ranged fro
 -0.39 % and from -1.34 to +0.54 %, the 280 kHz error from -2.17 to -0.69 % and from -1.23 to
 +0.51 %.
 
+Sign-off time in CI
+-------------------
+
+``.ci/run`` on a clean clone of 58041c5 (empty HOME, no ../shared, eight cores, six runs at
+a time) took 22.6 minutes in all, and signoff's runs summed 118.2 core-minutes (2.3 for the
+capbank, 116.0 for purcal). The filter bench took 105 s at ss_cold on the extracted array,
+48 s of it in the calibration transient, with five other runs beside it, and 85 to 114 s at
+the other corners.
+
 Cutoff from .ac against a transient sine (ac_tran_check)
 --------------------------------------------------------
 

@@ -45,9 +45,9 @@ extracted netlist for the replica and all eight filter arrays.
 
 The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
-configurations). The one below is from `.ci/run` on a clean clone of commit 41b6b9a, with an
-empty HOME and no ../shared: 24.3 minutes on eight cores in all, six runs at a time, and
-128.3 core-minutes of signoff's runs. signoff's
+configurations). The one below is from `.ci/run` on a clean clone of commit 58041c5, with an
+empty HOME and no ../shared: 22.6 minutes on eight cores in all, six runs at a time, and
+118.2 core-minutes of signoff's runs. signoff's
 status column says "on the schematic" for every row of purcal, a configuration of kind
 models, although its benches hold the extracted capbank. Every bench that holds a capbank simulates the extracted array, and the
 other blocks are schematics. doc/design.rst explains the figures and runs/README.rst holds
@@ -58,16 +58,16 @@ the design runs behind them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | 1.4625 | % | tt sample 10 | -1.1407 | 1.4625 | met on the schematic |
-| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | 1.4433 | % | tt sample 10 | -1.1454 | 1.4433 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.35569 | % | tt | 0.25508 | 0.35569 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | 1.3512 | % | ss_hot | -1.2282 | 1.3512 | met on the schematic |
-| Attenuation at 8 MHz relative to the passband | at least 35 | 45.463 | dB | tt | 45.463 | 45.921 | met on the schematic |
-| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.76 | uV | ss_hot | 64.096 | 83.76 | met on the schematic |
-| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -82.074 | dBc | ff_hot | -103.94 | -82.074 | met on the schematic |
-| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 68.339 | deg | ff_cold ccode=127 | 68.339 | 86.61 | met on the schematic |
-| Phase margin of each OTA's common-mode loop | at least 45 | 63.935 | deg | ff_hot | 63.935 | 83.517 | met on the schematic |
-| Phase margin of the calibration error-amplifier loop | at least 45 | 62.636 | deg | ff_cold | 62.636 | 77.269 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | 1.2736 | % | tt sample 6 | -1.0414 | 1.2736 | met on the schematic |
+| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | 1.1793 | % | tt sample 6 | -1.1262 | 1.1793 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.65942 | % | tt | 0.57301 | 0.65942 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | 0.94745 | % | ss_hot | -0.88024 | 0.94745 | met on the schematic |
+| Attenuation at 8 MHz relative to the passband | at least 35 | 45.363 | dB | tt | 45.363 | 45.855 | met on the schematic |
+| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.775 | uV | ss_hot | 64.085 | 83.775 | met on the schematic |
+| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -82.086 | dBc | ff_hot | -104.05 | -82.086 | met on the schematic |
+| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 68.353 | deg | ff_cold ccode=127 | 68.353 | 86.667 | met on the schematic |
+| Phase margin of each OTA's common-mode loop | at least 45 | 63.929 | deg | ff_hot | 63.929 | 83.533 | met on the schematic |
+| Phase margin of the calibration error-amplifier loop | at least 45 | 62.637 | deg | ff_cold | 62.637 | 77.271 | met on the schematic |
 | Supply power from the transient, filter running, calibration done | at most 8 | 6.3137 | mW | tt | 6.3137 | 6.3137 | met on the schematic |
 | Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 |  | % |  |  |  | not measured |
 | Self-checking RTL bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -75,38 +75,38 @@ the design runs behind them.
 | Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | 1.4625 | % | tt sample 10 | -1.1407 | 1.4625 | met on the schematic (stretch) |
-| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | 1.4433 | % | tt sample 10 | -1.1454 | 1.4433 | met on the schematic (stretch) |
-| IM3, tight | at most -66 | -82.074 | dBc | ff_hot | -103.94 | -82.074 | met on the schematic (stretch) |
-| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -3.0362 | % | tt sample 1 | -19.491 | 17.313 | measured on the schematic (stretch) |
+| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | 1.2736 | % | tt sample 6 | -1.0414 | 1.2736 | met on the schematic (stretch) |
+| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | 1.1793 | % | tt sample 6 | -1.1262 | 1.1793 | met on the schematic (stretch) |
+| IM3, tight | at most -66 | -82.086 | dBc | ff_hot | -104.05 | -82.086 | met on the schematic (stretch) |
+| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.6739 | % | tt sample 1 | -19.274 | 17.68 | measured on the schematic (stretch) |
 | Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.113 | mV | ff_hot | 0.88218 | 12.113 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 9 | codes | ss_hot | 9 | 48 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 14 | codes | ss_cold sample 2 | 14 | 51 | met on the schematic |
-| Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 9 | codes | ss_hot | 9 | 48 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 14 | codes | ss_cold sample 6 | 14 | 49 | met on the schematic |
+| Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
 
 Every value of purcal by corner: least to greatest, and in parentheses the count where a row has several values (samples, codes or OTAs).
 
 | Row | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| atten_8m | 45.46 | 45.79 | 45.52 | 45.73 | 45.92 |
-| cm_pm | 75.68 to 76.99 (4) | 80.22 to 83.52 (4) | 63.94 to 66.92 (4) | 74.83 to 77.13 (4) | 81.55 to 82.43 (4) |
-| code_margin | 42 | 15 | 48 | 9 | 17 |
-| code_margin_samples | 40 to 43 (10) | 14 to 16 (10) | 48 to 51 (10) |  |  |
+| atten_8m | 45.36 | 45.67 | 45.44 | 45.85 | 45.8 |
+| cm_pm | 75.68 to 76.99 (4) | 80.23 to 83.53 (4) | 63.93 to 66.91 (4) | 74.83 to 77.14 (4) | 81.55 to 82.43 (4) |
+| code_margin | 42 | 15 | 48 | 10 | 17 |
+| code_margin_samples | 41 to 43 (10) | 14 to 16 (10) | 47 to 49 (10) |  |  |
 | ea_pm | 69.94 | 65.41 | 73.93 | 77.27 | 62.64 |
-| fc_280k | -0.1096 to 1.443 (10) | -1.145 to 0.3277 (10) | -0.3116 to 1.197 (10) |  |  |
-| fc_280k_tight | -0.1096 to 1.443 (10) | -1.145 to 0.3277 (10) | -0.3116 to 1.197 (10) |  |  |
-| fc_2m2 | -0.2982 to 1.462 (10) | -1.141 to 0.3375 (10) | -0.7601 to 0.7832 (10) |  |  |
-| fc_2m2_tight | -0.2982 to 1.462 (10) | -1.141 to 0.3375 (10) | -0.7601 to 0.7832 (10) |  |  |
-| func_corners | 0.2551 to 0.3557 (2) | -0.3563 to -0.3025 (2) | -0.5752 to -0.1269 (2) | 0.8265 to 1.351 (2) | -1.228 to -1.12 (2) |
-| func_tt | 0.2551 to 0.3557 (2) |  |  |  |  |
-| im3 | -95.72 | -103 | -82.07 | -86.34 | -103.9 |
-| im3_tight | -95.72 | -103 | -82.07 | -86.34 | -103.9 |
-| noise | 70.87 | 65.2 | 77.36 | 83.76 | 64.1 |
-| pm | 70.09 to 81.78 (8) | 70.28 to 82.4 (8) | 69.38 to 82.83 (8) | 73.19 to 86.61 (8) | 68.34 to 78.42 (8) |
+| fc_280k | -0.1155 to 1.179 (10) | -1.126 to 0.5574 (10) | -0.5351 to 0.5553 (10) |  |  |
+| fc_280k_tight | -0.1155 to 1.179 (10) | -1.126 to 0.5574 (10) | -0.5351 to 0.5553 (10) |  |  |
+| fc_2m2 | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
+| fc_2m2_tight | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
+| func_corners | 0.573 to 0.6594 (2) | 0.02884 to 0.06715 (2) | -0.324 to 0.1406 (2) | 0.4797 to 0.9474 (2) | -0.8802 to -0.756 (2) |
+| func_tt | 0.573 to 0.6594 (2) |  |  |  |  |
+| im3 | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
+| im3_tight | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
+| noise | 70.86 | 65.19 | 77.35 | 83.78 | 64.08 |
+| pm | 70.1 to 81.84 (8) | 70.29 to 82.47 (8) | 69.4 to 82.89 (8) | 73.21 to 86.67 (8) | 68.35 to 78.47 (8) |
 | power | 6.314 |  |  |  |  |
 | startup | 2.501 | 2.653 | 12.11 | 6.269 | 0.8822 |
-| startup_code_margin | 42 | 15 | 48 | 9 | 17 |
-| uncal_spread | -3.173 to -2.886 (10) | -19.49 to -19.24 (10) | 16.98 to 17.31 (10) |  |  |
+| startup_code_margin | 42 | 15 | 48 | 10 | 17 |
+| uncal_spread | -2.825 to -2.575 (10) | -19.27 to -19.04 (10) | 17.4 to 17.68 (10) |  |  |
 
 **capbank**: SIGNOFF PASS, from `build/signoff/capbank`.
 
