@@ -536,3 +536,30 @@ SENSE by 0.65 mV, and the replica ended its charge 2.2 to 3.6 mV higher at every
 TAIL was 76 mV from its settled value when the reset released the replica. It was not kept. The
 4 pF MIM on SENSE (design/calibration.sp, XCSN) was kept: its time constant with the branch,
 about 160 ns, is short against the eleven periods from one latch to the next.
+
+Schematic capbank against the extracted array
+---------------------------------------------
+
+``signoff sim signoff/purcal.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
+--schematic -j 6`` for every bench of signoff/purcal.toml at 262bd4c, the capbank from
+cells/capbank.sp instead of its extraction, no mismatch. The extracted figures are those of
+the CI of 58041c5 (same circuit). The trim is set for the extracted array, so the schematic
+array, without the bit lines' 6 fF a unit, finds higher codes.
+
+=========  ==============  ==============  ==========================  ==========================
+Corner     Code,           Code,           2.2 / 280 kHz error,        2.2 / 280 kHz error,
+           schematic       extracted       schematic                   extracted
+=========  ==============  ==============  ==========================  ==========================
+tt         49              42              +0.08 / +0.13 %             +0.57 / +0.66 %
+ss_cold    19              15              -0.76 / -0.88 %             +0.07 / +0.03 %
+ff_hot     89              79              -0.62 / -0.21 %             -0.32 / +0.14 %
+ss_hot     13              10              +0.56 / +0.08 %             +0.95 / +0.48 %
+ff_cold    21              17              -1.34 / -1.30 %             -0.88 / -0.76 %
+=========  ==============  ==============  ==========================  ==========================
+
+The other rows on the schematic array: attenuation at 8 MHz 45.56 dB at least, noise
+83.8 uVrms at most (ss_hot), IM3 -81.7 dBc at worst (ff_hot), OTA phase margin 69.2 degrees
+at least (ff_cold, code 127), common-mode loop 64.8 degrees, error-amplifier loop 62.6
+degrees, power 7.47 mW at most (ff_cold), start-up common-mode error 12.1 mV at most (ff_hot),
+and a code 13 codes from the rail at least (ss_hot), in the filter bench and the start-up
+bench alike.
