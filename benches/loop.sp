@@ -68,7 +68,8 @@ set wr_singlescale
 set wr_vecnames
 
 * A failed analysis ends the run, because every later one would spend minutes failing on the
-* same operating point.
+* same operating point. done is made in the const plot here, and keeps 0 when an analysis
+* leaves no plot.
 let done = 0
 
 * The OTA drives AP and AN inside the probe integrator. The series sources hold the load
@@ -81,6 +82,7 @@ foreach b 1 2
     save v({$ota}.ap) v({$ota}.an)
     alter v.{$ota}.vinjp ac = 0.5
     alter v.{$ota}.vinjn ac = -0.5
+    let const.done = 0
     ac dec 20 1k 2G
     let const.done = length(v({$ota}.ap))
     if const.done = 0
@@ -96,6 +98,7 @@ foreach b 1 2
     save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
     alter i.{$ota}.iinjp ac = 0.5
     alter i.{$ota}.iinjn ac = -0.5
+    let const.done = 0
     ac dec 20 1k 2G
     let const.done = length(i(v.{$ota}.vinjp))
     if const.done = 0

@@ -33,7 +33,6 @@ XRR VSS BRANCH BRANCH VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1   ; idle br
 XRS VSS SENSE SENSE VSS VSS VSS VSS VSS VSS VDD VSS rarray scale=1     ; as the replica branch
 XCSN SENSE VSS cap_cmim w=51.5u l=51.5u                               ; 4 pF against the latch's kickback
 
-
 * replica capacitor, charged from the switch side
 XRC VSS REP RB0 RB1 RB2 RB3 RB4 RB5 RB6 VSS capbank
 
