@@ -196,10 +196,10 @@ locked limits.
        The start-up bench runs the whole circuit from power-up through its calibration at
        every corner, with its own code-margin row
      - runs/filter_split: same code and cutoffs as the whole-circuit deck at the five
-       corners (run at 41b6b9a, before the 4 pF on SENSE, and not again; in CI of 58041c5
+       corners (run at 41b6b9a, before the 4 pF on SENSE, and not again; in CI of 60f9790
        the start-up bench's whole-circuit calibration reaches the split bench's code at
-       every corner). .ci/run on a clean clone of 58041c5: 118.2 core-minutes of signoff's runs,
-       22.6 minutes in all on eight cores
+       every corner). .ci/run on a clean clone of 60f9790: 109.5 core-minutes of signoff's runs,
+       20.7 minutes in all on eight cores
    * - L7
      - im3 at ss_cold converged or not by element order; first operating point only by the
        transient fallback

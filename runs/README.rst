@@ -45,11 +45,12 @@ gave the same ff_hot samples, and at ss_cold and tt the 2.2 MHz error ranged fro
 Sign-off time in CI
 -------------------
 
-``.ci/run`` on a clean clone of 58041c5 (empty HOME, no ../shared, eight cores, six runs at
-a time) took 22.6 minutes in all, and signoff's runs summed 118.2 core-minutes (2.3 for the
-capbank, 116.0 for purcal). The filter bench took 105 s at ss_cold on the extracted array,
-48 s of it in the calibration transient, with five other runs beside it, and 85 to 114 s at
-the other corners.
+``.ci/run`` on a clean clone of 60f9790 (empty HOME, no ../shared, eight cores, six runs at
+a time) took 20.7 minutes in all, and signoff's runs summed 109.5 core-minutes (1.6 for the
+capbank, 107.9 for purcal). The filter bench took 95 s at ss_cold on the extracted array,
+45 s of it in the calibration transient, with five other runs beside it, and 78 to 101 s at
+the other corners. The same run on 58041c5 took 22.6 minutes and 118.2 core-minutes, with
+the same figures in every row.
 
 Cutoff from .ac against a transient sine (ac_tran_check)
 --------------------------------------------------------

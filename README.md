@@ -45,9 +45,9 @@ extracted netlist for the replica and all eight filter arrays.
 
 The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
-configurations). The one below is from `.ci/run` on a clean clone of commit 58041c5, with an
-empty HOME and no ../shared: 22.6 minutes on eight cores in all, six runs at a time, and
-118.2 core-minutes of signoff's runs. signoff's
+configurations). The one below is from `.ci/run` on a clean clone of commit 60f9790, with an
+empty HOME and no ../shared: 20.7 minutes on eight cores in all, six runs at a time, and
+109.5 core-minutes of signoff's runs. signoff's
 status column says "on the schematic" for every row of purcal, a configuration of kind
 models, although its benches hold the extracted capbank. Every bench that holds a capbank simulates the extracted array, and the
 other blocks are schematics. doc/design.rst explains the figures and runs/README.rst holds
