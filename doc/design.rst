@@ -224,7 +224,7 @@ trim scaled by the MIM corner, as the fixed plate at code 0 is. It runs from -0.
 capacitance while the trim is a MIM that moves 10 % with the MIM corner. The rest holds the
 OTAs' finite bandwidth, which raises the cutoff most at the slow corners, the phase-lead
 resistors, which lower it by about 2.2 % everywhere, the off units' leakage at 105 C, the
-mirror and the two branches' R. Without the lead resistors and the switches' Ron it is +1.6
+mirror and the two branches' R. Without the phase-lead resistors and the switches' Ron it is +1.6
 to +2.9 % at every corner but ff_hot (-0.26 %), where the OTAs are fastest and the off units
 leak most. It was not split further at every corner.
 

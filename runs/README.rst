@@ -495,6 +495,11 @@ pattern at tt, without mismatch, from a build folder::
    cd build/runs/latch && ngspice -b ../../../runs/residual/latch/DECK.sp
    python3 ../../../runs/residual/latch/decisions.py DECK.txt
 
+array1_pncap.sp takes the cell with 0.5 pF on PN and PP, which pncap.patch makes in the same
+folder::
+
+   patch -s -o afc_cmp_pncap.sp ../../../cells/afc_cmp.sp ../../../runs/residual/latch/pncap.patch
+
 IB comes from cells/bias.sp and LATCH passes through sg13g2_buf_1. Each deck steps through 61
 pairs of trials of 12 periods each, a previous trial and then a test trial at x, which rises
 by 0.02 mV a pair. The input changes at the start of period 1 and LATCH rises at the start of
@@ -531,7 +536,7 @@ INP, on an ideal source or 24 pF, holds, while INN on the sense branch falls 5.4
 did in the search. PP then falls further than PN, so at x = +0.40 mV PN - PP turned from
 -1.1 mV to +4.7 mV within 0.5 ns and the latch decided 0.
 
-0.5 pF on PN and PP (afc_cmp_pncap.sp, a copy of the cell) brings the kick to 52 mV, but in
+0.5 pF on PN and PP (pncap.patch) brings the kick to 52 mV, but in
 the whole search at tt it slowed the preamplifier's outputs from about 2 to 18 ns, so they lagged
 SENSE by 0.65 mV, and the replica ended its charge 2.2 to 3.6 mV higher at every trial, since
 TAIL was 76 mV from its settled value when the reset released the replica. It was not kept. The

@@ -1,24 +1,14 @@
-* latch once a step for a whole period, previous trial cleared, INN on a copy of the sense branch
+* latch once a step for a whole period, previous trial cleared, INN on the sense branch with its 4 pF MIM
 .include cells.inc
 .include ../../../cells/afc_cmp.sp
 .param prev=-1.90m x0=-0.3m dx=0.02m
 .param lperiod={12*71.05n} lwidth={71.05n-200p}
+.control
+set outfile = array0_csense.txt
+.endc
 .include bench.inc
 
-* INP ideal, INN the sense branch as in calibration.sp, fed 0.40 V over its 35.82 kOhm at dc
-* (rth.sp)
-VP inps inp 0
-ISN 0 inn {0.4/35.82k}
-XRS 0 inn inn 0 0 0 0 0 0 vdd 0 rarray scale=1
-CPARSN inn 0 30f
+.include sense.inc
 XCSN inn 0 cap_cmim w=51.5u l=51.5u
 
-.control
-set num_threads=1
-save v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-tran 1n 104.02u
-set wr_singlescale
-set wr_vecnames
-wrdata array0_csense.txt v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-.endc
 .end

@@ -25,3 +25,13 @@ XCMP inp inn lat cmp ib6 vdd 0 afc_cmp
 CCMP cmp 0 5f
 
 .options method=gear reltol=1e-4
+
+* run, saved under the deck's outfile
+.control
+set num_threads=1
+save v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
+tran 1n 104.02u
+set wr_singlescale
+set wr_vecnames
+wrdata $outfile v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
+.endc

@@ -4,6 +4,9 @@
 .include ../../../cells/afc_cmp.sp
 .param prev=10m x0=6.0m dx=0.02m
 .param lperiod={12*71.05n} lwidth={71.05n-200p}
+.control
+set outfile = sense1c.txt
+.endc
 .include bench.inc
 
 * INP charged over periods 1 to 8 of a step, then left on 24 pF
@@ -16,12 +19,4 @@ CREP inp 0 24p
 RSN inns inn 36.15k
 CPARSN inn 0 30f
 
-.control
-set num_threads=1
-save v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-tran 1n 104.02u
-set wr_singlescale
-set wr_vecnames
-wrdata sense1c.txt v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-.endc
 .end

@@ -3,18 +3,13 @@
 .include ../../../cells/afc_cmp.sp
 .param prev=-1.90m x0=-0.6m dx=0.02m
 .param lperiod={12*71.05n} lwidth={71.05n-200p}
+.control
+set outfile = step0.txt
+.endc
 .include bench.inc
 
 * ideal sources
 VP inps inp 0
 VN inns inn 0
 
-.control
-set num_threads=1
-save v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-tran 1n 104.02u
-set wr_singlescale
-set wr_vecnames
-wrdata step0.txt v(inps) v(inns) v(inp) v(inn) v(lat) v(cmp) v(read) v(xcmp.pn) v(xcmp.pp)
-.endc
 .end
