@@ -60,25 +60,32 @@ def _joined(text):
     return re.sub(r"\n\s*\+", " ", text)
 
 
-def switch_devices(netlist_text):
-    """(gate pin, device parameters) of every MOS in the capbank whose gate is a code pin."""
-    found = re.search(r"(?ims)^\.subckt\s+capbank\s+(.*?)$(.*?)^\.ends", _joined(netlist_text))
+CAPBANK_SUBCKT = re.compile(r"(?ims)^\.subckt\s+capbank\s+(.*?)$(.*?)^\.ends")
+
+
+def capbank_switches(netlist_text):
+    """(bit, words) of every MOS in the capbank whose gate is a code pin, words as netlisted."""
+    found = CAPBANK_SUBCKT.search(_joined(netlist_text))
     if not found:
         raise BenchError("the netlist has no subcircuit capbank")
     pins = found.group(1).split()
     codes = [pin for pin in pins if re.fullmatch(r"(?i)c\d", pin)]
     if len(codes) != CODE_BITS:
         raise BenchError(f"capbank has the pins {' '.join(pins)}, not {CODE_BITS} code pins")
-    devices = []
+    switches = []
     for line in found.group(2).splitlines():
         words = line.split(";")[0].split()
         if len(words) >= 6 and words[0][0] in "xXmM" and re.fullmatch(r"(?i)sg13_\w+mos", words[5]):
-            gate = words[2]
-            if gate in codes:
-                devices.append((codes.index(gate), words[5], " ".join(words[6:])))
-    if sorted({bit for bit, _, _ in devices}) != list(range(CODE_BITS)):
+            if words[2] in codes:
+                switches.append((codes.index(words[2]), words))
+    if sorted({bit for bit, _ in switches}) != list(range(CODE_BITS)):
         raise BenchError("capbank has no switch on some code pin")
-    return devices
+    return switches
+
+
+def switch_devices(netlist_text):
+    """(gate pin, device parameters) of every MOS in the capbank whose gate is a code pin."""
+    return [(bit, words[5], " ".join(words[6:])) for bit, words in capbank_switches(netlist_text)]
 
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,

@@ -45,8 +45,7 @@ def edges(time, wave, level, rising=True):
 
 
 def at(time, wave, when):
-    index = min(range(len(time)), key=lambda i: abs(time[i] - when))
-    return wave[index]
+    return wave[abs(time - when).argmin()]
 
 
 def read_trials(path, supply):

@@ -39,7 +39,7 @@ CASES = ("as built", f"switches {WIDER}x wide", "lead resistors shorted", "switc
 
 
 def capbank_block(cells_text):
-    found = re.search(r"(?ims)^\.subckt\s+capbank\b.*?^\.ends", cells_text)
+    found = filter_split.CAPBANK_SUBCKT.search(cells_text)
     if not found:
         raise SystemExit("cells.spice has no subcircuit capbank")
     if re.search(r"(?m)^\s*\+", found.group(0)):
@@ -55,20 +55,11 @@ def widened(cells_text):
 
 def switch_fingers(block):
     """name: (bit, unit-side pin index, words) for every switch finger of the capbank."""
-    pins = block.splitlines()[0].split()[2:]
-    if "VG" not in pins:
-        raise SystemExit("the capbank has no pin VG")
     fingers = {}
-    for line in block.splitlines()[1:]:
-        words = line.split(";")[0].split()
-        if len(words) < 6 or not re.fullmatch(r"(?i)sg13_lv_nmos", words[5]):
-            continue
-        gate = re.fullmatch(r"C(\d)", words[2])
-        if not gate or words[2] not in pins or (words[1] == "VG") == (words[3] == "VG"):
+    for bit, words in filter_split.capbank_switches(block):
+        if (words[1] == "VG") == (words[3] == "VG"):
             raise SystemExit(f"capbank: {words[0]} is not a code switch between VG and a unit")
-        fingers[words[0]] = (int(gate.group(1)), 3 if words[1] == "VG" else 1, words)
-    if sorted({bit for bit, _, _ in fingers.values()}) != list(range(filter_split.CODE_BITS)):
-        raise SystemExit("capbank: some code pin has no switch")
+        fingers[words[0]] = (bit, 3 if words[1] == "VG" else 1, words)
     return fingers
 
 
