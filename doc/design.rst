@@ -126,9 +126,10 @@ wiring). Each on switch adds its channel and drain junction, which grew the node
 unit with the code. Each bit therefore has a shorted NMOS dummy of 1.65 times its switch's
 width, driven on while its switch is off, and the node's own capacitance is then flat within
 14 fF over the codes on the extracted array (runs/replica_ac). The integrators' trim is that
-amount at tt plus half a unit, so the search rounds instead of truncating, less 0.085 pF
-(1.560 pF in all), which centres the calibrated cutoff at tt (-0.06 and +0.02 %, filter
-bench, extracted array, no mismatch). The systematic terms are split below.
+amount at tt plus half a unit, so the search rounds instead of truncating, less 0.180 pF
+(1.465 pF in all), which centres the calibrated cutoff over the five corners (-0.88 to
++0.95 %, filter bench, extracted array, no mismatch, in the table below). The systematic
+terms are split below.
 
 In the first half of each reset period every bit is closed and a PMOS pulls the replica to
 VDD, then the trial code opens the off bits and the reset holds the replica at VSS until the
@@ -274,6 +275,76 @@ A gap of 0.7 to 1.9 % between the two cutoff codes after calibration came from t
 not the circuit. The .ac and .noise operating points were taken by optran with a source
 ramp, which left IBIAS at 0.165 V and the OTAs starved. From rest at the full supply the two
 codes sit within 0.6 % of each other at every corner, as the held-code run said.
+
+Real-number model
+-----------------
+
+model/purcal_model.sv holds the calibration loop and the filter's cutoff as equations in
+real numbers, with every number from a package (purcal_params) that the model bench
+(purcal/model_bench.py, bench "model") writes from short decks of the blocks at the corner:
+
+- The branch current is I_B = V_B / R_B, with the error amplifier's branch voltage V_B and
+  the replica rarray's R_B (with its switch) from an .op of the calibration side.
+- The charge copy I_CHG is the current into the replica node, held at the two Gauss points
+  of its 0 to 0.40 V ramp, with the charge steered in, less the same with it steered out.
+  With the charge steered out, that current is the node's leakage I_LEAK, read at code 0 and
+  at each bit.
+- The replica capacitance C_REP(code) is read at 1 MHz at code 0 and at each bit, and holds
+  the fixed plate, the node's own capacitance and the units.
+- The replica ends the charge at V_REP = (I_CHG x 8 T - I_LEAK x 9 T) / C_REP(code), with T
+  the clock period, and the search keeps a bit while V_REP is above V_SENSE + V_OS. The
+  comparator's threshold V_OS comes from a slow ramp.
+- Each Tow-Thomas section of the filter follows from its two summing-node equations, with
+  a = 1/A(s) of the OTA in its integrator (A0 and two poles fitted from 1 kHz to 10 MHz),
+  the rarray conductances of each FSEL bit, the capbank as a series R and C for each bit at
+  1 MHz, the trim, the 58 Ohm phase-lead rppd and the summing node's capacitance. The cutoff
+  is the half-power frequency against the gain two decades below it.
+
+The same rtl/afc_sar.sv runs the search in Icarus against model/afc_replica.sv, which charges
+and compares on the logic's own RESET, CHARGE and LATCH edges. In the same bench the
+transistors calibrate and the filter's .ac gives their cutoff at the code found.
+
+At tt (model bench, extracted capbank) both find code 42. The model's 2.2 MHz cutoff is
+2.2204 MHz against the transistors' 2.2126 MHz, +0.35 % (row model_fc), and its own
+calibrated error is +0.92 % (row model_cal). The parameters read: A0 52.4 dB, poles at
+244 kHz and 61.5 MHz, I_CHG 0.11 % below V_B / R_B, comparator threshold +0.10 mV. The bench
+takes 3.3 minutes, most of it in the transistors' calibration.
+
+``make sweep`` runs the model bench at the five corners, then model/purcal_sweep.sv on each
+corner's package: the 64 FSEL codes at the code found, the 2.2 MHz cutoff at the code found
+at tt (uncalibrated), and the RC product swept from 0.45 to 1.75 of the corner's in steps of
+0.1 LSB, where afc_sar searches again at every step. At each step the sweep prints the
+continuous code where the replica would cross the threshold (the crossing) and the code
+found. The search keeps the largest code below the crossing, so code minus crossing runs from
+-1 to 0 LSB: a truncation (review finding 10). The trim's half unit shifts the filter by half
+a unit, and code + 0.5 minus crossing then stays within 0.5 LSB at every corner, which is a
+rounding. The sweep also gives the 2.2 MHz cutoff with the half unit taken out of the trim,
+the truncating design. Steps where the search railed (CAL_SAT) are left out of the LSB
+figures. The table is written by purcal/sweep.py:
+
+.. include:: model_sweep.rst
+
+Search logic and its flow
+-------------------------
+
+The logic bench (benches/logic_tb.sv, bench "logic", Icarus) runs afc_sar against the model
+at the design values of model/nominal_params.sv and checks the code against the one the
+model's equations predict for 64 RC spreads from 0.55 to 1.60, both rails with CAL_SAT among
+them, a reset in the middle of a search, clocks that stop and restart, FSEL changes after
+calibration, and RST_N released within 0.5 ns of a clock edge: 458 checks. The reset test
+(benches/logic_reset_tb.sv) counts outputs that are X or Z after reset, with the clock
+running and stopped low or high.
+
+flow/run_flow.py takes rtl/afc_sar.sv through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate on
+cells and nets, and a hold margin of 0.1 ns. The clock is constrained at 50 ns, a margin of
+30 % under the bench's 71.05 ns (14.074 MHz), for a bench clock that runs fast or off its
+duty cycle. REP changes on the falling edge, so its paths have 25 ns of the constraint,
+against 35.5 ns at the bench's clock. Inputs arrive and outputs leave 10 ns from the edge.
+The routed block holds 35 flops, and the flow reads +14.23 ns of setup slack, +0.19 ns of
+hold slack and no routing violations, in 80 s. The budgets of the ports are not made to
+follow the clock tree's latency ('signoff help closing'), because no block sign-off judges
+this logic: its rows read the flow's own reports.
 
 Results
 -------

@@ -290,3 +290,37 @@ Loop bench operating point under the Miller fault
   steps all found its operating point, so the step is now 10 ns, which gives the
   same margins at the five corners (68.35 to 86.67 degrees). A failed .ac now
   ends the run at once.
+
+Replica operating point in the model bench
+  The model bench's replica deck holds the replica node at a voltage and reads
+  its current and capacitance at code 0 and at each bit. Its .op did not
+  converge by Newton, gmin or source stepping, as the filter's .ac operating
+  points do not. optran (a transient from rest at the full supply) finds it, and
+  the deck goes there at once, 37 s for the sixteen operating points.
+
+Complex numbers in Icarus
+  The model's filter equations first passed complex values as unpacked structs
+  and returned them through output arguments, which Icarus 12 does not take.
+  A complex value is now the 128 bits of its two reals ($realtobits), and each
+  complex operation is a function that returns one.
+
+Timing derate in the flow
+  set_timing_derate with -early and -late in one command stops OpenSTA
+  (STA-0110). The 5 % derate is two commands in flow/afc_sar.sdc: -early 0.95
+  and -late 1.05.
+
+Reset-to-one flops in the flow
+  RESET and REP reset to 1. Synthesis mapped them onto sg13g2_dfrbpq flops with
+  inverters on D and Q, which the search does not need. With sg13g2_dfrbpq_1 and
+  _2 in DONT_USE_CELLS those outputs come from sg13g2_dfrbp_1's Q_N pin.
+
+Per-corner slacks of the flow
+  The flow's metrics JSON holds one worst slack over both corners. Slacks a
+  corner come only from 6_finish.rpt, which flow/run_flow.py reads, and ORFS's
+  make has to run in the output folder, or its reports land in the platform's.
+
+Logic fault that changes nothing
+  A search that clears the bit below the one under test, read plainly, changes
+  nothing: that bit is still zero when it is cleared. The planted fault
+  (tests/faults/sar_clears_lower_bit.patch) keeps the bit under test when it is
+  rejected and clears the one below, which the logic bench then fails 144 times.

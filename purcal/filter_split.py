@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from purcal import post
+from purcal import measure, post
 from purcal.spicedata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,9 +157,19 @@ CODE_READ = "\n".join(
 )
 
 
-def calibration_deck(header, netlist, folder):
+# replica, sense and the search's trial code, for waveform files
+WAVEFORMS = ("v(vdd)", "v(xdut.xcal.rep)", "v(xdut.xcal.sense)", "v(cal_done)",
+             *(f"v(r{bit})" for bit in range(CODE_BITS)), *(f"v({net})" for net in CODE_NETS))
+
+
+def calibration_deck(header, netlist, folder, *, waveforms=None):
+    """The calibration transient; with waveforms, a file name, it also writes WAVEFORMS there."""
     loads = code_load(Path(netlist).read_text())
     saved = " ".join(f"v({net})" for net in CODE_NETS)
+    written = ""
+    if waveforms:
+        saved += " v(vdd) v(xdut.xcal.rep) " + " ".join(f"v(r{bit})" for bit in range(CODE_BITS))
+        written = f"set wr_singlescale\nset wr_vecnames\nwrdata {waveforms} {' '.join(WAVEFORMS)}\n"
     return f"""* filter bench, calibration: purcal less its filter, the filter's capbanks as the code's load
 .include "{header}"
 .include "{netlist}"
@@ -190,7 +200,7 @@ set num_threads=1
 set xtrtol=20
 save i(vdd) v(cal_done) v(cal_sat) {saved} v(xdut.xcal.branch) v(xdut.xcal.sense) v(xdut.xcal.xrs.nf)
 tran 5n {CALIBRATION_STOP}
-
+{written}
 * supply current over the end of the run, calibration done
 meas tran ivdd avg i(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}
 meas tran done find v(cal_done) at={CALIBRATION_STOP}
@@ -228,9 +238,12 @@ def _held_logic(code):
     return "\n".join(f"V{net.upper()} {net} 0 {{{level}*vdd}}" for net, level in levels.items())
 
 
-def _filter_circuit(header, netlist, folder, code, title, source):
+def _filter_circuit(header, netlist, folder, code, title, source, *, fsel=post.FSEL_2M2):
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"code {code} is outside 0 to {CODE_MAX}")
+    cutoff = measure.programmed_cutoff_hz(fsel)
+    fsel_sources = "\n".join(f"VF{bit} f{bit}s 0 " + ("{vdd}" if (fsel >> bit) & 1 else "0")
+                             for bit in range(6))
     return f"""* {title}
 .include "{header}"
 .include "{netlist}"
@@ -259,13 +272,8 @@ RCLK clks clk 50
 VRST rsts 0 {{vdd}}
 RRST rsts rst_n 50
 
-* cutoff code 44, 2.2 MHz
-VF0 f0s 0 0
-VF1 f1s 0 0
-VF2 f2s 0 {{vdd}}
-VF3 f3s 0 {{vdd}}
-VF4 f4s 0 0
-VF5 f5s 0 {{vdd}}
+* cutoff code {fsel}, {cutoff / 1e6:.3g} MHz
+{fsel_sources}
 RF0 f0s fsel0 1k
 RF1 f1s fsel1 1k
 RF2 f2s fsel2 1k
@@ -431,9 +439,9 @@ RESPONSES = ("ac_fsel44.txt", "ac_fsel0.txt", "ac_code48.txt")
 DC_GAIN_RANGE = (0.8, 1.25)
 
 
-def check_dc_gain(folder):
+def check_dc_gain(folder, names=RESPONSES):
     """The filter has unity DC gain; far from it, an operating point fell back to a dead state."""
-    for name in RESPONSES:
+    for name in names:
         data = read_wrdata(Path(folder) / name)
         gain = abs(data["h"][0])
         if not DC_GAIN_RANGE[0] <= gain <= DC_GAIN_RANGE[1]:
@@ -450,9 +458,10 @@ CALIBRATION_FIGURES = ("p_calibration_mw", "ron_r_replica", "cal_done_level", "c
 FILTER_FIGURES = ("p_filter_mw", "p_rest_mw", "ron_r_filter")
 
 
-def calibrate(folder, header, netlist):
+def calibrate(folder, header, netlist, *, waveforms=None):
     """Runs the calibration deck and returns its figures, with the code read back."""
-    log = simulate(calibration_deck(header, netlist, folder), folder, "calibration")
+    log = simulate(calibration_deck(header, netlist, folder, waveforms=waveforms), folder,
+                   "calibration")
     calibration = printed(log, CALIBRATION_FIGURES, folder / "calibration.log")
     calibration["code"] = read_code(calibration["code"], folder / "calibration.log")
     if calibration["cal_done_level"] < 0.5:

@@ -569,3 +569,26 @@ at least (ff_cold, code 127), common-mode loop 64.8 degrees, error-amplifier loo
 degrees, power 7.47 mW at most (ff_cold), start-up common-mode error 12.1 mV at most (ff_hot),
 and a code 13 codes from the rail at least (ss_hot), in the filter bench and the start-up
 bench alike.
+
+Model bench and sweep at five corners (make sweep)
+--------------------------------------------------
+
+``make -j4 sweep`` ran the model bench through ``signoff sim signoff/purcal.toml model
+--corner C --samples 0 -j 1`` at each corner (extracted capbank), four corners at once on
+eight cores, 3.3 to 3.4 minutes each, then model/purcal_sweep.sv in Icarus on each corner's
+parameter package: 2.6 minutes at tt alone, then 4.3 to 5.0 minutes for each of the other
+four side by side. The tt package is the one of the model bench run at tt below. The table is
+doc/model_sweep.rst and the plot doc/curve_sweep.png.
+
+The model bench at tt on its own (``signoff sim signoff/purcal.toml model --corner tt
+--samples 0 -j 1``) took 3.3 minutes: the block decks about 1 minute (replica 37 s, comparator
+13 s, capbank 8 s, OTA 4 s), the model in Icarus under a second, and the transistors'
+calibration and filter .ac the rest. It read code 42 from the model and from the transistors,
+2.2204 MHz against 2.2126 MHz (+0.35 %), and the model's own error +0.92 %.
+
+A first sweep from 0.60 to 1.60 of each corner's RC product did not reach code 127 at
+ss_cold, ss_hot and ff_cold, where the corner's own RC product is high, so the sweep now runs
+from 0.45 to 1.75.
+
+The logic bench (``python3 -m purcal.logic_bench``) takes under a second, and the flow
+(``python3 flow/run_flow.py``) 80 to 90 s of wall time with two threads for OpenROAD.

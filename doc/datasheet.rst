@@ -1,0 +1,225 @@
+purcal datasheet
+================
+
+purcal is a 4th-order active-RC Butterworth low-pass filter for a receiver's baseband, on
+IHP SG13G2. A 6-bit code (FSEL) programs the cutoff from 280 kHz to 3 MHz, and an on-chip
+loop calibrates the RC product against the bench clock, so the cutoff stays within 4 % of the
+programmed value from -40 to 105 C and 1.08 to 1.32 V. The filter is two fully differential
+Tow-Thomas biquads (Q = 1.307, then Q = 0.541) at unity DC gain. Each integrator is a
+two-stage Miller OTA with resistive common-mode feedback, an rppd resistor array and a 7-bit
+cap_cmim capacitor array (capbank).
+
+The calibration charges a replica capbank with a copy of the current that VREF forces
+through a replica resistor, for eight clock periods, and a comparator checks the replica's
+voltage against the same current through an equal resistor. A 7-bit binary search then sets
+the capacitor code (CCODE) that makes RC equal to the charge time, and the same code drives
+the filter's eight capbanks.
+
+Every figure below names the run that made it, and whether it is from the transistors
+(schematic blocks with the extracted capbank), the real-number model, the RTL or the routed
+logic.
+
+Block diagram
+-------------
+
+::
+
+             FSEL[5:0]                                 CCODE[6:0], CAL_DONE, CAL_SAT
+                |                                              ^
+  INP/INN --> [ biquad 1, Q 1.307 ] --> [ biquad 2, Q 0.541 ] --+--> OUTP/OUTN
+                ^  capacitor code to 4 integrators (8 capbanks)  |
+                |                                                |
+  VREF --> afc_ea --> afc_mirror drive --> rarray branch (R0)    |
+                        | charge and sense copies                |
+                        v                                        |
+              replica capbank, charged 8 clock periods,          |
+              against the sense branch (SENSE, I x R)            |
+                        |                                        |
+                        v                                        |
+              afc_cmp (preamplifier, StrongARM, SR latch) --> afc_sar (CLK, RST_N)
+
+Pins
+----
+
+==============  =========  ==============================================================
+Pin             Direction  Function
+==============  =========  ==============================================================
+INP, INN        input      differential input, common mode at VREF
+OUTP, OUTN      output     differential output, common mode at VREF
+VREF            input      reference and common mode, 0.40 V
+IBIAS           input      bias current, 10 uA sourced into the pin
+CLK             input      calibration clock, 14.074 MHz
+RST_N           input      reset, active low; the calibration starts when it is released
+FSEL5..FSEL0    input      cutoff code n, f(n) = 280 kHz x (1 + 12n/77); 44 gives 2.2 MHz
+CCODE6..CCODE0  output     capacitor code found by the calibration
+CAL_DONE        output     high once the search has ended
+CAL_SAT         output     high when the code ended at 0 or 127
+VDD, VSS        supply     1.08 to 1.32 V
+==============  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+The rows below are the conditions that every bench applies. The benches drive each input
+through a real source impedance and load each output with its next stage.
+
+=================================  ==========================  =============================
+Condition                          Value                       Note
+=================================  ==========================  =============================
+supply VDD                         1.08 to 1.32 V              1.2 V typical
+junction temperature               -40 to 105 C                27 C typical
+VREF                               0.40 V                      from the bench
+IBIAS                              10 uA                       from the bench
+CLK                                14.074 MHz (71.05 ns)       the logic is timed at 50 ns
+source impedance                   100 Ohm a side
+load                               1 pF and 50 kOhm a side
+largest input                      two tones of 100 mV peak    the IM3 condition
+                                   differential each
+=================================  ==========================  =============================
+
+The benches run at five corners of the kit's models.
+
+=========  ==========  ====================  ======  ======
+Corner     MOS         rppd and MIM          VDD     Temp.
+=========  ==========  ====================  ======  ======
+tt         typical     typical               1.2 V   27 C
+ss_cold    slow        worst case            1.08 V  -40 C
+ff_hot     fast        best case             1.32 V  105 C
+ss_hot     slow        worst case            1.08 V  105 C
+ff_cold    fast        worst case            1.32 V  -40 C
+=========  ==========  ====================  ======  ======
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``make datasheet`` from the last whole sign-off (``signoff run``
+on signoff/purcal.toml in ``.ci/run``). Min and Max are taken over every corner and sample
+that the row names, and Typ is the value at tt without mismatch, or the mean of the samples
+at tt for a row with samples alone. The filter, im3, loop, cmloop, ealoop and startup
+benches simulate schematic blocks with the extracted capbank. The model rows come from the
+model bench, the logic rows from the RTL in Icarus, and the flow rows from the routed logic.
+Status is signoff's own. It reads "on the schematic" for every row of this configuration,
+which is of kind models, although each bench that holds a capbank simulates the extracted
+array. The noise row integrates .noise at the calibrated code with the clock stopped, which
+is an estimate, because ngspice has no periodic noise analysis and the filter is static once
+CAL_DONE is high.
+
+.. include:: characteristics.rst
+
+The uncalibrated spread (row uncal_spread) is the 2.2 MHz cutoff with the code held at 48,
+the code that CCODE holds until CAL_DONE. The drawn capbank is 249.6 x 146.9 um (36,640 um2,
+row area of signoff/capbank.toml), and the IP holds nine of them (eight in the filter, one
+as the replica). The other blocks are not drawn.
+
+Calibration sequence and timing
+-------------------------------
+
+RST_N low holds the search in reset: CCODE holds 48, CAL_DONE and CAL_SAT are low, and the
+replica is shorted. After RST_N is released the search runs on CLK as follows.
+
+==========================  ===================  =========================================
+Phase                       Clock periods        What happens
+==========================  ===================  =========================================
+start                       28                   the replica is held in reset while the
+                                                 error amplifier and mirror settle
+one trial, seven in all     12 each              1 reset, 8 charge, 1 settle, 1 latch and
+                                                 1 update period; the bit under test is
+                                                 kept when the replica ends above SENSE
+done                        at period 112        CCODE takes the result, CAL_DONE rises,
+                                                 and CAL_SAT rises at code 0 or 127
+==========================  ===================  =========================================
+
+At 14.074 MHz the search takes 112 periods, 7.96 us. CCODE then holds until the next reset,
+and FSEL can change at any time without a new calibration, because the calibrated RC product
+serves every cutoff code. The replica code changes on the falling clock edge in the middle
+of its reset period. The clock may stop and restart. The logic bench shows that a stop in a
+charge period moves the code found as the model's equations predict for the longer charge,
+and a stop elsewhere leaves it unchanged.
+
+.. image:: curve_calibration.png
+
+The calibration transient at tt (filter bench's calibration deck, extracted capbank): the
+trials go 64, 32, 48, 40, 44, 42 and 43, and the search ends on 42 with CAL_DONE 8.92 us into
+the run, 112 periods after RST_N is released at 0.96 us.
+
+Cutoff error budget
+-------------------
+
+The calibrated cutoff error splits into systematic terms, which move with the corner, and
+random terms from mismatch. The systematic terms were split at each corner from the filter
+bench's own runs without mismatch (extracted capbank, 2.2 MHz code), and they add up to the
+error that the bench reads. Each random term was taken on its own by 30 mismatch samples of
+its block at tt. doc/design.rst gives the splits and the runs in full.
+
+=====================================  ===================  ================================
+Term                                   Size                 Run
+=====================================  ===================  ================================
+quantization, after the trim's half    -0.20 to +0.23 %     residual split, filter bench,
+unit rounds the search                 over the corners     five corners
+                                       within 0.5 LSB       model sweep, 0.1 LSB steps,
+                                                            five corners (below)
+replica against filter capacitance     -0.65 to +2.13 %     replica_ac, extracted, five
+(trim against the replica node)                             corners
+leakage into the off units             -0.7 to +0.9 %       preset deck, ff_hot
+comparator threshold in the search     0 codes              residual split, five corners
+comparator offset                      0.38 % (sigma)       res_comparator, tt
+mirror ratio                           +0.1 %, and 0.12 %   res_mirror, tt
+                                       (sigma)
+error amplifier                        cancels              SENSE is a copy of the branch
+                                                            current, so the branch's error
+                                                            (-4.7 to +4.2 mV) is in both
+OTA bandwidth, phase lead, switches    -2.48 to +0.91 %     residual split, five corners
+and the rest                           (phase lead about
+                                       -2.2 % of it)
+resistor and capacitor mismatch        0.064 % (replica     res_rc and res_filter, tt
+                                       R x C) and 0.08 %
+                                       (filter), sigma
+=====================================  ===================  ================================
+
+The systematic terms sum to -0.88 % (ff_cold) to +0.95 % (ss_hot) over the five corners,
+which is the calibrated error that the filter bench reads at each corner without mismatch
+(row func_corners). The random terms add to 0.41 % (sigma) in quadrature, so three sigma
+around the corners' systematic error gives -2.1 to +2.2 %. The sign-off's 10 mismatch
+samples at each of tt, ss_cold and ff_hot read -1.04 to +1.27 % (rows fc_2m2 and fc_280k),
+inside that range and inside the specification's 4 %.
+
+Model and sweep
+---------------
+
+The real-number model (model/purcal_model.sv) runs rtl/afc_sar.sv against the replica's
+charge and the filter's integrator equations, with every parameter from block simulations
+that the model bench runs at the same corner. The model bench's figures at each corner and
+the sweep (``make sweep``) are below. The sweep runs the model over the 64 FSEL codes at the
+code found, and over the RC product from 0.45 to 1.75 of each corner's in steps of 0.1 LSB,
+with a fresh search at every step. Code minus crossing is the code found against the
+continuous code where the replica would cross SENSE. The search truncates it (-1 to 0 LSB),
+and the trim's half unit turns that into a rounding within 0.5 LSB at every corner.
+
+.. include:: model_sweep.rst
+
+.. image:: curve_sweep.png
+
+Curves
+------
+
+.. image:: curve_response.png
+
+Magnitude response at FSEL 0, 44 and 63 at the calibrated code 42, tt. FSEL 0 and 44 are from
+the filter bench's .ac and FSEL 63 from a design-time run on the same netlist (``make
+curves``). The cutoffs read 282 kHz, 2.21 MHz and 3.06 MHz.
+
+.. image:: curve_noise.png
+
+Input-referred noise density at FSEL 44, tt, from the filter bench's .noise, 70.9 uV
+integrated from 20 kHz to 2.2 MHz.
+
+.. image:: curve_im3.png
+
+Output spectrum with tones at 700 and 800 kHz of 100 mV peak differential each, im3 bench,
+tt, extracted capbank.
+
+.. image:: capbank_layout.png
+
+The drawn capbank (``make layout-png``): 127 units of 84 fF in common-centroid order on a
+12 x 12 grid with a ring of dummies, the fixed plate as four pieces and the seven switches
+below the array.

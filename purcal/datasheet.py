@@ -1,0 +1,148 @@
+"""The datasheet's electrical characteristics, from the folder that a whole signoff run leaves.
+
+    python3 -m purcal.datasheet OUT.rst FOLDER CONFIG.toml... --run "TEXT"
+
+Each row of the configurations gets its least value (min), its value at tt without mismatch
+(typ; the mean of the samples at tt for a row that has samples alone), its greatest value (max), its limit and its source: the bench that made it, and
+whether that is the schematic blocks with the extracted capbank, the model, the RTL or the
+routed logic. Values come from FOLDER/spec/values.csv and the verdict of each row from
+FOLDER/spec/table.md.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from purcal.results import ResultsError, _number, _read, spec_table
+
+# what each bench's figures stand on
+SOURCES = {
+    "model": "model, parameters from the model bench's block runs",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+CIRCUIT = "schematic blocks, extracted capbank"
+
+
+def rows_of(configs):
+    """Every [[spec]] row of the configurations and the files they include, in order."""
+    rows, seen = [], set()
+
+    def read(path):
+        path = Path(path)
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = tomllib.loads(_read(path))
+        except tomllib.TOMLDecodeError as error:
+            raise ResultsError(f"{path}: not TOML ({error})") from error
+        if "include" in data:
+            for name in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+                read(name)
+        rows.extend(data.get("spec", []))
+
+    for config in configs:
+        read(config)
+    if not rows:
+        raise ResultsError("the configurations hold no [[spec]] rows")
+    return rows
+
+
+def values_of(folder):
+    """{row: [(where, value)]} from spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    reader = csv.DictReader(_read(path).splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise ResultsError(f"{path}: no row, where and value columns")
+    found = {}
+    for number, record in enumerate(reader, start=2):
+        found.setdefault(record["row"], []).append(
+            ((record["where"] or "").strip(), _number(record["value"], f"{path}:{number}")))
+    return found
+
+
+def statuses_of(folder):
+    """{about: status} from spec/table.md."""
+    found = {}
+    for line in spec_table(folder)[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        found[cells[0]] = cells[7]
+    return found
+
+
+def _limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return ", ".join(parts) or "none"
+
+
+def _value(number):
+    return f"{number:.4g}"
+
+
+def typical(values):
+    """The value at tt without mismatch, several (codes or OTAs) as a range; for a row with
+    mismatch samples alone, the mean of the samples at tt."""
+    at_tt = [(where, value) for where, value in values if where.split()[:1] == ["tt"]]
+    nominal = [value for where, value in at_tt if "sample" not in where]
+    if not nominal:
+        if not at_tt:
+            return ""
+        return f"{_value(sum(value for _, value in at_tt) / len(at_tt))} (mean of {len(at_tt)})"
+    at_tt = nominal
+    if min(at_tt) == max(at_tt):
+        return _value(at_tt[0])
+    return f"{_value(min(at_tt))} to {_value(max(at_tt))}"
+
+
+def source(row):
+    bench = row.get("figure", "").split(".")[0]
+    made = SOURCES.get(bench, CIRCUIT)
+    corners = row.get("corners")
+    spread = "tt" if corners == ["tt"] else (", ".join(corners) if corners else "five corners")
+    if row.get("samples"):
+        spread += f", {row['samples']} mismatch samples"
+    return f"{made}; bench {bench}, {spread}"
+
+
+def table(rows, values, statuses, run):
+    head = ("Row", "About", "Min", "Typ", "Max", "Limit", "Unit", "Status", "Source")
+    body = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        numbers = [value for _, value in found]
+        status = statuses.get(row.get("about", ""), "")
+        if not status:
+            raise ResultsError(f"row {row['name']}: no status in the spec table")
+        body.append((
+            row["name"], row.get("about", ""),
+            _value(min(numbers)) if numbers else "", typical(found),
+            _value(max(numbers)) if numbers else "",
+            _limit(row), row.get("unit", ""), status, source(row),
+        ))
+    lines = [f".. Written by purcal/datasheet.py (make datasheet) from {run}; not edited by hand.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for cells in (head, *body):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 5 or "--run" not in argv or argv.index("--run") != len(argv) - 2:
+        sys.exit(__doc__)
+    out, folder, configs, run = Path(argv[0]), argv[1], argv[2:-2], argv[-1]
+    try:
+        out.write_text(table(rows_of(configs), values_of(folder), statuses_of(folder), run))
+    except ResultsError as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

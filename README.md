@@ -43,7 +43,9 @@ extracted netlist for the replica and all eight filter arrays.
 
 ## Results
 
-The table below is written by `make results` from signoff's spec/table.md and
+The datasheet (doc/datasheet.rst) holds the electrical characteristics with minimum, typical
+and maximum over the corners, the calibration's timing, the cutoff error budget and the main
+curves. The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
 configurations). The one below is from `.ci/run` on a clean clone of commit 60f9790, with an
 empty HOME and no ../shared: 20.7 minutes on eight cores in all, six runs at a time, and
@@ -148,7 +150,16 @@ Two commands do the whole set-up on a fresh machine with the kit under `$PDK_ROO
 
 `make calibrate` runs the filter bench at tt and ends with the lines `code`, `fc_2m2_hz` and
 `fc_280k_hz`. `make headroom` prints the headroom table of doc/design.rst from the gm/ID
-tables.
+tables. Other targets:
+
+| Target | Does |
+|---|---|
+| `make logic-bench` | the self-checking logic bench and reset test in Icarus |
+| `make flow` | the search logic through the stock OpenROAD flow, into build/flow |
+| `make sweep` | the model bench at five corners, then the model over 64 FSEL codes and the RC spread; writes doc/model_sweep.rst and doc/curve_sweep.png |
+| `make curves` | the datasheet's response, calibration, noise and IM3 plots from a whole sign-off's folders |
+| `make datasheet` | the datasheet's electrical characteristics (doc/characteristics.rst) from a whole sign-off |
+| `make results` | the results table below |
 
 ## Sign-off
 
@@ -164,6 +175,13 @@ CI (`.ci/run`) installs what it uses, builds everything from source, runs `make 
 the capbank (`make layout`), then `signoff run` on each configuration in signoff/, prints
 signoff/pending and, last, the core-minutes of signoff's runs.
 
+The sign-off of purcal also runs the model bench at tt (the model's parameters from block
+decks at the corner, the model in Icarus, and the transistors' calibration beside it), the
+logic bench and reset test, and the stock flow of the search logic. Its planted faults are
+patches in tests/faults/, each applied to a copy: half-size Miller capacitors in the OTA, a
+charge copy drawn 10 % wide in the mirror (caught by func_tt and by the model's own
+calibrated cutoff, row model_cal), and a search that clears the bit below the one under test.
+
 The filter and im3 benches run the calibration transient on purcal less its filter, with the
 capbanks' switch gates as the code's load, and then the filter at the code read back
 (purcal/filter_split.py), which saves the idle filter's devices at every time point of the
@@ -178,17 +196,22 @@ and its own row (startup_code_margin) holds the code that it reaches.
 | cells | leaf blocks, one SPICE subcircuit a file |
 | design | the levels above them: integrator, biquad, filter, calibration, top |
 | rtl | search logic and its d_cosim wrapper |
-| benches | ngspice decks that the rows judge, and block benches |
+| model | real-number SystemVerilog model of the calibration loop and the filter's cutoff |
+| flow | the search logic's stock OpenROAD flow: configuration, constraints and its script |
+| benches | ngspice decks that the rows judge, block benches, and the logic benches in SystemVerilog |
 | purcal | gm/ID tables and the measurements (Python) |
 | tests | tests of the measurements and the logic, cases and planted faults |
 | runs | recorded design runs with the commands that made them |
-| doc | design, design review and design notes |
+| doc | datasheet, design, design review and design notes |
 
 ## Packages
 
-Python needs numpy, pytest and gdstk (the capbank layout), which `make test` installs. The
-layout script takes the kit's cap_cmim and sg13_lv_nmos geometry from its KLayout PCells
-through `$PYTHON_EXE`'s klayout module.
+Python needs numpy, pytest and gdstk (the capbank layout), which `make test` installs, and
+matplotlib for the plots, which `make curves` and `make sweep` install. The layout script
+takes the kit's cap_cmim and sg13_lv_nmos geometry from its KLayout PCells through
+`$PYTHON_EXE`'s klayout module. The model and the logic bench run in Icarus Verilog
+(iverilog, vvp), the d_cosim model of the logic is built by Verilator, and the flow uses the
+OpenROAD flow scripts under `$FLOW_HOME` with their Yosys and OpenROAD.
 
 ![capbank layout](doc/capbank_layout.png)
 
