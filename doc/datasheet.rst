@@ -93,7 +93,7 @@ Electrical characteristics
 --------------------------
 
 The table is written by ``make datasheet`` from the last whole sign-off (``signoff run``
-on signoff/purcal.toml in ``.ci/run``). Min and Max are taken over every corner and sample
+on signoff/purcal.toml and signoff/capbank.toml in ``.ci/run``). Min and Max are taken over every corner and sample
 that the row names, and Typ is the value at tt without mismatch, or the mean of the samples
 at tt for a row with samples alone. The filter, im3, loop, cmloop, ealoop and startup
 benches simulate schematic blocks with the extracted capbank. The model rows come from the
@@ -107,9 +107,9 @@ CAL_DONE is high.
 .. include:: characteristics.rst
 
 The uncalibrated spread (row uncal_spread) is the 2.2 MHz cutoff with the code held at 48,
-the code that CCODE holds until CAL_DONE. The drawn capbank is 249.6 x 146.9 um (36,640 um2,
-row area of signoff/capbank.toml), and the IP holds nine of them (eight in the filter, one
-as the replica). The other blocks are not drawn.
+the code that CCODE holds until CAL_DONE. The capbank rows (dnl, dnl_corners and area) are
+from signoff/capbank.toml. The drawn capbank is 249.6 x 146.9 um (36,640 um2), and the IP
+holds nine of them (eight in the filter, one as the replica). The other blocks are not drawn.
 
 Calibration sequence and timing
 -------------------------------

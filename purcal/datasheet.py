@@ -1,12 +1,12 @@
 """The datasheet's electrical characteristics, from the folder that a whole signoff run leaves.
 
-    python3 -m purcal.datasheet OUT.rst FOLDER CONFIG.toml... --run "TEXT"
+    python3 -m purcal.datasheet OUT.rst --run "TEXT" CONFIG.toml=FOLDER...
 
 Each row of the configurations gets its least value (min), its value at tt without mismatch
 (typ; the mean of the samples at tt for a row that has samples alone), its greatest value (max), its limit and its source: the bench that made it, and
 whether that is the schematic blocks with the extracted capbank, the model, the RTL or the
-routed logic. Values come from FOLDER/spec/values.csv and the verdict of each row from
-FOLDER/spec/table.md.
+routed logic. Each configuration's values come from its FOLDER/spec/values.csv and the verdict
+of each row from FOLDER/spec/table.md.
 """
 
 import csv
@@ -21,8 +21,12 @@ SOURCES = {
     "model": "model, parameters from the model bench's block runs",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
+    "capdnl": "extracted capbank",
+    "capbank": "drawn capbank",
 }
 CIRCUIT = "schematic blocks, extracted capbank"
+# benches that simulate no process corner, whose values signoff files under tt
+NO_CORNER = ("logic", "flow")
 
 
 def rows_of(configs):
@@ -100,11 +104,18 @@ def typical(values):
     return f"{_value(min(at_tt))} to {_value(max(at_tt))}"
 
 
-def source(row):
+def source(row, values):
+    """What the row's figure stands on, its bench, and the corners and samples of its values."""
     bench = row.get("figure", "").split(".")[0]
     made = SOURCES.get(bench, CIRCUIT)
-    corners = row.get("corners")
-    spread = "tt" if corners == ["tt"] else (", ".join(corners) if corners else "five corners")
+    corners = []
+    for where, _ in values:
+        first = where.split()[0] if where else ""
+        if first and first != "the" and first not in corners:
+            corners.append(first)
+    spread = ", ".join(corners) if corners else "the layout"
+    if bench in NO_CORNER:
+        spread = "no process corner"
     if row.get("samples"):
         spread += f", {row['samples']} mismatch samples"
     return f"{made}; bench {bench}, {spread}"
@@ -123,10 +134,10 @@ def table(rows, values, statuses, run):
             row["name"], row.get("about", ""),
             _value(min(numbers)) if numbers else "", typical(found),
             _value(max(numbers)) if numbers else "",
-            _limit(row), row.get("unit", ""), status, source(row),
+            _limit(row), row.get("unit", ""), status, source(row, found),
         ))
     lines = [f".. Written by purcal/datasheet.py (make datasheet) from {run}; not edited by hand.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
+             f"Figures from {run}.", "", ".. list-table::", "   :header-rows: 1", ""]
     for cells in (head, *body):
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
@@ -135,11 +146,16 @@ def table(rows, values, statuses, run):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 5 or "--run" not in argv or argv.index("--run") != len(argv) - 2:
+    if len(argv) < 4 or argv[1] != "--run" or not all("=" in pair for pair in argv[3:]):
         sys.exit(__doc__)
-    out, folder, configs, run = Path(argv[0]), argv[1], argv[2:-2], argv[-1]
+    out, run, pairs = Path(argv[0]), argv[2], [pair.split("=", 1) for pair in argv[3:]]
     try:
-        out.write_text(table(rows_of(configs), values_of(folder), statuses_of(folder), run))
+        rows, values, statuses = [], {}, {}
+        for config, folder in pairs:
+            rows += rows_of([config])
+            values.update(values_of(folder))
+            statuses.update(statuses_of(folder))
+        out.write_text(table(rows, values, statuses, run))
     except ResultsError as error:
         sys.exit(f"datasheet: {error}")
 

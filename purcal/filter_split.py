@@ -388,7 +388,8 @@ wrdata im3.txt vout done_level
 
 def simulate(deck, folder, name):
     """Runs one deck in folder with ngspice and returns its log, or raises BenchError."""
-    folder = Path(folder)
+    # ngspice runs in the folder, so the deck's own path must not be relative to ours
+    folder = Path(folder).resolve()
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -73,7 +73,7 @@ def cells(text, name):
 
 def test_rows_get_min_typ_max_limit_and_source(project):
     out = project / "table.rst"
-    datasheet.main([str(out), str(project / "run"), str(project / "config.toml"), "--run", "CI of abc"])
+    datasheet.main([str(out), "--run", "CI of abc", f"{project / 'config.toml'}={project / 'run'}"])
     text = out.read_text()
     assert text.startswith(".. Written by purcal/datasheet.py (make datasheet) from CI of abc")
     assert cells(text, "fc_2m2") == ["Calibrated cutoff error at the 2.2 MHz code", "-1.2", "0.3 (mean of 2)",
@@ -83,7 +83,7 @@ def test_rows_get_min_typ_max_limit_and_source(project):
     assert cells(text, "model_fc")[1:4] == ["0.35", "0.35", "0.35"]
     assert cells(text, "model_fc")[7].startswith("model, parameters from the model bench")
     assert cells(text, "pm")[1:5] == ["68", "75 to 81", "81", ">= 60"]
-    assert cells(text, "pm")[7].endswith("bench loop, five corners")
+    assert cells(text, "pm")[7].endswith("bench loop, tt, ff_cold")
 
 
 def test_row_missing_from_the_spec_table_fails(project):
@@ -103,6 +103,5 @@ def test_garbled_value_fails(project):
 
 def test_missing_folder_exits_non_zero(project):
     with pytest.raises(SystemExit) as stopped:
-        datasheet.main([str(project / "out.rst"), str(project / "nothing"), str(project / "config.toml"),
-                        "--run", "x"])
+        datasheet.main([str(project / "out.rst"), "--run", "x", f"{project / 'config.toml'}={project / 'nothing'}"])
     assert "cannot read" in str(stopped.value.code)

@@ -392,3 +392,13 @@ def test_im3_bench_stops_when_calibration_never_finished(monkeypatch, tmp_path):
     (tmp_path / "cells.spice").write_text(CAPBANK)
     with pytest.raises(filter_split.BenchError, match="CAL_DONE"):
         filter_split.run_im3(tmp_path, "header.spice", tmp_path / "cells.spice")
+
+
+# ngspice in a relative folder
+
+def test_simulate_runs_a_deck_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run").mkdir()
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho half = $&v(b)\n.endc\n.end\n"
+    text = filter_split.simulate(deck, "run", "divider")
+    assert filter_split.printed(text, ["half"], "divider")["half"] == pytest.approx(0.75)
