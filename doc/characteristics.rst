@@ -1,6 +1,6 @@
-.. Written by purcal/datasheet.py (make datasheet) from the sign-off by .ci/run of commit 9779249 on a clean clone; not edited by hand.
+.. Written by purcal/datasheet.py (make datasheet) from the sign-off by .ci/run of commit 5806010 on a clean clone; not edited by hand.
 
-Figures from the sign-off by .ci/run of commit 9779249 on a clean clone.
+Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
 
 .. list-table::
    :header-rows: 1

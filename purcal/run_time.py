@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 # signoff writes LOG.cmd as a tool starts and closes LOG when it ends, so the two files' times
-# bound each run. Every tool that it starts here runs on one core.
+# bound each run. Each run is counted as one core. Every tool here runs on one, but the flow
+# gives OpenROAD two threads, which runs/README.rst adds by hand.
 COMMAND_SUFFIX = ".cmd"
 
 

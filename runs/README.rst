@@ -45,8 +45,18 @@ gave the same ff_hot samples, and at ss_cold and tt the 2.2 MHz error ranged fro
 Sign-off time in CI
 -------------------
 
-``.ci/run`` on a clean clone of 60f9790 (empty HOME, no ../shared, eight cores, six runs at
-a time) took 20.7 minutes in all, and signoff's runs summed 109.5 core-minutes (1.6 for the
+``.ci/run`` on a clean clone of 5806010 (empty HOME, no ../shared, eight cores, six runs at
+a time) took 34.5 minutes in all, and signoff's runs summed 157.1 core-minutes (2.7 for the
+capbank, 154.5 for purcal). Of purcal's, the filter bench took 77.5, start-up 29.4, im3 11.1,
+loop 8.0, the model bench 3.2 (190 s at tt), the flow 1.4 (85 s), the logic bench under a
+second, and the four planted faults 22.4, of which the half-size Miller capacitors took 17.1
+(the loop bench at ten corners and codes), the wide mirror copy 1.9 on func_tt and 3.4 on
+model_cal. The flow gives OpenROAD two threads, which the count takes as one core: with
+its user and system time (about 1.8 core-minutes) the total is 157.5. On two cores the
+sign-off would take about 80 minutes.
+
+Before the model, the logic bench and the flow, ``.ci/run`` on a clean clone of 60f9790 took
+20.7 minutes in all, and signoff's runs summed 109.5 core-minutes (1.6 for the
 capbank, 107.9 for purcal). The filter bench took 95 s at ss_cold on the extracted array,
 45 s of it in the calibration transient, with five other runs beside it, and 78 to 101 s at
 the other corners. The same run on 58041c5 took 22.6 minutes and 118.2 core-minutes, with

@@ -47,16 +47,16 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics with mini
 and maximum over the corners, the calibration's timing, the cutoff error budget and the main
 curves. The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
-configurations). The one below is from `.ci/run` on a clean clone of commit 60f9790, with an
-empty HOME and no ../shared: 20.7 minutes on eight cores in all, six runs at a time, and
-109.5 core-minutes of signoff's runs. signoff's
+configurations). The one below is from `.ci/run` on a clean clone of commit 5806010, with an
+empty HOME and no ../shared: 34.5 minutes on eight cores in all, six runs at a time, and
+157.1 core-minutes of signoff's runs. signoff's
 status column says "on the schematic" for every row of purcal, a configuration of kind
 models, although its benches hold the extracted capbank. Every bench that holds a capbank simulates the extracted array, and the
 other blocks are schematics. doc/design.rst explains the figures and runs/README.rst holds
 the design runs behind them.
 
 <!-- results: written by make results from signoff's spec/table.md, not by hand -->
-**purcal**: SIGNOFF OPEN, from `build/signoff/purcal`.
+**purcal**: SIGNOFF PASS, from `build/signoff/purcal`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,12 +71,12 @@ the design runs behind them.
 | Phase margin of each OTA's common-mode loop | at least 45 | 63.929 | deg | ff_hot | 63.929 | 83.533 | met on the schematic |
 | Phase margin of the calibration error-amplifier loop | at least 45 | 62.637 | deg | ff_cold | 62.637 | 77.271 | met on the schematic |
 | Supply power from the transient, filter running, calibration done | at most 8 | 6.3137 | mW | tt | 6.3137 | 6.3137 | met on the schematic |
-| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 |  | % |  |  |  | not measured |
-| Self-checking RTL bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs that are unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 | 0.3499 | % | tt | 0.3499 | 0.3499 | met on the schematic |
+| Self-checking RTL bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 14.23 | ns | tt | 14.23 | 14.23 | met |
+| Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
+| Routing violations of the logic after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | 1.2736 | % | tt sample 6 | -1.0414 | 1.2736 | met on the schematic (stretch) |
 | Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | 1.1793 | % | tt sample 6 | -1.1262 | 1.1793 | met on the schematic (stretch) |
 | IM3, tight | at most -66 | -82.086 | dBc | ff_hot | -104.05 | -82.086 | met on the schematic (stretch) |
@@ -85,6 +85,7 @@ the design runs behind them.
 | Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
 | Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 14 | codes | ss_cold sample 6 | 14 | 49 | met on the schematic |
 | Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
+| Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical | at least -4, at most 4 | 0.92491 | % | tt | 0.92491 | 0.92491 | met on the schematic |
 
 Every value of purcal by corner: least to greatest, and in parentheses the count where a row has several values (samples, codes or OTAs).
 
@@ -99,10 +100,17 @@ Every value of purcal by corner: least to greatest, and in parentheses the count
 | fc_280k_tight | -0.1155 to 1.179 (10) | -1.126 to 0.5574 (10) | -0.5351 to 0.5553 (10) |  |  |
 | fc_2m2 | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
 | fc_2m2_tight | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
+| flow_drc | 0 |  |  |  |  |
+| flow_hold | 0.19 |  |  |  |  |
+| flow_setup | 14.23 |  |  |  |  |
 | func_corners | 0.573 to 0.6594 (2) | 0.02884 to 0.06715 (2) | -0.324 to 0.1406 (2) | 0.4797 to 0.9474 (2) | -0.8802 to -0.756 (2) |
 | func_tt | 0.573 to 0.6594 (2) |  |  |  |  |
 | im3 | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
 | im3_tight | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
+| logic_bench | 0 |  |  |  |  |
+| logic_reset | 0 |  |  |  |  |
+| model_cal | 0.9249 |  |  |  |  |
+| model_fc | 0.3499 |  |  |  |  |
 | noise | 70.86 | 65.19 | 77.35 | 83.78 | 64.08 |
 | pm | 70.1 to 81.84 (8) | 70.29 to 82.47 (8) | 69.4 to 82.89 (8) | 73.21 to 86.67 (8) | 68.35 to 78.47 (8) |
 | power | 6.314 |  |  |  |  |
