@@ -10,41 +10,15 @@ module purcal_sweep;
   import purcal_model::*;
 
   localparam int FSEL_2M2 = 44;
-  localparam int TIMEOUT_PERIODS = 200;
   localparam real SPREAD_LOW = 0.45;
   localparam real SPREAD_HIGH = 1.75;
   localparam real STEP_LSB = 0.1;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
   logic [6:0] code;
   logic       cal_done, cal_sat;
   real        rc_scale = 1.0;
 
-  purcal_loop loop (
-      .CLK(clk), .RST_N(rst_n), .rc_scale(rc_scale), .CODE(code), .CAL_DONE(cal_done),
-      .CAL_SAT(cal_sat)
-  );
-
-  always #(CLOCK_PERIOD * 0.5e9) clk = ~clk;
-
-  // one search from a reset, on the falling edge so that RST_N is away from the rising one
-  task automatic calibrate();
-    @(negedge clk) rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    fork
-      wait (cal_done);
-      #(TIMEOUT_PERIODS * CLOCK_PERIOD * 1e9);
-    join_any
-    disable fork;
-    if (!cal_done) begin
-      $display("error: CAL_DONE is low %0d periods after reset release at rc_scale %f",
-               TIMEOUT_PERIODS, rc_scale);
-      $finish;
-    end
-    #1;
-  endtask
+  purcal_loop loop (.rc_scale(rc_scale), .CODE(code), .CAL_DONE(cal_done), .CAL_SAT(cal_sat));
 
   int   held_code;
   int   found;
@@ -54,7 +28,7 @@ module purcal_sweep;
     half_unit = 0.5 * filter_bit(0);
 
     rc_scale = 1.0;
-    calibrate();
+    loop.calibrate();
     found = code;
     if (!$value$plusargs("held_code=%d", held_code)) held_code = found;
     $display("calibrated_code %0d", found);
@@ -65,7 +39,7 @@ module purcal_sweep;
 
     rc_scale = SPREAD_LOW;
     while (rc_scale <= SPREAD_HIGH) begin
-      calibrate();
+      loop.calibrate();
       crossing = crossing_code(code, rc_scale);
       $display("spread %.6f %0d %0d %.4f %.4f %.4f %.5f %.5f", rc_scale, code, cal_sat, crossing,
                code + 0.5 - crossing, code - crossing, cutoff_error_pct(FSEL_2M2, code, rc_scale),

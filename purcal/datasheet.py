@@ -9,12 +9,11 @@ routed logic. Each configuration's values come from its FOLDER/spec/values.csv a
 of each row from FOLDER/spec/table.md.
 """
 
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
-from purcal.results import ResultsError, _number, _read, spec_table
+from purcal.results import ResultsError, read_text, read_values, spec_table
 
 # what each bench's figures stand on
 SOURCES = {
@@ -39,7 +38,7 @@ def rows_of(configs):
             return
         seen.add(path)
         try:
-            data = tomllib.loads(_read(path))
+            data = tomllib.loads(read_text(path))
         except tomllib.TOMLDecodeError as error:
             raise ResultsError(f"{path}: not TOML ({error})") from error
         if "include" in data:
@@ -56,14 +55,9 @@ def rows_of(configs):
 
 def values_of(folder):
     """{row: [(where, value)]} from spec/values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
-    reader = csv.DictReader(_read(path).splitlines())
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise ResultsError(f"{path}: no row, where and value columns")
     found = {}
-    for number, record in enumerate(reader, start=2):
-        found.setdefault(record["row"], []).append(
-            ((record["where"] or "").strip(), _number(record["value"], f"{path}:{number}")))
+    for row, where, value in read_values(folder):
+        found.setdefault(row, []).append((where, value))
     return found
 
 

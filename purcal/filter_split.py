@@ -500,19 +500,26 @@ def run_im3(folder, header, netlist):
 BENCHES = {"filter": run, "im3": run_im3}
 
 
+def bench_paths(program):
+    """The run folder, header and netlist that signoff gives a command bench; exits when one
+    is not set or a file is missing."""
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        sys.exit(f"{program}: {error.args[0]} is not set")
+    for path in (header, netlist):
+        if not path.is_file():
+            sys.exit(f"{program}: no file {path}")
+    return folder, header, netlist
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     bench = argv[0] if argv else "filter"
     if bench not in BENCHES or len(argv) > 1:
         sys.exit(f"filter_split: usage: python3 -m purcal.filter_split [{'|'.join(BENCHES)}]")
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        sys.exit(f"filter_split: {error.args[0]} is not set")
-    for path in (header, netlist):
-        if not path.is_file():
-            sys.exit(f"filter_split: no file {path}")
+    folder, header, netlist = bench_paths("filter_split")
     try:
         BENCHES[bench](folder, header, netlist)
     except (BenchError, ValueError, KeyError) as error:

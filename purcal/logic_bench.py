@@ -2,9 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from purcal import icarus
 
 # Compile order matters: the parameter package, the model, then the replica before the RTL
 SOURCES = (
@@ -37,41 +38,17 @@ def read_figure(text, name):
     return int(value)
 
 
-def _first_line(text, fallback):
-    lines = [line for line in text.splitlines() if line.strip()]
-    return lines[0].strip() if lines else fallback
-
-
 def run_bench(bench, root, work):
     """Compile one bench with the model and the RTL under root, run it in work, return its output."""
     root = Path(root)
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
     sources = [root / source for source in (*SOURCES, bench)]
     for source in sources:
         if not source.is_file():
             raise LogicBenchError(f"{source} is missing")
-
-    stem = Path(bench).stem
-    image = work / f"{stem}.vvp"
     try:
-        compiled = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-            capture_output=True, text=True,
-        )
-        (work / f"{stem}.compile.log").write_text(compiled.stdout + compiled.stderr)
-        if compiled.returncode != 0:
-            reason = _first_line(compiled.stderr + compiled.stdout, "no message")
-            raise LogicBenchError(f"iverilog failed on {bench}: {reason}")
-
-        ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    except OSError as error:
-        raise LogicBenchError(f"cannot run {error.filename}: {error.strerror}") from error
-    (work / f"{stem}.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        reason = _first_line(ran.stderr + ran.stdout, "no message")
-        raise LogicBenchError(f"vvp failed on {bench} (exit {ran.returncode}): {reason}")
-    return ran.stdout
+        return icarus.run(sources, work, Path(bench).stem, bench)
+    except icarus.IcarusError as error:
+        raise LogicBenchError(str(error)) from error
 
 
 def main():

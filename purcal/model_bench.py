@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from purcal import filter_split, measure
+from purcal import filter_split, icarus, measure
 from purcal.filter_split import BenchError, printed, simulate
 from purcal.spicedata import read_wrdata
 
@@ -31,8 +30,9 @@ PROBE_HZ = 1e6
 # 1/A(s) is fitted over the filter's band and a little above
 OTA_FIT_HZ = (1e3, 10e6)
 
-MODEL_SOURCES = ("model/purcal_model.sv", "model/afc_replica.sv", "rtl/afc_sar.sv",
-                 "model/purcal_loop.sv", "model/purcal_calibration.sv")
+# the loop in the model, which the model bench's top and the sweep's run
+LOOP_SOURCES = ("model/purcal_model.sv", "model/afc_replica.sv", "rtl/afc_sar.sv", "model/purcal_loop.sv")
+MODEL_SOURCES = (*LOOP_SOURCES, "model/purcal_calibration.sv")
 
 
 # decks
@@ -456,18 +456,14 @@ MODEL_FIGURES = ("code", "predicted_code", "fc_2m2_hz", "fc_280k_hz", "fc_err_2m
 def run_model(folder, package, sources=MODEL_SOURCES, top="purcal_calibration", root=Path(".")):
     folder = Path(folder)
     (folder / "purcal_params.sv").write_text(package)
-    binary = folder / f"{top}.vvp"
-    files = [str(folder / "purcal_params.sv")] + [str(Path(root) / name) for name in sources]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *files],
-                              capture_output=True, text=True)
-    (folder / f"{top}_compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:300]}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / f"{top}.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", ran.stdout + ran.stderr):
+    files = [folder / "purcal_params.sv"] + [Path(root) / name for name in sources]
+    try:
+        text = icarus.run(files, folder, top, top, top=top)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from error
+    if re.search(r"(?im)^\s*(error|fatal)", text):
         raise BenchError(f"the model run failed, see {folder / (top + '.log')}")
-    return ran.stdout
+    return text
 
 
 # the bench
@@ -521,14 +517,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         sys.exit("model_bench: usage: python3 -m purcal.model_bench")
-    try:
-        folder, header, netlist = (Path(os.environ[name]).resolve() for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        sys.exit(f"model_bench: {error.args[0]} is not set")
-    for path in (header, netlist):
-        if not path.is_file():
-            sys.exit(f"model_bench: no file {path}")
+    folder, header, netlist = (path.resolve() for path in filter_split.bench_paths("model_bench"))
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     try:
         run(folder, header, netlist, corner)

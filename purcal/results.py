@@ -16,7 +16,7 @@ class ResultsError(ValueError):
     pass
 
 
-def _read(path):
+def read_text(path):
     try:
         return Path(path).read_text()
     except OSError as error:
@@ -27,7 +27,7 @@ def verdict(folder):
     """The verdict that signoff run wrote in folder/report.json."""
     path = Path(folder) / "report.json"
     try:
-        found = json.loads(_read(path))["verdict"]
+        found = json.loads(read_text(path))["verdict"]
     except (ValueError, KeyError, TypeError) as error:
         raise ResultsError(f"{path}: not a signoff report ({error})") from error
     if not isinstance(found, str) or not found:
@@ -38,7 +38,7 @@ def verdict(folder):
 def spec_table(folder):
     """The lines of spec/table.md, which must open with signoff's header."""
     path = Path(folder) / "spec" / "table.md"
-    lines = [line for line in _read(path).splitlines() if line.strip()]
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
     if len(lines) < 3 or lines[0].strip() != TABLE_HEAD:
         raise ResultsError(f"{path}: not a spec table (its first line is not signoff's header)")
     for line in lines[2:]:
@@ -54,27 +54,34 @@ def _number(text, where):
         raise ResultsError(f"{where}: {text!r} is not a number") from error
 
 
-def corner_ranges(folder, corners):
-    """{row: {corner: (least, greatest, count)}} from spec/values.csv."""
+def read_values(folder):
+    """[(row, where, value)] from spec/values.csv, every value with its place."""
     path = Path(folder) / "spec" / "values.csv"
-    rows = {}
-    reader = csv.DictReader(_read(path).splitlines())
+    reader = csv.DictReader(read_text(path).splitlines())
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise ResultsError(f"{path}: no row, where and value columns")
+    found = []
     for number, record in enumerate(reader, start=2):
-        where = (record["where"] or "").split()
+        where = (record["where"] or "").strip()
         if not where:
             raise ResultsError(f"{path}:{number}: the value has no place")
-        # A layout figure is measured at a place ("the bounding box of capbank"), not a corner.
-        column = where[0] if where[0] in corners else LAYOUT
-        if column == LAYOUT and not record["where"].startswith("the "):
-            raise ResultsError(f"{path}:{number}: {record['where']!r} names no corner of {corners}")
-        value = _number(record["value"], f"{path}:{number}")
-        least, greatest, count = rows.setdefault(record["row"], {}).get(
-            column, (value, value, 0))
-        rows[record["row"]][column] = (min(least, value), max(greatest, value), count + 1)
-    if not rows:
+        found.append((record["row"], where, _number(record["value"], f"{path}:{number}")))
+    if not found:
         raise ResultsError(f"{path}: holds no values")
+    return found
+
+
+def corner_ranges(folder, corners):
+    """{row: {corner: (least, greatest, count)}} from spec/values.csv."""
+    rows = {}
+    for row, where, value in read_values(folder):
+        # A layout figure is measured at a place ("the bounding box of capbank"), not a corner.
+        first = where.split()[0]
+        column = first if first in corners else LAYOUT
+        if column == LAYOUT and not where.startswith("the "):
+            raise ResultsError(f"{Path(folder) / 'spec' / 'values.csv'}: {where!r} names no corner of {corners}")
+        least, greatest, count = rows.setdefault(row, {}).get(column, (value, value, 0))
+        rows[row][column] = (min(least, value), max(greatest, value), count + 1)
     return rows
 
 
@@ -126,7 +133,7 @@ def main(argv=None):
     try:
         if not folders:
             raise ResultsError("no signoff folder given")
-        target.write_text(replace_between(_read(target), section(folders, corners)))
+        target.write_text(replace_between(read_text(target), section(folders, corners)))
     except ResultsError as error:
         sys.exit(f"results: {error}")
 

@@ -8,17 +8,17 @@ SWEEP_DIR also holds sim_<corner>.log, the model bench's own output at each corn
 """
 
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from purcal import icarus
 from purcal.filter_split import BenchError
+from purcal.model_bench import LOOP_SOURCES
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
-SOURCES = ("model/purcal_model.sv", "model/afc_replica.sv", "rtl/afc_sar.sv", "model/purcal_loop.sv",
-           "model/purcal_sweep.sv")
+SOURCES = (*LOOP_SOURCES, "model/purcal_sweep.sv")
 FSEL_CODES = 64
 CODE_MAX = 127
 TABLE = "model_sweep.rst"
@@ -28,21 +28,17 @@ PLOT = "curve_sweep.png"
 # running the sweep top
 
 def run_corner(params, out, held_code=None):
-    """Runs model/purcal_sweep.sv on one corner's parameter package; returns its printed text."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    binary = out / f"{Path(params).stem}.vvp"
-    files = [str(params)] + [str(ROOT / name) for name in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "purcal_sweep", "-o", str(binary), *files],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed on {params}: {(compiled.stdout + compiled.stderr).strip()[:300]}")
+    """Runs model/purcal_sweep.sv on one corner's parameter package into out/<corner>.log and
+    returns its printed text."""
     held = [] if held_code is None else [f"+held_code={held_code}"]
-    ran = subprocess.run(["vvp", "-n", str(binary), *held], capture_output=True, text=True)
-    text = ran.stdout + ran.stderr
-    (out / f"{Path(params).stem}.txt").write_text(text)
-    if ran.returncode != 0 or "error" in text.lower() or "sweep done" not in text:
-        raise BenchError(f"the sweep failed on {params}, see {out / (Path(params).stem + '.txt')}")
+    files = [Path(params)] + [ROOT / name for name in SOURCES]
+    stem = Path(params).stem
+    try:
+        text = icarus.run(files, out, stem, str(params), top="purcal_sweep", plusargs=held)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from error
+    if "error" in text.lower() or "sweep done" not in text:
+        raise BenchError(f"the sweep failed on {params}, see {Path(out) / (stem + '.log')}")
     return text
 
 
@@ -174,7 +170,7 @@ def draw(sweep_dir, doc_dir, corners=CORNERS):
     sweep_dir, doc_dir = Path(sweep_dir), Path(doc_dir)
     sweeps, summaries = {}, {}
     for corner in corners:
-        path = sweep_dir / "out" / f"{corner}.txt"
+        path = sweep_dir / "out" / f"{corner}.log"
         log = sweep_dir / f"sim_{corner}.log"
         for name in (path, log):
             if not name.is_file():
