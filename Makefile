@@ -34,11 +34,13 @@ test: deps corners logic gmid
 	$(PYTHON) -m pytest -q tests
 
 # main job: calibration at the typical corner, then the converged code and both cutoffs
-calibrate: deps corners logic
+# The filter bench simulates the extracted capbank, so the layout comes first.
+calibrate: deps corners logic layout
 	signoff sim signoff/purcal.toml filter --corner tt --samples 0 -j 1 --out $(BUILD)/calibrate \
 		> $(BUILD)/calibrate.log 2>&1 || { cat $(BUILD)/calibrate.log; exit 1; }
 	@cat $(BUILD)/calibrate.log
-	@tr ',' '\n' < $(BUILD)/calibrate.log | sed -n 's/^ *\(code\|fc_2m2_hz\|fc_280k_hz\)=/\1 = /p'
+	@grep -o '\b\(code\|fc_2m2_hz\|fc_280k_hz\)=[^,]*' $(BUILD)/calibrate.log | sed 's/=/ = /' \
+		| awk 'END { if (NR != 3) { print "calibrate: no code and cutoffs in the log"; exit 1 } } 1'
 
 # README results, from the folders that the last whole sign-off left (.ci/run or signoff run)
 results:
