@@ -28,7 +28,10 @@ XMC3 SC GATE C2 VDD sg13_lv_pmos w=14u l=4u as=4.06p ad=4.06p ps=28.6u pd=28.6u
 XMCC X IB SC VDD sg13_lv_pmos w=18u l=1u ng=2 as=2.61p ad=2.61p ps=21.5u pd=21.5u     ; cascode
 
 * steering, replica or dump
-XMSR REP CHGB X VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u       ; small, its drain loads the replica
-XMSD DUMP CHG X VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* NMOS, so X follows the replica from 0 to 0.4 V. A PMOS switch held X a VSG above it, 0.68 to
+* 0.70 V at ss_cold, where the cascode left saturation and the charge copy ran 1.3 to 1.9 %
+* below the sense copy over the ramp.
+XMSR REP CHG X VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u        ; small, its drain loads the replica
+XMSD DUMP CHGB X VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRD DUMP VSS VSS rppd w=2u l=274.68u                                                    ; R0, holds the dump node near the reference
 .ends afc_mirror

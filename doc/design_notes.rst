@@ -324,3 +324,15 @@ Logic fault that changes nothing
   nothing: that bit is still zero when it is cleared. The planted fault
   (tests/faults/sar_clears_lower_bit.patch) keeps the bit under test when it is
   rejected and clears the one below, which the logic bench then fails 144 times.
+
+Charge copy out of saturation at ss
+  With low passives at ss_cold the calibrated 2.2 MHz cutoff sat 1.9 % high
+  (code 79), and the model bench read the charge current 1.5 % below V_B / R_B.
+  The PMOS steering switch, with its gate at VSS, held the steering node a VSG
+  above the replica (0.68 to 0.70 V at ss_cold, 0.60 to 0.62 V at ss_hot), and
+  the charge copy's cascode left saturation: the copy ran 1.36 to 1.81 % below
+  the sense copy over the ramp at ss_cold and 1.32 to 1.70 % at ss_hot (res_mirror
+  at the Gauss points). The steering switches are now NMOS, the node follows
+  the replica within 25 mV, and the copy holds within 0.04 % of the sense copy
+  at the five corners. ss_cold now finds code 82 at +0.14 % (filter bench,
+  extracted array, no mismatch).

@@ -23,5 +23,14 @@ op
 let ratio_err_pct = 100*(abs(i(vrep))/abs(i(vis)) - 1)
 let branch_err_mv = (v(branch) - 0.4)*1000
 print ratio_err_pct branch_err_mv
+
+* the same at the ramp's two Gauss points, with the steering node
+dc vrep 0.0845 0.3155 0.231
+let ratio = 100*(abs(i(vrep))/abs(i(vis)) - 1)
+let ratio_low_pct = ratio[0]
+let ratio_high_pct = ratio[1]
+let steer_low_v = v(xmir.x)[0]
+let steer_high_v = v(xmir.x)[1]
+print ratio_low_pct ratio_high_pct steer_low_v steer_high_v
 .endc
 .end
