@@ -180,8 +180,10 @@ on signoff/pending, which is not a sign-off.
     signoff run signoff/capbank.toml    # the drawn capacitor array, kind analog
 
 CI (`.ci/run`) installs what it uses, builds everything from source, runs `make test`, draws
-the capbank (`make layout`), then `signoff run` on each configuration in signoff/, prints
-signoff/pending and, last, the core-minutes of signoff's runs.
+the capbank (`make layout`), then `signoff run` on each configuration in signoff/ with
+`make calibrate` beside it on a core of its own. It prints the last lines of `make calibrate`,
+signoff/pending, the core-minutes of signoff's runs and, last, its own wall time. A failed
+`make calibrate` fails CI.
 
 The sign-off of purcal also runs the model bench at tt (the model's parameters from block
 decks at the corner, the model in Icarus, and the transistors' calibration beside it), the
