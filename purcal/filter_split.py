@@ -375,6 +375,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(cal_done)
+* TMAX at the step, so every step in the window is 5 ns and the tones are taken from them as
+* they are. A step cut by the truncation error makes the measurement refuse the run.
 tran 5n {IM3_STOP} 0 5n
 let vout = v(outp) - v(outn)
 let done_level = v(cal_done)/supply

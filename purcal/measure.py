@@ -8,6 +8,9 @@ HALF_POWER_DB = -10.0 * np.log10(2.0)
 BASE_CUTOFF_HZ = 280e3
 FSEL_MAX = 63
 LOW_FREQUENCY_PHASE_LIMIT_DEG = 120.0
+# Largest offset of a window sample from its uniform grid, in steps. ngspice's wrdata prints
+# times to 11 digits, which is 1e-15 s at 10 us, or 2e-7 of a 5 ns step.
+UNIFORM_TOLERANCE = 1e-5
 
 
 # input checks
@@ -154,11 +157,13 @@ def integrated_noise_vrms(freq, density, f_low, f_high):
 # tones and intermodulation
 
 def tone_amplitudes(time, v, start, length, freqs):
-    """Peak amplitudes of tones over the window [start, start + length].
+    """Peak amplitudes of tones over a window of uniform samples.
 
-    The transient is resampled linearly onto a uniform grid and each tone is
-    taken as one DFT bin at its exact frequency. Every tone must complete an
-    integer number of cycles in the window, so the bins do not leak into each other.
+    The window is the run of samples from the first one at or after start that spans length
+    in whole steps. Those samples must lie on one uniform grid, as ngspice gives them where
+    every step is its TMAX, and are used as they are. Each tone is one DFT bin at its exact
+    frequency. Every tone must complete an integer number of cycles in the window, so the
+    bins do not leak into each other.
     """
     time = _increasing("time", time, positive=False)
     v = _vector("v", v)
@@ -187,17 +192,39 @@ def tone_amplitudes(time, v, start, length, freqs):
             f"window of {length:g} s holds {cycles} cycles, not an integer number of each tone"
         )
 
-    window = (time >= start - tolerance) & (time <= stop + tolerance)
-    inside = time[window]
-    steps = np.diff(inside)
-    if steps.size == 0 or steps.max() > 0.25 / freqs.max():
+    # first sample and step
+    first = int(np.searchsorted(time, start - tolerance))
+    if first + 1 >= time.size:
+        raise ValueError(f"the transient has no step at or after {start:g} s")
+    step = time[first + 1] - time[first]
+    if step > 0.25 / freqs.max():
         raise ValueError("the transient has fewer than four points a cycle of the highest tone")
+    if time[first] - start >= step:
+        raise ValueError(
+            f"the first sample of the window, at {time[first]:g} s, is a step or more "
+            f"after its start {start:g} s"
+        )
+    count = int(round(length / step))
+    if first + count > time.size:
+        raise ValueError(
+            f"the window's {count} samples from {time[first]:g} s run past the transient's "
+            f"end {time[-1]:g} s"
+        )
 
-    count = int(max(2 * inside.size, 64 * whole.max()))
-    grid = start + length * np.arange(count) / count
-    samples = np.interp(grid, time, v)
-    phases = np.exp(-2j * np.pi * np.outer(freqs, grid - start))
-    return np.abs(phases @ samples) * 2.0 / count
+    # Samples off the grid are refused rather than resampled. A linear resampling of the im3
+    # bench's transient left a floor near -95 dBc, close to the filter's own products.
+    step = length / count
+    samples = time[first:first + count]
+    offset = np.abs(samples - (samples[0] + step * np.arange(count)))
+    worst = int(np.argmax(offset))
+    if offset[worst] > UNIFORM_TOLERANCE * step:
+        raise ValueError(
+            f"the samples in the window are not uniform: the one at {samples[worst]:g} s is "
+            f"{offset[worst]:.3g} s off the {step:g} s grid from {samples[0]:g} s"
+        )
+
+    phases = np.exp(-2j * np.pi * np.outer(freqs, step * np.arange(count)))
+    return np.abs(phases @ v[first:first + count]) * 2.0 / count
 
 
 def im3_dbc(time, v, start, length, f1, f2):

@@ -142,22 +142,105 @@ def test_noise_band_checks():
 
 # tones
 
-def transient(tones, stop=20e-6, points=20000, seed=11):
-    rng = np.random.default_rng(seed)
-    time = np.sort(np.concatenate(([0.0, stop], rng.uniform(0.0, stop, points))))
+STEP = 5e-9
+# where ngspice's 5 ns grid fell in the im3 bench at tt, 2.5 ns off the window's start
+GRID_PHASE = 2.5005514e-9
+
+
+def sample_times(stop=20e-6, step=STEP, phase=GRID_PHASE):
+    """Times as ngspice gives them with TMAX at the step: short steps from zero, then the
+    step to a last short one at stop, printed to 11 digits as wrdata does."""
+    start_up = [0.0, 0.05e-9, 0.15e-9, 0.35e-9, 0.75e-9, 1.55e-9]
+    grid = np.arange(phase, stop - step / 2, step)
+    time = np.concatenate((start_up, grid[grid > start_up[-1]], [stop]))
+    return np.array([float(f"{value:.10e}") for value in time])
+
+
+def transient(tones, time=None):
+    time = sample_times() if time is None else time
     v = np.full(time.size, 0.4)
     for freq, amplitude, phase in tones:
         v += amplitude * np.sin(2 * np.pi * freq * time + phase)
     return time, v
 
 
-def test_tone_amplitudes_on_non_uniform_time():
+def test_tone_amplitudes_on_the_sample_grid():
     time, v = transient([(700e3, 0.1, 0.3), (800e3, 0.07, 1.1), (600e3, 3e-4, 2.0)])
     amplitudes = measure.tone_amplitudes(time, v, 5e-6, 10e-6, [700e3, 800e3, 600e3, 900e3])
-    assert amplitudes[0] == pytest.approx(0.1, rel=1e-4)
-    assert amplitudes[1] == pytest.approx(0.07, rel=1e-4)
-    assert amplitudes[2] == pytest.approx(3e-4, rel=1e-2)
-    assert amplitudes[3] < 1e-6
+    assert amplitudes[:3] == pytest.approx([0.1, 0.07, 3e-4], rel=1e-7)
+    assert amplitudes[3] < 1e-9
+
+
+@pytest.mark.parametrize("level_dbc", [-80.0, -100.0, -120.0])
+@pytest.mark.parametrize("phase", [0.0, GRID_PHASE])
+def test_im3_of_known_products(level_dbc, phase):
+    f1, f2, amplitude = 700e3, 800e3, 0.1
+    product = amplitude * 10 ** (level_dbc / 20)
+    time, v = transient([(f1, amplitude, 0.4), (f2, amplitude, 1.3),
+                         (2 * f1 - f2, product, 2.1), (2 * f2 - f1, product, 0.7)],
+                        sample_times(phase=phase))
+    assert measure.im3_dbc(time, v, 4e-6, 10e-6, f1, f2) == pytest.approx(level_dbc, abs=1e-3)
+
+
+@pytest.mark.parametrize("weaker_fundamental", ["f1", "f2"])
+@pytest.mark.parametrize("larger_product", ["low", "high"])
+def test_im3_takes_worst_of_both(weaker_fundamental, larger_product):
+    f1, f2 = 700e3, 800e3
+    a1, a2 = (0.05, 0.1) if weaker_fundamental == "f1" else (0.1, 0.05)
+    low, high = (4e-4, 1e-4) if larger_product == "low" else (1e-4, 4e-4)
+    time, v = transient(
+        [(f1, a1, 0.2), (f2, a2, 0.9), (2 * f1 - f2, low, 1.7), (2 * f2 - f1, high, 2.5)]
+    )
+    measured = measure.im3_dbc(time, v, 5e-6, 10e-6, f1, f2)
+    assert measured == pytest.approx(20 * np.log10(4e-4 / 0.05), abs=1e-6)
+
+
+def test_im3_of_a_cubic_nonlinearity():
+    f1, f2, amplitude, k3 = 700e3, 800e3, 0.1, 0.02
+    time, _ = transient([])
+    x = amplitude * (np.sin(2 * np.pi * f1 * time) + np.sin(2 * np.pi * f2 * time))
+    v = x - k3 * x**3
+    # each product is 3/4 k3 A^3, each fundamental A (1 - 9/4 k3 A^2)
+    expected = 20 * np.log10(0.75 * k3 * amplitude**2 / (1 - 2.25 * k3 * amplitude**2))
+    measured = measure.im3_dbc(time, v, 5e-6, 10e-6, f1, f2)
+    assert measured == pytest.approx(expected, abs=1e-3)
+
+
+def test_tone_window_may_start_on_a_sample():
+    time, v = transient([(700e3, 0.1, 0.0)], sample_times(phase=0.0))
+    assert measure.tone_amplitudes(time, v, 4e-6, 10e-6, [700e3]) == pytest.approx([0.1], rel=1e-9)
+
+
+def test_tone_refuses_random_times():
+    rng = np.random.default_rng(11)
+    time = np.sort(np.concatenate(([0.0, 20e-6], rng.uniform(0.0, 20e-6, 4000))))
+    time, v = transient([(700e3, 0.1, 0.0), (800e3, 0.1, 0.0)], time)
+    with pytest.raises(ValueError, match="not uniform|a step or more after"):
+        measure.tone_amplitudes(time, v, 5e-6, 10e-6, [700e3, 800e3])
+
+
+def cut_step(time, at, fraction):
+    """A step that the truncation error control shortened at the time at, and the grid
+    shifted from there on, or with fraction 0.5 a point added halfway between two samples."""
+    index = int(np.searchsorted(time, at))
+    if fraction == 0.5:
+        return np.insert(time, index, 0.5 * (time[index - 1] + time[index]))
+    shifted = time.copy()
+    shifted[index:-1] -= (1 - fraction) * STEP
+    return shifted
+
+
+@pytest.mark.parametrize("at", [4.3e-6, 9e-6, 13.9e-6])
+@pytest.mark.parametrize("fraction", [0.5, 0.9, 0.9999])
+def test_tone_refuses_a_cut_step_in_the_window(at, fraction):
+    time, v = transient([(700e3, 0.1, 0.0)], cut_step(sample_times(), at, fraction))
+    with pytest.raises(ValueError, match="not uniform"):
+        measure.tone_amplitudes(time, v, 4e-6, 10e-6, [700e3])
+
+
+def test_tone_takes_a_cut_step_before_the_window():
+    time, v = transient([(700e3, 0.1, 0.0)], cut_step(sample_times(), 2e-6, 0.9))
+    assert measure.tone_amplitudes(time, v, 4e-6, 10e-6, [700e3]) == pytest.approx([0.1], rel=1e-7)
 
 
 def test_tone_window_must_be_coherent():
@@ -172,35 +255,18 @@ def test_tone_window_inside_transient():
         measure.tone_amplitudes(time, v, 15e-6, 10e-6, [700e3])
 
 
+def test_tone_window_needs_a_sample_near_its_start():
+    time = np.concatenate(([0.0], np.arange(5.5e-6, 20e-6, STEP)))
+    time, v = transient([(700e3, 0.1, 0.0)], time)
+    with pytest.raises(ValueError, match="a step or more after"):
+        measure.tone_amplitudes(time, v, 5e-6, 10e-6, [700e3])
+
+
 def test_tone_needs_enough_points():
     time = np.linspace(0, 20e-6, 40)
     v = np.sin(2 * np.pi * 700e3 * time)
     with pytest.raises(ValueError, match="four points"):
         measure.tone_amplitudes(time, v, 0.0, 10e-6, [700e3])
-
-
-@pytest.mark.parametrize("weaker_fundamental", ["f1", "f2"])
-@pytest.mark.parametrize("larger_product", ["low", "high"])
-def test_im3_takes_worst_of_both(weaker_fundamental, larger_product):
-    f1, f2 = 700e3, 800e3
-    a1, a2 = (0.05, 0.1) if weaker_fundamental == "f1" else (0.1, 0.05)
-    low, high = (4e-4, 1e-4) if larger_product == "low" else (1e-4, 4e-4)
-    time, v = transient(
-        [(f1, a1, 0.2), (f2, a2, 0.9), (2 * f1 - f2, low, 1.7), (2 * f2 - f1, high, 2.5)]
-    )
-    measured = measure.im3_dbc(time, v, 5e-6, 10e-6, f1, f2)
-    assert measured == pytest.approx(20 * np.log10(4e-4 / 0.05), abs=0.02)
-
-
-def test_im3_of_a_cubic_nonlinearity():
-    f1, f2, amplitude, k3 = 700e3, 800e3, 0.1, 0.02
-    time, _ = transient([])
-    x = amplitude * (np.sin(2 * np.pi * f1 * time) + np.sin(2 * np.pi * f2 * time))
-    v = x - k3 * x**3
-    # each product is 3/4 k3 A^3, each fundamental A (1 - 9/4 k3 A^2)
-    expected = 20 * np.log10(0.75 * k3 * amplitude**2 / (1 - 2.25 * k3 * amplitude**2))
-    measured = measure.im3_dbc(time, v, 5e-6, 10e-6, f1, f2)
-    assert measured == pytest.approx(expected, abs=0.05)
 
 
 def test_im3_rejects_bad_tones():
