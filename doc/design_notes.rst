@@ -324,3 +324,14 @@ Logic fault that changes nothing
   nothing: that bit is still zero when it is cleared. The planted fault
   (tests/faults/sar_clears_lower_bit.patch) keeps the bit under test when it is
   rejected and clears the one below, which the logic bench then fails 144 times.
+
+IM3 read through a linear resampling
+  The im3 bench first resampled its transient linearly onto a grid of 4002
+  points from 4 us before taking the DFT. ngspice's own steps over the window
+  are all 5 ns (the TMAX), but they start 2.5 ns after the window does, and the
+  new grid's spacing was no multiple of them, so the interpolation error changed
+  from point to point and set a floor. At tt (schematic, extracted capbank) the
+  bench read -95.4 dBc, against -96.8 dBc from the run's own samples. The
+  measurement now takes the window's samples as ngspice computed them, from the
+  first one at or after the window's start, and refuses samples that are off one
+  uniform grid, which is what a step cut by the truncation error control gives.
