@@ -148,8 +148,8 @@ GRID_PHASE = 2.5005514e-9
 
 
 def sample_times(stop=20e-6, step=STEP, phase=GRID_PHASE):
-    """Times as ngspice gives them with TMAX at the step: short steps from zero, then the
-    step to a last short one at stop, printed to 11 digits as wrdata does."""
+    """Times as ngspice steps with TMAX at the step: a few short steps from zero, then the
+    step, and a short last one to stop, printed to 11 digits as wrdata prints them."""
     start_up = [0.0, 0.05e-9, 0.15e-9, 0.35e-9, 0.75e-9, 1.55e-9]
     grid = np.arange(phase, stop - step / 2, step)
     time = np.concatenate((start_up, grid[grid > start_up[-1]], [stop]))
