@@ -336,3 +336,14 @@ Charge copy out of saturation at ss
   the replica within 25 mV, and the copy holds within 0.04 % of the sense copy
   at the five corners. ss_cold now finds code 82 at +0.14 % (filter bench,
   extracted array, no mismatch).
+
+IM3 read through a linear resampling
+  The im3 bench first resampled its transient linearly onto a grid of 4002
+  points from 4 us before taking the DFT. ngspice's own steps over the window
+  are all 5 ns (the TMAX), but they start 2.5 ns after the window does, and the
+  new grid's spacing was no multiple of them, so the interpolation error changed
+  from point to point and set a floor. At tt (schematic, extracted capbank) the
+  bench read -95.4 dBc, against -96.8 dBc from the run's own samples. The
+  measurement now takes the window's samples as ngspice computed them, from the
+  first one at or after the window's start, and refuses samples that are off one
+  uniform grid, which is what a step cut by the truncation error control gives.

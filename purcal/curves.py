@@ -341,9 +341,7 @@ def draw_im3(plt, data, path):
     start, length = filter_split.IM3_WINDOW_S
     _save(plt, figure, path,
           f"{data['im3_label']}, vout over {start * 1e6:g} to {(start + length) * 1e6:g} us "
-          f"in {1 / length / 1e3:g} kHz bins\nBelow about -105 dBc next to the tones the bins "
-          "hold the linear resampling error of purcal.measure.tone_amplitudes as well as the "
-          "circuit's own products.")
+          f"in {1 / length / 1e3:g} kHz bins, from the transient's own 5 ns samples")
 
 
 def draw(runs, work, doc):

@@ -161,8 +161,6 @@ def test_spectrum_against_the_weaker_tone():
 def test_im3_spectrum_marks_the_products():
     freqs, level, im3 = curves.im3_spectrum(POST_CASES / "im3" / "im3.txt", window=(12e-6, 10e-6))
     at = {round(f / 1e3): value for f, value in zip(freqs, level)}
-    # The case's 10 ns steps, resampled by measure.tone_amplitudes, leave about 1.5 % on the
-    # weaker product.
     assert at[900] == pytest.approx(20 * np.log10(3e-4 / 0.1), abs=0.2)
     assert at[600] == pytest.approx(20 * np.log10(1e-4 / 0.1), abs=0.2)
     assert im3 == pytest.approx(at[900], abs=1e-6)
