@@ -602,3 +602,31 @@ from 0.45 to 1.75.
 
 The logic bench (``python3 -m purcal.logic_bench``) takes under a second, and the flow
 (``python3 flow/run_flow.py``) 80 to 90 s of wall time with two threads for OpenROAD.
+
+IM3 on the transient's own samples
+----------------------------------
+
+``signoff sim signoff/purcal.toml im3 --corner C --samples 0 -j 1 --out build/im3_C`` on
+f64f68b (schematic blocks, extracted capbank, PMOS steering in the mirror). The deck's
+transient has TMAX at its 5 ns step, and at every corner below each step after 0.62 us was
+5 ns up to the short last one at 14 us. The 10 us window from 4 us therefore holds 2000
+samples on one grid, which starts a few ns after 4 us, and the tones are taken from those
+samples as they are. The resampled column is the earlier measurement on the same samples,
+which interpolated them linearly onto 4002 points from 4 us. The time is the wall time of one
+run, with one other run beside it except at tt.
+
+=========  ====  ============  ==========  ===========  =====
+Corner     Code  IM3           Grid start  Resampled    Time
+=========  ====  ============  ==========  ===========  =====
+tt         42    -96.78 dBc    +2.50 ns    -95.44 dBc   95 s
+ss_cold    79    -101.42 dBc   +3.34 ns    -100.19 dBc  115 s
+ff_hot     79    -81.83 dBc    +3.69 ns    -82.09 dBc   115 s
+ss_hot     10    -86.87 dBc    +2.93 ns    -86.35 dBc   97 s
+ff_cold    17    -104.36 dBc   +3.94 ns    -104.05 dBc  109 s
+=========  ====  ============  ==========  ===========  =====
+
+Before the change (2a024c9) the same command at tt printed -95.44 dBc in 89 s, from the same
+samples. ngspice's ``.options interp`` and ``linearize`` put that tt transient on exact 5 ns
+multiples by linear interpolation and gave -96.78 dBc too, because there every step is 5 ns
+and the interpolation shifts them all by the same half step. Neither is used, since both
+give uniform times whatever steps were taken.
