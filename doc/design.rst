@@ -96,7 +96,8 @@ Calibration
 The error amplifier (afc_ea, five transistors, PMOS input) forces VREF onto a fixed rarray
 branch through a cascoded PMOS drive (afc_mirror). Two equal copies of that current, 11.3 uA
 at tt, come from the same gate. The charge copy charges the replica capbank from its switch
-side for eight periods of the 14.074 MHz clock, with its common plate at VSS. The sense copy
+side for eight periods of the 14.074 MHz clock, with its common plate at VSS, through an NMOS
+steering switch that passes it to a dump resistor between charges. The sense copy
 runs into an rarray branch equal to the first (SENSE). The comparator (afc_cmp:
 preamplifier, StrongARM latch, SR latch) then decides whether the replica voltage is above
 SENSE, and the search logic (rtl/afc_sar.sv) keeps or clears the bit under test.
@@ -182,7 +183,11 @@ The input line does not close at ss_cold with a gm/ID 10 tail, so the OTA tail r
 13 with L = 1 um (VSD,sat 0.154 V at both corners), which leaves about 0.03 V with the pair at
 gm/ID 16. The error amplifier's output margin is negative at ff_hot with a 2 um drive, so the
 drive and copy devices are three 14/4 um devices in series, whose gate sits lower. The mirror
-margin at ss_cold is thin (31 mV) and holds only because the replica stops at about 0.4 V.
+margin at ss_cold is thin (31 mV) and holds only because the charge copy's drain stays below
+about 0.43 V. Its steering switches are NMOS for that reason. With PMOS switches the drain sat a
+VSG above the replica, 0.68 to 0.70 V at ss_cold, the cascode left saturation, and the charge
+copy ran 1.36 to 1.81 % below the sense copy over the ramp (res_mirror, ss_cold), which put the
+calibrated cutoff 1.9 % high there and 1.5 % high at ss_hot.
 
 The rarray switches use L = 0.26 um, which gives the lowest Ron for a given width at ss_cold of the
 lengths swept. The capbank switches use L = 0.13 um for the leakage reason above.
