@@ -49,13 +49,42 @@ def run_seconds(folder):
     return seconds
 
 
+def bench_of(folder, log):
+    """The bench or planted fault that a log belongs to, and the run folder it sits in."""
+    parts = Path(log).relative_to(folder).parts
+    if len(parts) >= 3 and parts[0] == "faults":
+        return f"fault {parts[1]}", parts[:2]
+    if len(parts) >= 4 and parts[0] == "spec":
+        return parts[1], parts[:3]
+    return "/".join(parts[:-1]) or parts[0], parts[:-1]
+
+
+def bench_table(folders):
+    """Rows of (bench, runs, core-minutes, longest run in seconds), in the order of the time."""
+    benches = {}
+    for folder in folders:
+        for log, took in run_seconds(folder).items():
+            name, run = bench_of(Path(folder), log)
+            runs = benches.setdefault(name, {})
+            runs[(str(folder), run)] = runs.get((str(folder), run), 0.0) + took
+    rows = [(name, len(runs), sum(runs.values()) / 60, max(runs.values()))
+            for name, runs in benches.items()]
+    return sorted(rows, key=lambda row: -row[2])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        sys.exit("usage: python3 -m purcal.run_time FOLDER... (build/signoff/NAME)")
+    by_bench = bool(argv) and argv[0] == "--benches"
+    folders = argv[1:] if by_bench else argv
+    if not folders:
+        sys.exit("usage: python3 -m purcal.run_time [--benches] FOLDER... (build/signoff/NAME)")
     total = 0.0
     try:
-        for folder in argv:
+        if by_bench:
+            print(f"{'bench':<28}{'runs':>6}{'core-min':>10}{'longest s':>11}")
+            for name, runs, minutes, longest in bench_table(folders):
+                print(f"{name:<28}{runs:>6}{minutes:>10.1f}{longest:>11.0f}")
+        for folder in folders:
             seconds = run_seconds(folder)
             minutes = sum(seconds.values()) / 60
             total += minutes

@@ -58,3 +58,18 @@ def test_a_folder_without_runs_fails(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {}}}))
     with pytest.raises(run_time.RunTimeError, match="no tool run"):
         run_time.run_seconds(tmp_path)
+
+
+def test_table_by_bench(signoff_folder, capsys):
+    record(signoff_folder / "spec" / "filter" / "ss_cold_sample_1", "command.log", 1000, 120)
+    rows = run_time.bench_table([signoff_folder])
+    assert rows[0] == ("im3", 1, pytest.approx(730 / 60), 730)
+    assert rows[1] == ("filter", 2, pytest.approx(422 / 60), 302)
+    run_time.main(["--benches", str(signoff_folder)])
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].split() == ["im3", "1", "12.2", "730"]
+
+
+def test_table_names_other_runs_by_their_folder(signoff_folder):
+    record(signoff_folder / "drc" / "capbank", "run.log", 1000, 5)
+    assert ("drc/capbank", 1, pytest.approx(5 / 60), 5) in run_time.bench_table([signoff_folder])
