@@ -10,22 +10,15 @@ from purcal import measure, post
 from purcal.spicedata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CALIBRATION_DECK = BENCHES / "filter_calibration.sp"
+SUPPLY_DECK = BENCHES / "filter_supply.sp"
+CIRCUIT_DECK = BENCHES / "filter_circuit.sp"
+AC_DECK = BENCHES / "filter_ac.sp"
+IM3_DECK = BENCHES / "filter_im3.sp"
 CODE_BITS = post.CODE_BITS
 CODE_MAX = post.CODE_MAX
-NOMINAL_CODE = 48
 CAPBANKS = 8
-
-# calibration transient, as in benches/filter.sp
-CALIBRATION_STOP = "9.6u"
-POWER_WINDOW = ("9.1u", "9.6u")
-
-# The im3 deck's supply ramp; the filter deck holds its supplies constant
-RAMP = "0.5u"
-# optran's step and stop for the operating points. At the 280 kHz code the filter's envelope
-# decays in about 1.5 us, and 1.5 us of optran moved that cutoff by 0.04 % against 3 us at
-# ss_cold; at the 2.2 MHz code 1.5 us gave every figure of 3 us.
-OPERATING_POINT = ("20n", "3u")
-OPERATING_POINT_2M2 = ("20n", "1.5u")
 
 _ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -41,7 +34,16 @@ class BenchError(RuntimeError):
     pass
 
 
-# decks
+def operating_points(deck=AC_DECK):
+    """(step, stop) of each optran in a deck, in order."""
+    return re.findall(r"(?m)^optran 0 0 0 (\S+) (\S+) 0\s*$", Path(deck).read_text())
+
+
+# The design-time curves take the 2.2 MHz operating point of the filter deck
+OPERATING_POINT_2M2 = operating_points()[0]
+
+
+# top decks
 
 def _levels(folder, names):
     """Include lines for the design levels, with afc_logic's $ROOT filled in as signoff does for a deck."""
@@ -138,24 +140,7 @@ def code_load(netlist_text, copies=CAPBANKS):
     return "\n".join(lines)
 
 
-LOGIC_NETS = ("clki rsti cmp reset charge latch r0 r1 r2 r3 r4 r5 r6 "
-              "k0 k1 k2 k3 k4 k5 k6 done sat")
-
-
-def _top_pins(code_nets):
-    return (
-        "vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 cal_done cal_sat "
-        + " ".join(code_nets)
-        + f" ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 {LOGIC_NETS} vdd 0 calibration_top"
-    )
-
-
 CODE_NETS = [f"ccode{bit}" for bit in range(CODE_BITS)]
-CODE_READ = "\n".join(
-    [f"let b{bit} = v(ccode{bit})[last] gt supply/2" for bit in range(CODE_BITS)]
-    + ["let code = " + " + ".join(f"{2**bit}*b{bit}" for bit in range(CODE_BITS))]
-)
-
 
 # replica, sense and the search's trial code, for waveform files
 WAVEFORMS = ("v(vdd)", "v(xdut.xcal.rep)", "v(xdut.xcal.sense)", "v(cal_done)",
@@ -165,69 +150,24 @@ WAVEFORMS = ("v(vdd)", "v(xdut.xcal.rep)", "v(xdut.xcal.sense)", "v(cal_done)",
 def calibration_deck(header, netlist, folder, *, waveforms=None):
     """The calibration transient; with waveforms, a file name, it also writes WAVEFORMS there."""
     loads = code_load(Path(netlist).read_text())
-    saved = " ".join(f"v({net})" for net in CODE_NETS)
-    written = ""
+    saved = written = ""
     if waveforms:
-        saved += " v(vdd) v(xdut.xcal.rep) " + " ".join(f"v(r{bit})" for bit in range(CODE_BITS))
-        written = f"set wr_singlescale\nset wr_vecnames\nwrdata {waveforms} {' '.join(WAVEFORMS)}\n"
+        saved = (".control\nsave v(vdd) v(xdut.xcal.rep) "
+                 + " ".join(f"v(r{bit})" for bit in range(CODE_BITS)) + "\n.endc\n")
+        written = (f".control\nset wr_singlescale\nset wr_vecnames\n"
+                   f"wrdata {waveforms} {' '.join(WAVEFORMS)}\n.endc\n")
     return f"""* filter bench, calibration: purcal less its filter, the filter's capbanks as the code's load
 .include "{header}"
 .include "{netlist}"
-{_levels(folder, ["calibration", "afc_logic", "calibration_top"])}
-.include "{ROOT / "benches" / "stimulus.sp"}"
+{_levels(folder, ["afc_logic"])}
 
-XDUT {_top_pins(CODE_NETS)}
-XLOG {LOGIC_NETS} afc_logic
-
-* The switches of the filter's eight capbanks load the code nets. Their channels sit at the
-* integrators' virtual ground, which the OTAs hold, so a source holds it here.
-VGROUND vground 0 0.4
+.subckt code_load vground {' '.join(CODE_NETS)}
 {loads}
+.ends code_load
 
-* pin loads
-CDONE cal_done 0 20f
-CSAT cal_sat 0 20f
-
-* rshunt as in benches/im3.sp, for the floating nodes of the supply at 0 V
-.options method=gear reltol=1e-4 rshunt=1e12
-.control
-set num_threads=1
-
-* With a code model in the circuit ngspice lowers the truncation-error tolerance trtol from
-* SPICE's 7 to 1. xtrtol sets it: 7 took 40 % fewer time points than 1 for the same code, and
-* 20 a further 20 %, with the same code at the five corners and the replica's end of charge
-* within 0.006 mV of trtol 7 (runs/replica_path, tt).
-set xtrtol=20
-save i(vdd) v(cal_done) v(cal_sat) {saved} v(xdut.xcal.branch) v(xdut.xcal.sense) v(xdut.xcal.xrs.nf)
-tran 5n {CALIBRATION_STOP}
-{written}
-* supply current over the end of the run, calibration done
-meas tran ivdd avg i(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}
-meas tran done find v(cal_done) at={CALIBRATION_STOP}
-meas tran saturated find v(cal_sat) at={CALIBRATION_STOP}
-meas tran vbranch find v(xdut.xcal.branch) at={CALIBRATION_STOP}
-meas tran vsense find v(xdut.xcal.sense) at={CALIBRATION_STOP}
-meas tran vsense_r find v(xdut.xcal.xrs.nf) at={CALIBRATION_STOP}
-let p_calibration_mw = -ivdd*supply*1000
-* Ron against R of the sense branch, which the replica is compared with
-let ron_r_replica = (vsense - vsense_r)/vsense_r
-let cal_done_level = done/supply
-let cal_sat_level = saturated/supply
-let branch_err_mv = (vbranch - 0.4)*1000
-print p_calibration_mw ron_r_replica cal_done_level cal_sat_level branch_err_mv
-
-* code read back from the logic
-let last = length(v(ccode0)) - 1
-{CODE_READ}
-print code
-.endc
-.end
+{saved}.include "{CALIBRATION_DECK}"
+{written}.end
 """
-
-
-def _code_alters(code):
-    return "\n".join(f"alter vk{bit} dc = " + ("$&supply" if (code >> bit) & 1 else "0")
-                     for bit in range(CODE_BITS))
 
 
 def _held_logic(code):
@@ -235,153 +175,59 @@ def _held_logic(code):
     levels = {"reset": 1, "charge": 0, "latch": 0, "done": 1, "sat": int(code in (0, CODE_MAX))}
     levels |= {f"r{bit}": 1 for bit in range(CODE_BITS)}
     levels |= {f"k{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
-    return "\n".join(f"V{net.upper()} {net} 0 {{{level}*vdd}}" for net, level in levels.items())
+    sources = "\n".join(f"V{net.upper()} {net} 0 {{{level}*vdd}}" for net, level in levels.items())
+    return f".subckt held_logic {' '.join(levels)}\n{sources}\n.ends held_logic"
 
 
-def _filter_circuit(header, netlist, folder, code, title, source, *, fsel=post.FSEL_2M2):
+def _cutoff_code(fsel):
+    sources = "\n".join(f"VF{bit} f{bit}s 0 " + ("{vdd}" if (fsel >> bit) & 1 else "0")
+                        for bit in range(6))
+    return f".subckt cutoff_code {' '.join(f'f{bit}s' for bit in range(6))}\n{sources}\n.ends cutoff_code"
+
+
+def _top(header, netlist, code, title, *, fsel=post.FSEL_2M2):
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"code {code} is outside 0 to {CODE_MAX}")
     cutoff = measure.programmed_cutoff_hz(fsel)
-    fsel_sources = "\n".join(f"VF{bit} f{bit}s 0 " + ("{vdd}" if (fsel >> bit) & 1 else "0")
-                             for bit in range(6))
     return f"""* {title}
 .include "{header}"
 .include "{netlist}"
-{_levels(folder, ["integrator", "biquad", "filter", "calibration", "calibration_top"])}
-
-.csparam supply={{vdd}}
-
-* The filter has its own supply source, so that its current shows apart from the calibration
-* side's, which the calibration deck measures with the calibration done.
-VDD vdd 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})
-VDDF vddf 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})
-VREF vrefs 0 0.4
-RREF vrefs vref 100
-IBIAS vdd ibias dc 10u
-
-* mixer, 100 Ohm a side, common mode at VREF
-{source}
-EINP inps vref vind 0 0.5
-EINN inns vref vind 0 -0.5
-RINP inps inp 100
-RINN inns inn 100
-
-* clock stopped and reset released
-VCLK clks 0 0
-RCLK clks clk 50
-VRST rsts 0 {{vdd}}
-RRST rsts rst_n 50
 
 * cutoff code {fsel}, {cutoff / 1e6:.3g} MHz
-{fsel_sources}
-RF0 f0s fsel0 1k
-RF1 f1s fsel1 1k
-RF2 f2s fsel2 1k
-RF3 f3s fsel3 1k
-RF4 f4s fsel4 1k
-RF5 f5s fsel5 1k
+{_cutoff_code(fsel)}
 
 * The search logic's outputs hold code {code}, read back from the calibration deck, with
 * CAL_DONE high and the replica in reset. Its inputs stay unloaded.
+.csparam code={code}
 {_held_logic(code)}
 
-* The calibration side comes first, so every device draws the mismatch it has in purcal.
-XDUT {_top_pins(CODE_NETS)}
-XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 {' '.join(CODE_NETS)} vddf 0 filter
+"""
 
-* next stage and pin loads
-COUTP outp 0 1p
-COUTN outn 0 1p
-RLOAD outp outn 50k
-CDONE cal_done 0 20f
-CSAT cal_sat 0 20f
 
-* rshunt as in benches/im3.sp
-.options method=gear reltol=1e-4 sparse rshunt=1e12
+def _filter_circuit(header, netlist, folder, code, title, source, *, fsel=post.FSEL_2M2):
+    """The filter bench's circuit at a cutoff code with an input source, for a deck of its own."""
+    return _top(header, netlist, code, title, fsel=fsel) + f""".include "{SUPPLY_DECK}"
+
+* input
+{source}
+
+.include "{CIRCUIT_DECK}"
 """
 
 
 def filter_deck(header, netlist, folder, code):
-    circuit = _filter_circuit(header, netlist, folder, code,
-                              "filter bench, filter: the calibration side as after calibration, the filter at its code",
-                              "VIND vind 0 dc 0 ac 1")
-    return circuit + f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* No operating point at the full supply converges by Newton, gmin or source stepping, and
-* ngspice's transient fallback takes the supply ramp's value at time zero, 0 V. So the
-* supplies are made constant, and each operating point is a transient from rest at the full
-* supply. optran's own source ramp is left off: with it, IBIAS stayed at 0.16 V instead of
-* 0.39 V and every OTA ran starved in .ac and .noise.
-alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
-alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
-optran 0 0 0 {OPERATING_POINT_2M2[0]} {OPERATING_POINT_2M2[1]} 0
-
-* supply currents at the operating point, where the filter draws DC alone
-op
-let p_filter_mw = -i(vddf)*supply*1000
-let p_rest_mw = -i(vdd)*supply*1000
-print p_filter_mw p_rest_mw
-
-* 2.2 MHz code, every node saved
-ac dec 50 10k 30Meg
-let h = v(outp) - v(outn)
-let ron_branch = abs((v(xfil.xb1.xrip.nf) - v(xfil.xb1.s1p))/(v(inp) - v(xfil.xb1.xrip.nf)))
-let ron_r_filter = ron_branch[0]
-print ron_r_filter
-wrdata ac_fsel44.txt h
-
-* noise at the same code
-noise v(outp,outn) vind dec 20 10k 3Meg
-setplot noise1
-wrdata noise_fsel44.txt inoise_spectrum
-
-* capacitor code {NOMINAL_CODE} before calibration, 2.2 MHz code
-{_code_alters(NOMINAL_CODE)}
-ac dec 50 10k 30Meg
-let h = v(outp) - v(outn)
-wrdata ac_code48.txt h
-
-* 280 kHz code at the calibrated code, with the longer operating point
-{_code_alters(code)}
-alter vf2 dc = 0
-alter vf3 dc = 0
-alter vf5 dc = 0
-optran 0 0 0 {OPERATING_POINT[0]} {OPERATING_POINT[1]} 0
-ac dec 50 1k 30Meg
-let h = v(outp) - v(outn)
-wrdata ac_fsel0.txt h
-.endc
-.end
-"""
-
-
-# Two tones after the power-up, and a coherent window of one period of their 100 kHz spacing
-# once the filter's response to their start has died away.
-TONES_START = "1.5u"
-IM3_WINDOW_S = (4e-6, 10e-6)
-IM3_STOP = "14u"
+    title = "filter bench, filter: the calibration side as after calibration, the filter at its code"
+    return _top(header, netlist, code, title) + f'.include "{AC_DECK}"\n.end\n'
 
 
 def im3_deck(header, netlist, folder, code):
-    tones = (f"VT1 vt1 0 dc 0 sin(0 0.1 700k {TONES_START})\n"
-             f"VT2 vind vt1 dc 0 sin(0 0.1 800k {TONES_START})")
-    circuit = _filter_circuit(header, netlist, folder, code,
-                              "im3 bench, filter: two tones through the filter at its code", tones)
-    return circuit + f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(cal_done)
-tran 5n {IM3_STOP} 0 5n
-let vout = v(outp) - v(outn)
-let done_level = v(cal_done)/supply
-wrdata im3.txt vout done_level
-.endc
-.end
-"""
+    title = "im3 bench, filter: two tones through the filter at its code"
+    return _top(header, netlist, code, title) + f'.include "{IM3_DECK}"\n.end\n'
+
+
+# A coherent window of one period of the tones' 100 kHz spacing, once the filter's response
+# to their start has died away
+IM3_WINDOW_S = (4e-6, 10e-6)
 
 
 # runs and their results
@@ -466,7 +312,8 @@ def calibrate(folder, header, netlist, *, waveforms=None):
     calibration = printed(log, CALIBRATION_FIGURES, folder / "calibration.log")
     calibration["code"] = read_code(calibration["code"], folder / "calibration.log")
     if calibration["cal_done_level"] < 0.5:
-        raise BenchError(f"CAL_DONE is low at {CALIBRATION_STOP}s, so the code is not a calibrated one")
+        raise BenchError("CAL_DONE is low at the end of the calibration transient, "
+                         "so the code is not a calibrated one")
     return calibration
 
 

@@ -27,6 +27,14 @@ def elements(path, name):
     raise AssertionError(f"{path} has no subcircuit {name}")
 
 
+def instance(path, name):
+    """Words of one element line of a deck, continuations joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{path} has {len(lines)} lines {name}"
+    return lines[0]
+
+
 # netlist levels
 
 def test_calibration_top_is_purcal_less_its_filter_and_logic():
@@ -44,7 +52,7 @@ def test_calibration_top_brings_out_the_logic_nets():
                  if line.split()[-1] == "afc_logic")
     ports = re.sub(r"\n\+", " ", (ROOT / "design" / "calibration_top.sp").read_text())
     ports = ports.split(".subckt calibration_top", 1)[1].split("\n")[0].split()
-    assert [net.lower() for net in logic.split()[1:-1]] == filter_split.LOGIC_NETS.split()
+    assert [net.lower() for net in logic.split()[1:-1]] == instance(filter_split.CALIBRATION_DECK, "XLOG")[1:-1]
     assert set(logic.split()[1:-1]) <= set(ports)
 
 
@@ -62,28 +70,67 @@ def test_filter_deck_holds_the_code_read_back(tmp_path):
     deck = filter_split.filter_deck("header.spice", "cells.spice", tmp_path, 45)
     held = dict(re.findall(r"(?m)^VK(\d) k\d 0 \{(\d)\*vdd\}$", deck))
     assert [int(held[str(bit)]) for bit in range(7)] == [1, 0, 1, 1, 0, 1, 0]
+    logic = deck[deck.index(".subckt held_logic"):deck.index(".ends held_logic")].strip().split("\n")
+    assert logic[0].split()[2:] == instance(filter_split.CIRCUIT_DECK, "XHELD")[1:-1]
+    assert len(logic) == 1 + 5 + 14
     levels = dict(re.findall(r"(?m)^V(RESET|CHARGE|LATCH|DONE|SAT|R6) \S+ 0 \{(\d)\*vdd\}$", deck))
     assert levels == {"RESET": "1", "CHARGE": "0", "LATCH": "0", "DONE": "1", "SAT": "0", "R6": "1"}
-    # code 48 for the uncalibrated response, then the calibrated code again for 280 kHz
-    alters = re.findall(r"(?m)^alter vk(\d) dc = (\S+)$", deck)
-    assert [value for _, value in alters[:7]] == ["0", "0", "0", "0", "$&supply", "$&supply", "0"]
-    assert [value for _, value in alters[7:]] == ["$&supply", "0", "$&supply", "$&supply", "0", "$&supply", "0"]
-    assert [int(bit) for bit, _ in alters] == list(range(7)) * 2
-    assert re.search(r"(?m)^XFIL .* ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vddf 0 filter$", deck)
-    assert "afc_logic" not in deck
+    assert re.search(r"(?m)^\.csparam code=45$", deck)
     assert re.search(r"(?m)^VSAT sat 0 \{1\*vdd\}$",
                      filter_split.filter_deck("header.spice", "cells.spice", tmp_path, 127))
+    # the header and netlist first, the bench's deck last
+    cutoff = deck[deck.index(".subckt cutoff_code"):deck.index(".ends cutoff_code")].split("\n")
+    assert cutoff[0].split()[2:] == instance(filter_split.CIRCUIT_DECK, "XCUTOFF")[1:-1]
+    assert cutoff[1:7] == ["VF0 f0s 0 0", "VF1 f1s 0 0", "VF2 f2s 0 {vdd}", "VF3 f3s 0 {vdd}",
+                           "VF4 f4s 0 0", "VF5 f5s 0 {vdd}"]
+    includes = re.findall(r'(?m)^\.include "(.*)"$', deck)
+    assert includes == ["header.spice", "cells.spice", str(filter_split.AC_DECK)]
+    assert deck.rstrip().endswith("\n.end") and ".control" not in deck
+
+
+def test_filter_circuit_draws_as_purcal_does():
+    circuit = Path(filter_split.CIRCUIT_DECK).read_text()
     # the calibration side before the filter, so that the draws follow purcal's order
-    assert deck.index("\nXDUT ") < deck.index("\nXFIL ")
-    # operating points from rest at the full supply, without optran's source ramp
+    assert circuit.index("\nXDUT ") < circuit.index("\nXFIL ")
+    assert instance(filter_split.CIRCUIT_DECK, "XFIL")[-16:] == [
+        "f0", "f1", "f2", "f3", "f4", "f5", *filter_split.CODE_NETS, "vddf", "0", "filter"]
+    assert "afc_logic" not in circuit
+
+
+def test_filter_deck_takes_operating_points_from_rest():
+    control = filter_split.AC_DECK.read_text().split(".control", 1)[1]
     # 1.5 us at the 2.2 MHz code, 3 us at the slower 280 kHz code
-    assert re.findall(r"(?m)^optran .*$", deck) == ["optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
-    control = deck[deck.index(".control"):]
-    assert control.rindex("alter vk6") < control.index("alter vf2 dc = 0") < control.index(
+    assert re.findall(r"(?m)^optran .*$", control) == ["optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
+    assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "3u")]
+    assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
+    assert control.index("let setting = code") < control.index("alter v.xcutoff.vf2 dc = 0") < control.index(
         "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
     # power at the operating point, before the analyses
     assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
     assert "\ntran " not in control
+
+
+def test_filter_deck_sets_code_48_then_the_code_read_back(tmp_path):
+    # the deck's own code loops, run by ngspice on the held sources alone
+    control = filter_split.AC_DECK.read_text().split(".control", 1)[1]
+    loops = re.findall(r"(?ms)^(let setting = .*?^end)$", control)
+    assert len(loops) == 2
+    held = " ".join(instance(filter_split.CIRCUIT_DECK, "XHELD"))
+    steps = [f"{loop}\nprint " + " ".join(f"@v.xheld.vk{bit}[dc]" for bit in range(7)) for loop in loops]
+    deck = ("code loops\n.param vdd=1.2\n.csparam supply={vdd} code=45\n"
+            + filter_split._held_logic(0) + f"\n{held}\n"
+            + "".join(f"R{bit} k{bit} 0 1k\n" for bit in range(7))
+            + ".control\nop\n" + "\n".join(steps) + "\n.endc\n.end\n")
+    text = filter_split.simulate(deck, tmp_path, "loops")
+    levels = [float(value) for value in re.findall(r"(?m)^@v\.xheld\.vk\d\[dc\] = (\S+)$", text)]
+    assert levels == [0, 0, 0, 0, 1.2, 1.2, 0] + [1.2, 0, 1.2, 1.2, 0, 1.2, 0]
+
+
+def test_bench_decks_include_files_that_exist():
+    for deck in (filter_split.CALIBRATION_DECK, filter_split.SUPPLY_DECK, filter_split.CIRCUIT_DECK,
+                 filter_split.AC_DECK, filter_split.IM3_DECK):
+        for name in re.findall(r"(?m)^\.include (\S+)$", deck.read_text()):
+            assert (deck.parent / name).is_file(), f"{deck.name} includes {name}"
 
 
 def test_filter_deck_refuses_a_code_out_of_range(tmp_path):
@@ -163,11 +210,20 @@ def test_code_load_needs_a_switch_on_every_code_pin():
 def test_calibration_deck_loads_the_code_nets(tmp_path):
     (tmp_path / "cells.spice").write_text(CAPBANK)
     deck = filter_split.calibration_deck("header.spice", tmp_path / "cells.spice", tmp_path)
-    assert len(re.findall(r"(?m)^XLOAD\d vground ccode\d vground 0 sg13_lv_nmos ", deck)) == 7
-    assert "set xtrtol=20" in deck
-    assert "XFIL" not in deck
+    load = deck[deck.index(".subckt code_load"):deck.index(".ends code_load")]
+    assert load.split("\n")[0].split()[2:] == ["vground", *filter_split.CODE_NETS]
+    assert len(re.findall(r"(?m)^XLOAD\d vground ccode\d vground 0 sg13_lv_nmos ", load)) == 7
+    assert deck.index(".ends code_load") < deck.index(str(filter_split.CALIBRATION_DECK))
+    assert "wrdata" not in deck and ".control" not in deck
+    bench = filter_split.CALIBRATION_DECK.read_text()
+    assert instance(filter_split.CALIBRATION_DECK, "XLOAD")[1:] == ["vground", *filter_split.CODE_NETS, "code_load"]
+    # the loads after the calibration side, so that it draws as in purcal
+    assert bench.index("\nXDUT ") < bench.index("\nXLOAD ")
+    assert "set xtrtol=20" in bench
+    assert "XFIL" not in bench
     logic = (tmp_path / "afc_logic.sp").read_text()
     assert "$ROOT" not in logic and str(ROOT / "build" / "logic" / "afc_cosim.so") in logic
+    assert f'.include "{tmp_path / "afc_logic.sp"}"' in deck
 
 
 # results
@@ -267,7 +323,8 @@ def test_bench_prints_the_figures_of_both_netlists(monkeypatch, tmp_path, capsys
     assert printed["atten_8m_db"] == pytest.approx([expected], abs=0.05)
     # the filter deck holds the code that the calibration deck read back
     assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", decks["filter"])
-    assert re.search(r"(?m)^XLOG clki rsti cmp .* afc_logic$", decks["calibration"])
+    assert str(filter_split.CALIBRATION_DECK) in decks["calibration"]
+    assert str(filter_split.AC_DECK) in decks["filter"]
 
 
 def butterworth(freq, cutoff):
@@ -353,13 +410,16 @@ def test_filter_bench_lists_every_cell_of_its_decks():
 
 def test_im3_deck_starts_the_tones_after_the_power_up(tmp_path):
     deck = filter_split.im3_deck("header.spice", "cells.spice", tmp_path, 45)
-    assert re.search(r"(?m)^VT1 vt1 0 dc 0 sin\(0 0\.1 700k 1\.5u\)$", deck)
-    assert re.search(r"(?m)^VT2 vind vt1 dc 0 sin\(0 0\.1 800k 1\.5u\)$", deck)
     assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", deck) and re.search(r"(?m)^VK1 k1 0 \{0\*vdd\}$", deck)
-    assert re.search(r"(?m)^tran 5n 14u 0 5n$", deck)
-    assert "ac dec" not in deck and "afc_logic" not in deck
+    assert str(filter_split.IM3_DECK) in deck
+    bench = filter_split.IM3_DECK.read_text()
+    assert re.search(r"(?m)^VT1 vt1 0 dc 0 sin\(0 0\.1 700k 1\.5u\)$", bench)
+    assert re.search(r"(?m)^VT2 vind vt1 dc 0 sin\(0 0\.1 800k 1\.5u\)$", bench)
+    stop = re.findall(r"(?m)^tran 5n (\S+) 0 5n$", bench)
+    assert stop == ["14u"]
+    assert "ac dec" not in bench and "afc_logic" not in bench
     start, length = filter_split.IM3_WINDOW_S
-    assert start >= 1.5e-6 + 2e-6 and start + length <= 14e-6 * (1 + 1e-9)
+    assert start >= 1.5e-6 + 2e-6 and start + length <= filter_split.spice_number(stop[0]) * (1 + 1e-9)
 
 
 def test_im3_bench_measures_the_window_after_calibration(monkeypatch, tmp_path, capsys):

@@ -1,0 +1,19 @@
+* im3 bench, filter: two tones through the filter at its code
+.include filter_supply.sp
+
+* two tones after the power-up
+VT1 vt1 0 dc 0 sin(0 0.1 700k 1.5u)
+VT2 vind vt1 dc 0 sin(0 0.1 800k 1.5u)
+
+.include filter_circuit.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(cal_done)
+tran 5n 14u 0 5n
+let vout = v(outp) - v(outn)
+let done_level = v(cal_done)/supply
+wrdata im3.txt vout done_level
+.endc
