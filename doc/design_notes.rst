@@ -324,3 +324,21 @@ Logic fault that changes nothing
   nothing: that bit is still zero when it is cleared. The planted fault
   (tests/faults/sar_clears_lower_bit.patch) keeps the bit under test when it is
   rejected and clears the one below, which the logic bench then fails 144 times.
+
+Filter deck operating points only by optran
+  No operating point of the filter bench's circuit at the full supply converges by Newton,
+  gmin or source stepping, so the filter deck takes each one by optran from rest. Two parts
+  cause it (runs/oppoint, tt). A capbank unit whose switch is off has its bottom plate on a
+  node that only the switch's leakage holds, a few pS, and gmin stepping stalls near 2e-12 S
+  on those nodes. With the clock stopped, the comparator's SR latch has both inputs low, and
+  gmin stepping leaves it at its balance point. The transient from rest leaves the off units
+  at the virtual ground and the latch in one state, so its operating points are right, only
+  slow. Gmin stepping with every node shunted by 10 GOhm and CMP held low halved the filter
+  deck's time at tt, ss_cold and ff_hot, but failed at ss_hot (code 10), so it was not kept.
+
+IM3 figure moved by the element order
+  When the filter and im3 decks moved from Python into benches/, a first layout put the
+  held sources and the input source in other places of the netlist. IM3 at tt went from
+  -95.44 to -96.07 dBc with nothing else changed, because the transient takes other time
+  steps. benches/filter_circuit.sp keeps the old element order (the run's sources are
+  subcircuits placed where they were), and the figures came back to the last digit.

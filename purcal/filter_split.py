@@ -36,7 +36,7 @@ class BenchError(RuntimeError):
 
 def operating_points(deck=AC_DECK):
     """(step, stop) of each optran in a deck, in order."""
-    return re.findall(r"(?m)^optran 0 0 0 (\S+) (\S+) 0\s*$", Path(deck).read_text())
+    return re.findall(r"(?m)^optran [01] [01] [01] (\S+) (\S+) 0\s*$", Path(deck).read_text())
 
 
 # The design-time curves take the 2.2 MHz operating point of the filter deck

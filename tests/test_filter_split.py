@@ -462,3 +462,21 @@ def test_simulate_runs_a_deck_in_a_relative_folder(tmp_path, monkeypatch):
     deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho half = $&v(b)\n.endc\n.end\n"
     text = filter_split.simulate(deck, "run", "divider")
     assert filter_split.printed(text, ["half"], "divider")["half"] == pytest.approx(0.75)
+
+
+# operating point comparison of runs/oppoint
+
+def test_oppoint_compare_lists_the_largest_differences_first(tmp_path):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("compare", ROOT / "runs" / "oppoint" / "compare.py")
+    compare = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(compare)
+    cases = Path(__file__).parent / "cases" / "oppoint"
+    first, second = compare.read_raw(cases / "optran.raw"), compare.read_raw(cases / "gmin.raw")
+    assert [name for name, _, _ in compare.differences(first, second)] == ["v(cmp)", "v(n0)", "v(vdd)"]
+    assert first["v(n0)"] == pytest.approx(0.388532)
+    # a value short
+    (tmp_path / "short.raw").write_text((cases / "gmin.raw").read_text().rsplit("\n\t", 1)[0] + "\n")
+    with pytest.raises(ValueError, match="3 names and 2 values"):
+        compare.read_raw(tmp_path / "short.raw")
