@@ -11,11 +11,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* No operating point at the full supply converges by Newton, gmin or source stepping, and
-* ngspice's transient fallback takes the supply ramp's value at time zero, 0 V. So the
-* supplies are made constant, and each operating point is a transient from rest at the full
-* supply. optran's own source ramp is left off: with it, IBIAS stayed at 0.16 V instead of
-* 0.39 V and every OTA ran starved in .ac and .noise.
+* No operating point at the full supply converges by Newton, gmin or source stepping, held
+* up by the capbanks' off units and the comparator's SR latch (runs/oppoint). ngspice's
+* transient fallback takes the supply ramp's value at time zero, 0 V. So the supplies are
+* made constant, and each operating point is a transient from rest at the full supply.
+* optran's own source ramp is left off: with it, IBIAS stayed at 0.16 V instead of 0.39 V
+* and every OTA ran starved in .ac and .noise.
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
 optran 0 0 0 20n 1.5u 0
