@@ -6,20 +6,29 @@ VIND vind 0 dc 0 ac 1
 
 .include filter_circuit.sp
 
+* comparator output held low
+* With the clock stopped both inputs of the comparator's SR latch are low. Left free, gmin
+* stepping ends at the latch's balance point, where both NOR gates draw 18 uA, and a nodeset
+* does not move it. CMP low is the state that a transient from rest ends in.
+VCMP cmp 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* No operating point at the full supply converges by Newton, gmin or source stepping, held
-* up by the capbanks' off units and the comparator's SR latch (runs/oppoint). ngspice's
-* transient fallback takes the supply ramp's value at time zero, 0 V. So the supplies are
-* made constant, and each operating point is a transient from rest at the full supply.
-* optran's own source ramp is left off: with it, IBIAS stayed at 0.16 V instead of 0.39 V
-* and every OTA ran starved in .ac and .noise.
+* operating points by gmin stepping
+* The off units of the capbanks sit on nodes that only their switches' leakage holds, a few
+* pS. With SPICE's vntol of 1 uV gmin stepping stalls near 2e-12 S on them, and with 1 mV it
+* converges. Each operating point is still a DC solution of the whole circuit, and optran
+* from rest is the fallback (runs/oppoint). The supplies are made constant for that
+* fallback, which would otherwise take the supply ramp's value at time zero, 0 V. optran's
+* own source ramp stays off: with it, IBIAS stayed at 0.16 V instead of 0.39 V and every
+* OTA ran starved in .ac and .noise.
+option vntol=1e-3
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
-optran 0 0 0 20n 1.5u 0
+optran 1 1 0 20n 1.5u 0
 
 * supply currents at the operating point, where the filter draws DC alone
 op
@@ -50,9 +59,8 @@ ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_code48.txt h
 
-* 280 kHz code at the calibrated code, with the longer operating point
-* At this code the filter's envelope decays in about 1.5 us, and 1.5 us of optran moved its
-* cutoff by 0.04 % against 3 us at ss_cold. At the 2.2 MHz code 1.5 us gave every figure of 3 us.
+* 280 kHz code at the calibrated code
+* The filter's envelope decays in about 1.5 us at this code, so the fallback runs 3 us.
 let setting = code
 foreach bit 0 1 2 3 4 5 6
   let level = supply*(floor(setting/2^$bit) - 2*floor(setting/2^($bit + 1)))
@@ -61,7 +69,7 @@ end
 alter v.xcutoff.vf2 dc = 0
 alter v.xcutoff.vf3 dc = 0
 alter v.xcutoff.vf5 dc = 0
-optran 0 0 0 20n 3u 0
+optran 1 1 0 20n 3u 0
 ac dec 50 1k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_fsel0.txt h

@@ -97,17 +97,24 @@ def test_filter_circuit_draws_as_purcal_does():
     assert "afc_logic" not in circuit
 
 
-def test_filter_deck_takes_operating_points_from_rest():
-    control = filter_split.AC_DECK.read_text().split(".control", 1)[1]
+def test_filter_deck_takes_operating_points_by_gmin_stepping():
+    deck = filter_split.AC_DECK.read_text()
+    control = deck.split(".control", 1)[1]
+    # Newton and gmin stepping at a 1 mV vntol, then optran from rest as the fallback:
     # 1.5 us at the 2.2 MHz code, 3 us at the slower 280 kHz code
-    assert re.findall(r"(?m)^optran .*$", control) == ["optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
+    assert re.findall(r"(?m)^optran .*$", control) == ["optran 1 1 0 20n 1.5u 0", "optran 1 1 0 20n 3u 0"]
+    assert re.findall(r"(?m)^option .*$", control) == ["option vntol=1e-3"]
+    assert control.index("option vntol=1e-3") < control.index("optran 1 1 0 20n 1.5u 0")
     assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "3u")]
     assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
     assert control.index("let setting = code") < control.index("alter v.xcutoff.vf2 dc = 0") < control.index(
-        "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
+        "optran 1 1 0 20n 3u 0") < control.index("ac dec 50 1k")
     # power at the operating point, before the analyses
     assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
     assert "\ntran " not in control
+    # the comparator's latch held in one state, in the filter deck alone
+    assert re.search(r"(?m)^VCMP cmp 0 0$", deck.split(".control", 1)[0])
+    assert "VCMP" not in filter_split.CIRCUIT_DECK.read_text() + filter_split.IM3_DECK.read_text()
 
 
 def test_filter_deck_sets_code_48_then_the_code_read_back(tmp_path):

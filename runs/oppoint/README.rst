@@ -62,6 +62,11 @@ filter_gmin_r1e10  filter alone, gmin stepping, rshunt 1e10        converges, p_
 gmin_r1e11         whole circuit, gmin stepping, rshunt 1e11       converges in 2.8 s, p_rest_mw 0.1326
                                                                    against 0.1108 by optran
 gmin_nodeset       as gmin_r1e11 with ``.nodeset v(cmp)=0``        same result, latch at its balance point
+filter_gmin_vntol  filter alone, gmin stepping, vntol 1 mV         converges, p_filter_mw 5.6551
+gmin_vntol         whole circuit, gmin stepping, vntol 1 mV,       converges in 3.2 s, p_rest_mw 0.11054
+                   CMP held low
+optran_1u5         whole circuit, 1.5 us of optran, CMP held low   p_rest_mw 0.11079
+optran_6u          whole circuit, 6 us of optran, CMP held low     p_rest_mw 0.11060
 =================  ==============================================  =========================================
 
 ``compare.py`` lists the nodes that differ most between two operating points written with
@@ -75,62 +80,79 @@ units' nodes of every capbank (0.388 V against 0.085 V), and nothing else above 
 
 In the filter bench's own deck rshunt 1e11 was not enough: gmin stepping stalled at 7.3e-11 S
 there, and the transient fallback that followed ran for more than two minutes before it was
-stopped. 10 GOhm converged at every operating point of the 2.2 MHz code.
+stopped.
 
-Gmin stepping in the filter deck, tried and not kept
-----------------------------------------------------
+With vntol at 1 mV instead of 1 uV the filter alone converges by gmin stepping at the default
+rshunt (filter_gmin_vntol), and so does the whole circuit with CMP held low by a source
+(gmin_vntol, 3.2 s). So the off units' nodes do not lack a solution. Their conductance is so
+small that Newton's updates on them stay above 1 uV. At that operating point they sit at
+0.14 V, against 0.388 V after the transient from rest, and no other node differs by more than
+a few mV (compare.py against optran_6u).
 
-filter_ac_gmin.patch (``git apply runs/oppoint/filter_ac_gmin.patch``) changes
-benches/filter_ac.sp so that it holds CMP low with a source (VCMP), sets rshunt to 1e10 for
-the operating points at the 2.2 MHz code, and takes them by Newton and gmin stepping
-(``optran 1 1 0 20n 1.5u 0``, the transient as fallback). At the 280 kHz code gmin stepping
-failed at tt even with 10 GOhm, so that operating point stays 3 us of optran from rest at the
-default rshunt.
+The transient from rest also leaves the calibration side short of DC. p_rest_mw at tt is
+0.11079 after 1.5 us of optran (optran_1u5), 0.11060 after 6 us (optran_6u) and 0.11054 at
+the DC solution (gmin_vntol), all with CMP held low.
 
-At tt, ss_cold, ff_hot and ff_cold the four operating points at the 2.2 MHz code converged by
-gmin stepping. At ss_hot (code 10, 117 of the 127 units off) the first one did
-not, and the transient fallback that followed ran for 3.5 minutes and stopped with "timestep
-too small", so the bench failed (build/f_ss_hot_fix). The filter deck therefore keeps
-optran from rest for every operating point. A fix has to give the off units' nodes a DC path
-that holds them near the virtual ground at every code and corner without loading the
-integrators, which a shunt to ground cannot do.
+Fix in the filter deck
+----------------------
 
-Filter bench with and without the patch, ``signoff sim signoff/purcal.toml filter --corner C
---samples 0 -j 1``, extracted capbank, before (optran everywhere, build/f_C_before) and with the
-patch (build/f_C_fix). Each ran with one other bench run of ours beside it. The filter deck's
-time is from the calibration log to the filter log. ff_cold with the patch took 20 s for the
-filter deck (ff_cold was not run without it).
+benches/filter_ac.sp holds CMP low with a source (VCMP), sets vntol to 1 mV, and takes every
+operating point by Newton and gmin stepping, with optran from rest left as the fallback
+(``optran 1 1 0 20n 1.5u 0``, 3 us at the 280 kHz code). The im3 deck is not changed.
 
-=========  ===========  ===========  ==============  ==============  ======================
-Corner     Filter deck  Filter deck  Bench before    Bench with      Transient operating
-           before       with patch                   patch           points with patch
-=========  ===========  ===========  ==============  ==============  ======================
-tt         37 s         19 s         79 s            64 s            1 of 5
-ss_cold    56 s         25 s         99 s            66 s            1 of 5
-ff_hot     43 s         25 s         93 s            73 s            1 of 5
-=========  ===========  ===========  ==============  ==============  ======================
+Filter bench, ``signoff sim signoff/purcal.toml filter --corner C --samples 0 -j 1``, extracted
+capbank, before (optran everywhere, build/f_C_before) and after (build/f_C_vntol). Each ran
+with one other bench run of ours beside it, on a machine that three other workers shared, so
+the times carry a few seconds of noise. The filter deck's time is from the calibration log to
+the filter log. Every operating point after the fix converged by gmin stepping, none by the
+transient.
 
-Figures that moved with the patch (every other figure printed the same):
+=========  ===========  ===========  ============  ============
+Corner     Filter deck  Filter deck  Bench         Bench
+           before       after        before        after
+=========  ===========  ===========  ============  ============
+tt         37 s         21 s         79 s          70 s
+ss_cold    56 s         18 s         99 s          57 s
+ff_hot     43 s         14 s         93 s          61 s
+ss_hot     32 s         16 s         70 s          60 s
+ff_cold    36 s         16 s         84 s          66 s
+=========  ===========  ===========  ============  ============
 
-=================  ==========  ==========  ==========  ==========  ==========  ==========
-Figure             tt before   tt patch    ss_cold     ss_cold     ff_hot      ff_hot
-                                           before      patch       before      patch
-=================  ==========  ==========  ==========  ==========  ==========  ==========
-p_mw               6.3137      6.3139      5.2118      5.2119      7.3521      7.3525
-p_filter_mw        6.2019      6.2021      5.1143      5.1144      7.2189      7.2193
-p_rest_mw          0.11081     0.11061     0.096938    0.096819    0.13209     0.13188
-ron_r_filter       0.0081926   0.0081924   0.015463    0.015461    0.0082364   0.0082362
-fc_2m2_hz          2.2126e6    2.2126e6    2.2419e6    2.2419e6    2.1929e6    2.1928e6
-fc_err_2m2_pct     0.57301     0.57049     1.9058      1.9065      -0.32401    -0.3285
-uncal_err_pct      -2.6178     -2.6205     20.014      20.015      17.614      17.606
-atten_8m_db        45.363      45.361      44.638      44.638      45.442      45.439
-vin_uvrms          70.856      70.862      60.603      60.603      77.351      77.361
-=================  ==========  ==========  ==========  ==========  ==========  ==========
+Figures that moved (every other figure printed the same):
 
-p_filter_mw rises by 0.2 to 0.4 uW, about the current that the 10 GOhm shunts draw from the
-filter's nodes. p_rest_mw falls by 0.1 to 0.2 %, which these runs do not explain. The 2.2 MHz
-cutoff moves by 0.003 to 0.005 % of its value, against the 0.04 % that 1.5 us of optran
-moved the 280 kHz cutoff from 3 us, and the DC gain at 10 kHz by 0.018 % at tt. Part of that
-is the off units' nodes, which the shunts pull away from the virtual ground (to 0.085 V at
-100 GOhm in gmin_r1e11), so that the switches' junction capacitance changes. These runs do not
-separate the two parts.
+=================  ===========  ===========  ===========  ===========  ===========
+Figure             tt           ss_cold      ff_hot       ss_hot       ff_cold
+=================  ===========  ===========  ===========  ===========  ===========
+p_filter_mw        same         same         7.2189,      5.2635,      same
+                                             7.219        5.2636
+p_rest_mw          0.11081,     0.096938,    0.13209,     0.088538,    0.12653,
+                   0.11054      0.096746     0.13177      0.088006     0.12625
+fc_280k_hz         same         2.8646e5,    same         same         same
+                                2.8647e5
+fc_err_2m2_pct     0.57301,     1.9058,      -0.32401,    0.94745,     -0.88024,
+                   0.5733       1.9063       -0.32406     0.94743      -0.88038
+fc_err_280k_pct    0.65942,     2.307,       0.14059,     0.47973,     -0.75601,
+                   0.65973      2.3093       0.13962      0.4793       -0.75625
+uncal_err_pct      -2.6178,     20.014,      same         same         same
+                   -2.6177      20.015
+atten_8m_db        45.363,      same         same         45.855,      same
+                   45.362                                 45.854
+vin_uvrms          same         same         same         83.775,      same
+                                                          83.776
+=================  ===========  ===========  ===========  ===========  ===========
+
+The cutoffs move by at most 0.0023 % of their value (280 kHz code, ss_cold), which is what the
+transient from rest had left unsettled. The 280 kHz cutoff moved by 0.04 % between 1.5 and
+3 us of optran at ss_cold. p_rest_mw falls by 0.2 to 0.6 %, the calibration side's settling
+shown above. p_mw, the power row's figure, printed the same at every corner.
+
+Shunts, tried and not kept
+--------------------------
+
+filter_ac_rshunt.patch (``git apply`` it to the deck as it was before the fix, commit
+cc30fe1) holds CMP low and sets rshunt to 1e10 for the operating points at the 2.2 MHz code.
+At tt, ss_cold, ff_hot and ff_cold those four operating points converged by gmin stepping,
+but the 280 kHz one at tt did not. At ss_hot (code 10, 117 of the 127 units off) the first one
+did not either, and the transient fallback that followed ran for 3.5 minutes and stopped with
+"timestep too small", so the bench failed (build/f_ss_hot_fix). The shunts also drew 0.2 to
+0.4 uW from the filter's nodes and pulled the off units' nodes to ground.
