@@ -329,13 +329,13 @@ Filter deck operating points only by optran
   No operating point of the filter bench's circuit at the full supply converged by Newton,
   gmin or source stepping, so the filter deck took each one by optran from rest. Two parts
   caused it (runs/oppoint, tt). A capbank unit whose switch is off has its bottom plate on a
-  node that only the switch's leakage holds, a few pS, and gmin stepping stalled near 2e-12
-  S on those nodes at SPICE's 1 uV vntol. With the clock stopped, the comparator's SR latch
-  has both inputs low, and gmin stepping left it at its balance point. The filter deck now
-  holds CMP low with a source and runs its operating points by gmin stepping at a vntol of 1
-  mV. That cut the filter deck's time by 43 to 68 % at the five corners and moved no cutoff
-  by more than 0.0023 % (filter bench, schematic cells with the extracted capbank). Shunting
-  every node with 10 GOhm instead failed at ss_hot.
+  node that only the switch's leakage holds, a few pS, and gmin stepping stalled near
+  2e-12 S on those nodes at SPICE's 1 uV vntol. With the clock stopped, the comparator's SR
+  latch has both inputs low, and gmin stepping left it at its balance point. The filter deck
+  now holds CMP low with a source and runs its operating points by gmin stepping at a vntol
+  of 1 mV. That cut the filter deck's time by 43 to 68 % at the five corners and moved no
+  cutoff by more than 0.0023 % (filter bench, schematic cells with the extracted capbank).
+  Shunting every node with 10 GOhm instead failed at ss_hot.
 
 IM3 figure moved by the element order
   When the filter and im3 decks moved from Python into benches/, a first layout put the
