@@ -144,6 +144,10 @@ vin_uvrms          same         same         same         83.775,      same
 With three mismatch samples at ss_hot (``--samples 3 -j 2``, build/f_ss_hot_mc) every
 operating point of the four runs converged by gmin stepping too, in 15 to 20 s a filter deck.
 
+The model bench runs the same filter deck. At tt (``signoff sim signoff/purcal.toml model
+--corner tt --samples 0 -j 1``) it took 116 s against 131 s, and of its figures only
+fc_diff_pct moved, from 0.3499 to 0.34961.
+
 The cutoffs move by at most 0.0023 % of their value (280 kHz code, ss_cold), which is what the
 transient from rest had left unsettled. The 280 kHz cutoff moved by 0.04 % between 1.5 and
 3 us of optran at ss_cold. p_rest_mw falls by 0.2 to 0.6 %, the calibration side's settling
