@@ -630,3 +630,26 @@ samples. ngspice's ``.options interp`` and ``linearize`` put that tt transient o
 multiples by linear interpolation and gave -96.78 dBc too, because there every step is 5 ns
 and the interpolation shifts them all by the same half step. Neither is used, since both
 give uniform times whatever steps were taken.
+
+Operating points of the filter bench (oppoint)
+----------------------------------------------
+
+``signoff sim runs/oppoint/oppoint.toml BENCH --corner tt --samples 0 -j 1 --out
+build/oppoint/BENCH.tt`` runs the decks of runs/oppoint, whose README gives each run and what
+it showed. Newton and gmin stepping fail on the capbanks' off-unit nodes and on the
+comparator's SR latch. The filter deck now holds CMP low and takes its operating points by
+gmin stepping at vntol 1 mV. The filter bench at each corner without mismatch (extracted
+capbank, one or two other runs beside it):
+
+=========  ===================  ==================  ============  ===========
+Corner     Filter deck before   Filter deck after   Bench before  Bench after
+=========  ===================  ==================  ============  ===========
+tt         37 s                 21 s                79 s          70 s
+ss_cold    56 s                 18 s                99 s          57 s
+ff_hot     43 s                 14 s                93 s          61 s
+ss_hot     32 s                 16 s                70 s          60 s
+ff_cold    36 s                 16 s                84 s          66 s
+=========  ===================  ==================  ============  ===========
+
+The printed power was the same at every corner, and the cutoffs moved by 0.0023 % at most
+(280 kHz code at ss_cold).

@@ -142,12 +142,18 @@ a capacitor, and the kit's PSP devices add no conductance there, so the matrix i
 singular and Newton, gmin and source stepping depend on the element order. The benches give
 ngspice `rshunt=1e12` (1 pA/V a node, far below any current of the circuit), which makes the
 first operating point solve by gmin stepping. In silicon those nodes float harmlessly and
-leakage sets them. The .ac operating points at the full supply do not converge by Newton,
-gmin or source stepping, for a cause not yet found, and are taken by ngspice's transient
-operating point from rest at the full supply. optran's own source ramp is not used, because
-with it IBIAS stayed at 0.165 V and the OTAs ran starved (doc/design_notes.rst). The split
-filter bench checks the filter's DC gain, so a dead filter fails the run instead of giving
-a figure.
+leakage sets them.
+
+The .ac operating points at the full supply failed Newton and gmin stepping for two causes
+(runs/oppoint, tt). An off capbank unit's switch-side node is held only by its switch's
+leakage, a few pS, and gmin stepping stalls near 2 pS. With the clock stopped the comparator's
+SR latch has both inputs low, and gmin stepping ends at its balance point, with CMP at 0.61 V.
+Both are harmless in the circuit: leakage holds the unit nodes at the virtual ground, and the
+latch always holds one state. The filter deck (benches/filter_ac.sp) therefore holds CMP low,
+as the transient from rest leaves it, and sets vntol to 1 mV, and every operating point then
+converges by gmin stepping, with the transient from rest kept as ngspice's fallback. That cut
+the filter deck from 32 to 56 s to 14 to 21 s a run, and moved no cutoff by more than 0.003 %. The split filter bench checks the filter's DC gain, so
+a dead filter fails the run instead of giving a figure.
 
 ## Use
 
