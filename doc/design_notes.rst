@@ -324,3 +324,31 @@ Logic fault that changes nothing
   nothing: that bit is still zero when it is cleared. The planted fault
   (tests/faults/sar_clears_lower_bit.patch) keeps the bit under test when it is
   rejected and clears the one below, which the logic bench then fails 144 times.
+
+Comparator output at mid-rail before the first latch
+  One mismatch sample of res_comparator read its offset at the start of the ramp
+  and was left out of the sigma (three of 30 when the old bench was run again by
+  hand, at -19.9 mV). The SR latch's two NOR gates, both inputs low
+  while the StrongARM precharges, sat at their balanced point in the operating
+  point, with CMP at 0.58 to 0.64 V. There it stayed until the first latch, and
+  where it drifted up across VDD/2 the bench read that as the trip. The first
+  decision cleared it in every sample, and a supply ramp from zero powered it up
+  low in 20 samples of 20. QB's pull-up and OUT's pull-down are now twice as wide
+  as their mirror images, which leaves no sample at the balanced point, and the
+  bench looks for the trip only after the first latch, so every sample counts.
+
+Comparator offset three times its budget
+  With SENSE's network in place the comparator read 2.0 mV at one sigma (tt, 30
+  samples), against 0.67 mV. Its 4 um2 NMOS diode loads gave 1.0 mV by the kit's
+  parameters, the latch side 1.6 mV by difference, and the
+  preamplifier's gain of 3 divided the latch's part only a little. The input
+  pair cannot grow, since it sets the capacitance on REP. The loads are now
+  36 um2 at the same W/L, the latch pair 32 um2 and the cross-coupled devices 4
+  and 8 um2, which brought it to 1.0 mV. It is still over the budget.
+
+Resistor loads added capacitance to REP
+  rppd loads of 113 kOhm gave the preamplifier a gain of about 10 and the
+  comparator 0.47 mV at tt, but cextra rose by 52 fF at tt and 150 fF at
+  ss_cold. With REP far below SENSE, PN rose toward TAIL, and the input pair ran
+  in triode with its channel under the gate. Any linear load with that gain
+  swings PN that far, so the loads stayed diodes (runs/residual/latch/rload.patch).

@@ -1,0 +1,196 @@
+Comparator offset and first latch
+=================================
+
+The comparator (cells/afc_cmp.sp) decides whether the replica is above SENSE once a step.
+Its random offset enters the calibrated cutoff directly, and its budget is 2 mV at three
+sigma (0.67 mV at one sigma). This folder holds the offset bench and the decks behind the
+figures below. Every run here is on the schematic, with the kit's models.
+
+Offset bench
+------------
+
+comparator.sp (bench res_comparator in runs/design.toml) builds SENSE as in
+design/calibration.sp: a copy of the current that holds an equal rarray branch at 0.40 V,
+fed into a second rarray branch with its 4 pF MIM and 30 fF of wiring. REP is an ideal
+source that ramps from 6 mV below to 6 mV above the branch, 0.15 mV a latch. LATCH passes
+through sg13g2_buf_1 and is high for one period in three, so SENSE recovers from each kick
+before the next latch. The bench prints:
+
+==============  ==========================================================================
+Figure          Meaning
+==============  ==========================================================================
+offset_mv       REP minus SENSE 1 ns before the latch that first sets CMP after the first
+                latch
+delay_ns        that latch's edge at the buffer's input to CMP at VDD/2
+start_high      CMP above VDD/2 just before the first latch (the SR latch at power-up)
+first_high      CMP above VDD/2 after the first latch, which must be 0
+==============  ==========================================================================
+
+The trip is looked for only after the first latch, so a sample whose SR latch powers up high
+still gives its offset, and every sample is kept. Mismatch runs use the kit's mismatch
+libraries with fixed seeds::
+
+   signoff sim runs/design.toml res_comparator --corner tt --samples 30 -j 2 --out build/cmp_tt
+   signoff sim runs/design.toml res_comparator --corner ss_cold --samples 10 -j 2 --out build/cmp_ss_cold
+   signoff sim runs/design.toml res_comparator --corner ff_hot --samples 10 -j 2 --out build/cmp_ff_hot
+
+The mean and sigma below come from the samples' run.log files (offset_mv). Trial cells were
+run from build/ with the same header and seeds as signoff's samples. For the resistor trial
+this gave the same 30 figures as signoff sim.
+
+Decks of the cell alone (latch/cin.sp, latch/preamp.sp, latch/powerup_op.sp and
+latch/powerup_ramp.sp) run in a folder that latch/sample.sh writes, with the kit's corner
+and, for a seed above 0, its mismatch libraries::
+
+   runs/residual/latch/sample.sh cells/afc_cmp.sp tt 7 runs/residual/latch/preamp.sp build/cmp_cell/s7
+   cd build/cmp_cell/s7 && ngspice -b run.sp
+
+Seed N there gives the same draw as signoff's sample N of res_comparator.
+
+Results
+-------
+
+=========================  =========  =======  =========  =========  ================  ==========
+Cell                       Corner     Samples  Mean       Sigma      Range             Slowest
+                                                                                       decision
+=========================  =========  =======  =========  =========  ================  ==========
+before (2a024c9)           tt         30       +0.03 mV   2.03 mV    -3.98 to +5.09    not read
+now                        tt         30       -0.02 mV   0.99 mV    -1.87 to +2.56    3.89 ns
+now                        ss_cold    10       +0.15 mV   1.13 mV    -1.63 to +2.15    5.37 ns
+now                        ff_hot     10       +0.19 mV   1.56 mV    -1.98 to +3.04    3.82 ns
+resistor-load trial        tt         30       +0.18 mV   0.47 mV    -0.62 to +1.08    1.74 ns
+resistor-load trial        ss_cold    30       +0.17 mV   0.44 mV    -0.55 to +0.97    4.31 ns
+resistor-load trial        ff_hot     30       +0.27 mV   0.52 mV    -0.68 to +1.41    1.49 ns
+=========================  =========  =======  =========  =========  ================  ==========
+
+first_high was 0 in every sample of every row. The bench of 2a024c9 (REP against an ideal
+0.40 V, latch every period for half a period) gave 1.55 mV at tt on the cell before, without
+three samples that read -19.9 mV at the start of the ramp (below). Against SENSE as built the
+same cell reads 2.03 mV.
+
+The cell now in cells/afc_cmp.sp halves the offset but is not within the budget at any
+corner, and ff_hot is its worst. The resistor-load trial is within it at all three corners,
+but it adds capacitance to REP (below), so it was not kept. It is latch/rload.patch against
+the cell.
+
+Offset split
+------------
+
+From the kit's mismatch parameters (sg13g2_moslv_mismatch.lib: 3.9 mV um for NMOS VT,
+2.2 mV um for PMOS, current factor and 4 nm of W on top) and the operating point at tt, the
+cell before split as follows. The preamplifier's gain was gm of the pair over gm of the
+load, 88 over 29 uS.
+
+====================  ==================  ==========  ==================  =================
+Group                 Devices             Area        Pair's sigma        At the input
+====================  ==================  ==========  ==================  =================
+input pair            XMP1, XMP2          36 um2      0.52 mV             0.52 mV
+diode loads           XMN1, XMN2          4 um2       2.8 mV, 0.7 % in    1.0 mV
+                                                      current
+latch pair            XMI1, XMI2          8 um2       1.95 mV             0.65 mV
+cross-coupled pair    XMX1 to XMX4        0.13 and    15 and 6 mV         the rest, 1.6 mV
+and the rest                              0.26 um2                        by difference
+====================  ==================  ==========  ==================  =================
+
+By runs, with mm_ok=0 on every device of the cell but one group (seeds 1 to 30, tt, the
+bias cell's mismatch left on), on the resistor-load trial with its gain of about 10:
+
+=========================================  ============================  =========
+Group with mismatch                        Cross-coupled devices         Sigma
+=========================================  ============================  =========
+input pair and tail (XMP1, XMP2, XMT, XMB) 0.13 and 0.26 um2             0.46 mV
+everything after the latch pair            0.13 and 0.26 um2             0.46 mV
+everything after the latch pair            1 and 2 um2                   0.23 mV
+all                                        1 and 2 um2                   0.47 mV
+=========================================  ============================  =========
+
+A group's cell is made from the cell by appending mm_ok=0 to every other device line, for
+example for the latch pair::
+
+   sed -E '/^XMI[12] /b; /^X.*sg13_lv_/ s/^([^;]*[^ ;]) *(;.*)?$/\1 mm_ok=0 \2/' cells/afc_cmp.sp
+
+On the cell now in place the preamplifier alone, at rest with both inputs at 0.40 V, gives
+0.41 mV (PN - PP over the gain of a 1 mV step, .dc, same seeds), against 0.99 mV for the
+whole comparator in the transient. The two correlate only weakly, so most of the offset
+comes from the latch while its input pair kicks PN and PP, divided by a gain of 2.85.
+
+Constraints
+-----------
+
+The comparator's input capacitance is part of the replica node's extra capacitance
+(cextra of ``signoff sim runs/design.toml replica_ac --corner C --samples 0 -j 1 --out
+build/rac_C``, codes 0 to 127, extracted capbank):
+
+=========================  =================  =================
+Cell                       tt                 ss_cold
+=========================  =================  =================
+before (2a024c9)           1.580 to 1.598 pF  1.471 to 1.500 pF
+now                        1.554 to 1.572 pF  1.355 to 1.383 pF
+resistor-load trial        1.632 to 1.649 pF  1.621 to 1.649 pF
+=========================  =================  =================
+
+With resistor loads, REP far below SENSE lets PN rise toward TAIL. The input pair then
+runs in triode and strong inversion, and its gate capacitance at REP = 0.2 V rose from 375
+to 427 fF (.op and .ac of the cell alone at tt). The diode loads of the cell in place keep
+their W/L, and at their length sit 25 to 45 mV lower, so the pair stays further from triode.
+It reads no more than the cell before anywhere from REP = 0.05 to 0.42 V, at tt and ss_cold:
+
+=====================  ========  ========  ========  ========  ========  ========  ========
+Cell, corner           0.05 V    0.10 V    0.20 V    0.30 V    0.35 V    0.38 V    0.40 V
+=====================  ========  ========  ========  ========  ========  ========  ========
+before, tt             420 fF    411 fF    375 fF    248 fF    135 fF    138 fF    146 fF
+now, tt                411 fF    399 fF    348 fF    179 fF    124 fF    136 fF    146 fF
+before, ss_cold        396 fF    375 fF    271 fF    83 fF     114 fF    136 fF    149 fF
+now, ss_cold           375 fF    339 fF    154 fF    70 fF     112 fF    135 fF    148 fF
+=====================  ========  ========  ========  ========  ========  ========  ========
+
+cextra is read at REP = 0.2 V, where the change is largest, so it fell by 26 fF at tt and by
+117 fF at ss_cold. Its spread from tt to ss_cold grew from 109 to 199 fF, which the trim
+(set from tt) does not follow. The ss_cold code did not move (below), but the systematic
+table of doc/design.rst was made with the old figures.
+
+The kick threshold on SENSE, from the decks in latch/ run as runs/README.rst describes
+(Comparator threshold in the search), tt, no mismatch:
+
+=========================  ==================  ==================
+Cell                       array1_csense.sp    array0_csense.sp
+=========================  ==================  ==================
+before (2a024c9)           0.26 mV             0.26 mV
+now                        0.06 mV             0.06 mV
+resistor-load trial        0.08 mV             0.08 mV
+=========================  ==================  ==================
+
+The slowest decision in the offset runs, at the latch that trips, with 0.15 mV or less of
+input, is in the results table. Every one is far inside half a period (35.5 ns).
+
+First latch
+-----------
+
+In the bench of 2a024c9 three samples of 30 (seeds 2, 7 and 18) read -19.9 mV, the start of
+the ramp. In each, the operating point left the SR latch's two NOR gates at their balanced
+point, both inputs low while the StrongARM precharges, with CMP at 0.597 to 0.602 V. CMP
+stayed there until the first latch, and the first rise through VDD/2 that the bench looked
+for was that drift. The first decision then cleared CMP in every sample, as in every run
+above (first_high = 0). A supply ramp from zero over 1 us (``tran uic``) powered the latch up
+low in 20 samples of 20, with and without the skew below.
+
+The circuit therefore made its first decision correctly, and only its power-up state in the
+operating point was undefined. QB's pull-up (XMB2) and OUT's pull-down (XMA4) are now twice
+as wide as their mirror images. Over 30 samples at tt the operating point put CMP at a rail
+in every one (28 at VDD, 2 at VSS), where the cell before left 25 of 30 between 0.58 and
+0.64 V (bench of 2a024c9). The search reads CMP only in the update period after a latch, so the level before
+the first latch does not reach the code.
+
+Loop after the change
+---------------------
+
+``signoff sim signoff/purcal.toml filter --corner C --samples 0 -j 1 --out build/f_C``,
+extracted capbank, no mismatch:
+
+=========  ============  ============  ============  ============  ============  ============
+Corner     Code before   Code now      2.2 MHz       2.2 MHz now   280 kHz       280 kHz now
+                                       before                      before
+=========  ============  ============  ============  ============  ============  ============
+tt         42            43            +0.573 %      +0.038 %      +0.66 %       +0.128 %
+ss_cold    79            79            +1.906 %      +1.906 %      +2.307 %      +2.307 %
+=========  ============  ============  ============  ============  ============  ============

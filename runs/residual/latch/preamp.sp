@@ -1,0 +1,21 @@
+* preamplifier offset at rest: PN - PP at equal inputs over the gain of a 1 mV step
+
+* supply and bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias dc 10u
+XBIAS ibias vdd vdd vdd vdd vdd ib6 vdd vdd 0 bias
+
+* comparator, latch idle
+VP inp 0 0.4
+VN inn 0 0.4
+VL lat 0 0
+XCMP inp inn lat cmp ib6 vdd 0 afc_cmp
+
+.control
+dc vp 0.4 0.401 0.001
+let d = v(xcmp.pn) - v(xcmp.pp)
+let gain = (d[0] - d[1])/0.001
+let pre_mv = d[0]/gain*1000
+print gain pre_mv
+.endc
+.end
