@@ -2,8 +2,8 @@
 .subckt afc_cmp INP INN CLK OUT IB VDD VSS
 * OUT goes high after a CLK pulse when INP is above INN, and holds while CLK is low.
 * Input-referred offset at tt, one sigma, 30 mismatch samples (res_comparator, runs/residual):
-* 0.99 mV in all, of which 0.41 mV is the preamplifier at rest (input pair and loads) and the
-* rest comes with the latch, behind a gain of 2.85.
+* 0.99 mV in all. With mismatch on one group alone, the preamplifier gives 0.56 mV, the latch
+* pair 0.43 mV, the cross-coupled pair 0.44 mV and the precharge and inverters 0.06 mV.
 
 * preamplifier tail
 XMB IB IB VDD VDD sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u ; 10 uA diode
@@ -15,16 +15,16 @@ XMT TAIL IB VDD VDD sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u ;
 * lets that side rise further puts the pair in triode (runs/residual/latch/rload.patch).
 XMP1 PN INP TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=2 as=3.48p ad=3.48p ps=28.6u pd=28.6u ; 36 um2, 0.52 mV by the kit, sets C on REP
 XMP2 PP INN TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=2 as=3.48p ad=3.48p ps=28.6u pd=28.6u ; as XMP1
-XMN1 PN PN VSS VSS sg13_lv_nmos w=3u l=12u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; 36 um2, was 4 um2 and 1.0 mV, gain 2.9
+XMN1 PN PN VSS VSS sg13_lv_nmos w=3u l=12u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; 36 um2 at the old W/L, pair sigma 0.92 mV (2.8 at 4 um2)
 XMN2 PP PP VSS VSS sg13_lv_nmos w=3u l=12u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; as XMN1
 
 * StrongARM latch
 XMT2 S CLK VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; tail switch
-XMI1 DN PN S VSS sg13_lv_nmos w=32u l=1u ng=4 as=7.04p ad=4.8p ps=34.4u pd=33.2u ; 32 um2, 1.95 mV at 8 um2
+XMI1 DN PN S VSS sg13_lv_nmos w=32u l=1u ng=4 as=7.04p ad=4.8p ps=34.4u pd=33.2u ; 32 um2, pair sigma 0.98 mV (1.95 at 8 um2)
 XMI2 DP PP S VSS sg13_lv_nmos w=32u l=1u ng=4 as=7.04p ad=4.8p ps=34.4u pd=33.2u ; as XMI1
-XMX1 ON OP DN VSS sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 4 um2, 15 mV at 0.13 um2
+XMX1 ON OP DN VSS sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 4 um2, pair sigma 2.8 mV (15 at 0.13 um2)
 XMX2 OP ON DP VSS sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; as XMX1
-XMX3 ON OP VDD VDD sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.6u pd=16.6u ; 8 um2, 6 mV at 0.26 um2
+XMX3 ON OP VDD VDD sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.6u pd=16.6u ; 8 um2, pair sigma 1.1 mV (6.1 at 0.26 um2)
 XMX4 OP ON VDD VDD sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.6u pd=16.6u ; as XMX3
 XMR1 ON CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; precharge
 XMR2 OP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; precharge

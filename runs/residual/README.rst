@@ -4,7 +4,8 @@ Comparator offset and first latch
 The comparator (cells/afc_cmp.sp) decides whether the replica is above SENSE once a step.
 Its random offset enters the calibrated cutoff directly, and its budget is 2 mV at three
 sigma (0.67 mV at one sigma). This folder holds the offset bench and the decks behind the
-figures below. Every run here is on the schematic, with the kit's models.
+figures below. The comparator is simulated from its schematic in every run here, and
+replica_ac takes the extracted capbank.
 
 Offset bench
 ------------
@@ -34,9 +35,10 @@ libraries with fixed seeds::
    signoff sim runs/design.toml res_comparator --corner ss_cold --samples 10 -j 2 --out build/cmp_ss_cold
    signoff sim runs/design.toml res_comparator --corner ff_hot --samples 10 -j 2 --out build/cmp_ff_hot
 
-The mean and sigma below come from the samples' run.log files (offset_mv). Trial cells were
-run from build/ with the same header and seeds as signoff's samples. For the resistor trial
-this gave the same 30 figures as signoff sim.
+The mean and sigma below come from the samples' run.log files (offset_mv). Trial cells and
+the split's cells were run through latch/sample.sh with comparator.sp as the deck, seeds 1 to
+30. For the resistor trial and for the cell in place at tt this gave the same 30 figures as
+signoff sim.
 
 Decks of the cell alone (latch/cin.sp, latch/preamp.sp, latch/powerup_op.sp and
 latch/powerup_ramp.sp) run in a folder that latch/sample.sh writes, with the kit's corner
@@ -64,7 +66,7 @@ resistor-load trial        ff_hot     30       +0.27 mV   0.52 mV    -0.68 to +1
 =========================  =========  =======  =========  =========  ================  ==========
 
 first_high was 0 in every sample of every row. The bench of 2a024c9 (REP against an ideal
-0.40 V, latch every period for half a period) gave 1.55 mV at tt on the cell before, without
+0.40 V, latch every period for half a period), run again by hand, gave 1.55 mV at tt on the cell before, without
 three samples that read -19.9 mV at the start of the ramp (below). Against SENSE as built the
 same cell reads 2.03 mV.
 
@@ -109,10 +111,28 @@ example for the latch pair::
 
    sed -E '/^XMI[12] /b; /^X.*sg13_lv_/ s/^([^;]*[^ ;]) *(;.*)?$/\1 mm_ok=0 \2/' cells/afc_cmp.sp
 
-On the cell now in place the preamplifier alone, at rest with both inputs at 0.40 V, gives
-0.41 mV (PN - PP over the gain of a 1 mV step, .dc, same seeds), against 0.99 mV for the
-whole comparator in the transient. The two correlate only weakly, so most of the offset
-comes from the latch while its input pair kicks PN and PP, divided by a gain of 2.85.
+On the cell now in place, by runs in the same way:
+
+=======================================  ====================================  =========
+Group with mismatch                      Devices                               Sigma
+=======================================  ====================================  =========
+preamplifier                             XMP1, XMP2, XMN1, XMN2, XMT, XMB      0.56 mV
+latch pair                               XMI1, XMI2                            0.43 mV
+cross-coupled pair                       XMX1 to XMX4                          0.44 mV
+precharge, tail switch, output           XMR1 to XMR4, XMT2, XMQ1 to XMQ4      0.06 mV
+inverters
+none of the cell's devices               (bias cell, SENSE's rarray copies,    0.04 mV
+                                         buffer)
+all                                                                            0.99 mV
+=======================================  ====================================  =========
+
+The groups add in quadrature to 0.84 mV. At 30 samples each sigma is known to about 13 %,
+so the gap to 0.99 mV is within reach of chance. The preamplifier at rest, with both inputs
+at 0.40 V, gives 0.41 mV (PN - PP over the gain of a 1 mV step, latch/preamp.sp, same
+seeds). Its gain is 2.85, so the latch's two pairs, 0.62 mV at the comparator's input and
+1.8 mV at the latch's own, still make up most of the offset. More area there slows the latch
+and adds to the kick. A second gain stage between PN, PP and the latch is the step that the
+capacitance on REP leaves open.
 
 Constraints
 -----------
@@ -144,8 +164,7 @@ before, ss_cold        396 fF    375 fF    271 fF    83 fF     114 fF    136 fF 
 now, ss_cold           375 fF    339 fF    154 fF    70 fF     112 fF    135 fF    148 fF
 =====================  ========  ========  ========  ========  ========  ========  ========
 
-cextra is read at REP = 0.2 V, where the change is largest, so it fell by 26 fF at tt and by
-117 fF at ss_cold. Its spread from tt to ss_cold grew from 109 to 199 fF, which the trim
+cextra is read at REP = 0.2 V, and fell by 26 fF at tt and by 117 fF at ss_cold. Its spread from tt to ss_cold grew from 109 to 199 fF, which the trim
 (set from tt) does not follow. The ss_cold code did not move (below), but the systematic
 table of doc/design.rst was made with the old figures.
 
@@ -171,15 +190,16 @@ the ramp. In each, the operating point left the SR latch's two NOR gates at thei
 point, both inputs low while the StrongARM precharges, with CMP at 0.597 to 0.602 V. CMP
 stayed there until the first latch, and the first rise through VDD/2 that the bench looked
 for was that drift. The first decision then cleared CMP in every sample, as in every run
-above (first_high = 0). A supply ramp from zero over 1 us (``tran uic``) powered the latch up
-low in 20 samples of 20, with and without the skew below.
+above (first_high = 0). A supply ramp from zero over 1 us (latch/powerup_ramp.sp) powered the
+latch up low in 20 samples of 20, on the resistor-load trial with a symmetric SR latch, and
+with the skew below on the trial and on the cell in place.
 
 The circuit therefore made its first decision correctly, and only its power-up state in the
 operating point was undefined. QB's pull-up (XMB2) and OUT's pull-down (XMA4) are now twice
 as wide as their mirror images. Over 30 samples at tt the operating point put CMP at a rail
-in every one (28 at VDD, 2 at VSS), where the cell before left 25 of 30 between 0.58 and
-0.64 V (bench of 2a024c9). The search reads CMP only in the update period after a latch, so the level before
-the first latch does not reach the code.
+in every one (latch/powerup_op.sp, 28 at VDD and 2 at VSS), where the cell before left 25 of
+30 between 0.58 and 0.64 V in the bench of 2a024c9. The search reads CMP only in the update
+period after a latch, so the level before the first latch does not reach the code.
 
 Loop after the change
 ---------------------
@@ -194,3 +214,7 @@ Corner     Code before   Code now      2.2 MHz       2.2 MHz now   280 kHz      
 tt         42            43            +0.573 %      +0.038 %      +0.66 %       +0.128 %
 ss_cold    79            79            +1.906 %      +1.906 %      +2.307 %      +2.307 %
 =========  ============  ============  ============  ============  ============  ============
+
+The before columns are the figures recorded for 2a024c9, not run again here. The cutoff
+errors follow from the code alone, so ss_cold, at the same code, reads the same. At tt the
+search now ends one code higher, which moved both cutoffs by about one step.
