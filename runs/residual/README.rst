@@ -36,8 +36,8 @@ libraries with fixed seeds::
    signoff sim runs/design.toml res_comparator --corner ff_hot --samples 10 -j 2 --out build/cmp_ff_hot
 
 The mean and sigma below come from the samples' run.log files (offset_mv). Trial cells and
-the split's cells were run through latch/sample.sh with comparator.sp as the deck, seeds 1 to
-30. For the resistor trial and for the cell in place at tt this gave the same 30 figures as
+the split's cells were run by hand with comparator.sp as the deck, seeds 1 to 30, in folders
+written as latch/sample.sh writes them (it gives the same preamplifier figure for seed 7). For the resistor trial and for the cell in place at tt this gave the same 30 figures as
 signoff sim.
 
 Decks of the cell alone (latch/cin.sp, latch/preamp.sp, latch/powerup_op.sp and
