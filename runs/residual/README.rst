@@ -32,8 +32,8 @@ still gives its offset, and every sample is kept. Mismatch runs use the kit's mi
 libraries with fixed seeds::
 
    signoff sim runs/design.toml res_comparator --corner tt --samples 30 -j 2 --out build/cmp_tt
-   signoff sim runs/design.toml res_comparator --corner ss_cold --samples 10 -j 2 --out build/cmp_ss_cold
-   signoff sim runs/design.toml res_comparator --corner ff_hot --samples 10 -j 2 --out build/cmp_ff_hot
+   signoff sim runs/design.toml res_comparator --corner ss_cold --samples 30 -j 2 --out build/cmp_ss_cold30
+   signoff sim runs/design.toml res_comparator --corner ff_hot --samples 30 -j 2 --out build/cmp_ff_hot30
 
 The mean and sigma below come from the samples' run.log files (offset_mv). Trial cells and
 the split's cells were run by hand with comparator.sp as the deck, seeds 1 to 30, in folders
@@ -58,8 +58,8 @@ Cell                       Corner     Samples  Mean       Sigma      Range      
 =========================  =========  =======  =========  =========  ================  ==========
 before (2a024c9)           tt         30       +0.03 mV   2.03 mV    -3.98 to +5.09    not read
 now                        tt         30       -0.02 mV   0.99 mV    -1.87 to +2.56    3.89 ns
-now                        ss_cold    10       +0.15 mV   1.13 mV    -1.63 to +2.15    5.37 ns
-now                        ff_hot     10       +0.19 mV   1.56 mV    -1.98 to +3.04    3.82 ns
+now                        ss_cold    30       +0.02 mV   0.93 mV    -1.90 to +2.15    5.37 ns
+now                        ff_hot     30       -0.07 mV   1.16 mV    -1.98 to +3.04    4.38 ns
 resistor-load trial        tt         30       +0.18 mV   0.47 mV    -0.62 to +1.08    1.74 ns
 resistor-load trial        ss_cold    30       +0.17 mV   0.44 mV    -0.55 to +0.97    4.31 ns
 resistor-load trial        ff_hot     30       +0.27 mV   0.52 mV    -0.68 to +1.41    1.49 ns
@@ -71,7 +71,8 @@ three samples that read -19.9 mV at the start of the ramp (below). Against SENSE
 same cell reads 2.03 mV.
 
 The cell now in cells/afc_cmp.sp halves the offset but is not within the budget at any
-corner, and ff_hot is its worst. The resistor-load trial is within it at all three corners,
+corner, and ff_hot is its worst. The first 10 samples at ss_cold and ff_hot alone read
+1.13 and 1.56 mV. The resistor-load trial is within it at all three corners,
 but it adds capacitance to REP (below), so it was not kept. It is latch/rload.patch against
 the cell.
 
