@@ -7,7 +7,7 @@ models=/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models
 
 case $corner in
   tt) mos=tt; passive=typ; temp=27; vdd=1.2 ;;
-  ss_cold) mos=ss; passive=wcs; temp=-40; vdd=1.08 ;;
+  ss_cold) mos=ss; passive=bcs; temp=-40; vdd=1.08 ;;
   ff_hot) mos=ff; passive=bcs; temp=105; vdd=1.32 ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
