@@ -50,11 +50,15 @@ setplot noise1
 wrdata noise_fsel44.txt inoise_spectrum
 
 * capacitor code 48 before calibration, 2.2 MHz code
+* After a code change gmin stepping can stall again, on the units that have just opened, and
+* ngspice's transient fallback from that point then stops on a time step too small (tt, code
+* 43 to 48). These operating points are therefore taken by the transient from rest alone.
 let setting = 48
 foreach bit 0 1 2 3 4 5 6
   let level = supply*(floor(setting/2^$bit) - 2*floor(setting/2^($bit + 1)))
   alter v.xheld.vk$bit dc = $&level
 end
+optran 0 0 0 20n 1.5u 0
 ac dec 50 10k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_code48.txt h
@@ -69,7 +73,7 @@ end
 alter v.xcutoff.vf2 dc = 0
 alter v.xcutoff.vf3 dc = 0
 alter v.xcutoff.vf5 dc = 0
-optran 1 1 0 20n 3u 0
+optran 0 0 0 20n 3u 0
 ac dec 50 1k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_fsel0.txt h

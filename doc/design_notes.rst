@@ -394,3 +394,11 @@ Resistor loads added capacitance to REP
   ss_cold. With REP far below SENSE, PN rose toward TAIL, and the input pair ran
   in triode with its channel under the gate. Any linear load with that gain
   swings PN that far, so the loads stayed diodes (runs/residual/latch/rload.patch).
+
+Transient fallback from a stalled gmin step
+  With the operating points by gmin stepping at a 1 mV vntol, the filter bench
+  failed at tt once the code found was 43: gmin stepping stalled at code 48, and
+  ngspice's transient fallback, which started from the stalled point, stopped on
+  a time step too small. The same operating point taken at once by the
+  transient from rest converged. The deck now uses gmin stepping only for its
+  first operating point and the transient from rest after each code change.

@@ -653,3 +653,9 @@ ff_cold    36 s                 16 s                84 s          66 s
 
 The printed power was the same at every corner, and the cutoffs moved by 0.0023 % at most
 (280 kHz code at ss_cold).
+
+After a code change gmin stepping stalled again at tt (code 43 to 48, comparator of f8f4ab3),
+and the transient fallback from the stalled point stopped on a time step too small. The
+operating points at code 48 and at the 280 kHz code are now taken by the transient from rest
+alone. ``signoff sim signoff/purcal.toml filter --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+--samples 0 -j 4``: the filter deck took 28, 34, 24, 26 and 23 s, with four runs at a time.

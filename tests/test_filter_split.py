@@ -100,15 +100,19 @@ def test_filter_circuit_draws_as_purcal_does():
 def test_filter_deck_takes_operating_points_by_gmin_stepping():
     deck = filter_split.AC_DECK.read_text()
     control = deck.split(".control", 1)[1]
-    # Newton and gmin stepping at a 1 mV vntol, then optran from rest as the fallback:
-    # 1.5 us at the 2.2 MHz code, 3 us at the slower 280 kHz code
-    assert re.findall(r"(?m)^optran .*$", control) == ["optran 1 1 0 20n 1.5u 0", "optran 1 1 0 20n 3u 0"]
+    # gmin stepping at a 1 mV vntol for the first operating point, with optran from rest as
+    # its fallback; after each code change optran from rest alone: 1.5 us at the 2.2 MHz
+    # code, 3 us at the slower 280 kHz code
+    assert re.findall(r"(?m)^optran .*$", control) == [
+        "optran 1 1 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
     assert re.findall(r"(?m)^option .*$", control) == ["option vntol=1e-3"]
     assert control.index("option vntol=1e-3") < control.index("optran 1 1 0 20n 1.5u 0")
-    assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "3u")]
+    assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "1.5u"), ("20n", "3u")]
     assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
+    assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0") < control.index(
+        "wrdata ac_code48.txt")
     assert control.index("let setting = code") < control.index("alter v.xcutoff.vf2 dc = 0") < control.index(
-        "optran 1 1 0 20n 3u 0") < control.index("ac dec 50 1k")
+        "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
     # power at the operating point, before the analyses
     assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
     assert "\ntran " not in control

@@ -150,9 +150,12 @@ leakage, a few pS, and gmin stepping stalls near 2 pS. With the clock stopped th
 SR latch has both inputs low, and gmin stepping ends at its balance point, with CMP at 0.61 V.
 Both are harmless in the circuit: leakage holds the unit nodes at the virtual ground, and the
 latch always holds one state. The filter deck (benches/filter_ac.sp) therefore holds CMP low,
-as the transient from rest leaves it, and sets vntol to 1 mV, and every operating point then
-converges by gmin stepping, with the transient from rest kept as ngspice's fallback. That cut
-the filter deck from 32 to 56 s to 14 to 21 s a run, and moved no cutoff by more than 0.003 %. The split filter bench checks the filter's DC gain, so
+as the transient from rest leaves it, and sets vntol to 1 mV, and its first operating point
+then converges by gmin stepping. After a code change gmin stepping can stall again (tt, code 43
+to 48), and ngspice's transient fallback from the stalled point stopped on a time step too
+small, so the operating points at code 48 and at the 280 kHz code are taken by the transient
+from rest alone. The filter deck now takes 23 to 34 s a run, against 32 to 56 s with every
+operating point from rest, and no cutoff moved by more than 0.003 %. The split filter bench checks the filter's DC gain, so
 a dead filter fails the run instead of giving a figure.
 
 ## Use
