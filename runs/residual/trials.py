@@ -26,8 +26,16 @@ BEFORE_LATCH_S = 1e-9
 AFTER_LATCH_FALL_S = 10e-9
 
 
+def _inlined(deck, included):
+    """The deck with its include of the calibration deck replaced by that deck's own text."""
+    text = included.read_text()
+    text = re.sub(r'(?m)^\.include (?!")(\S+)$',
+                  lambda line: f'.include "{(included.parent / line.group(1)).resolve()}"', text)
+    return deck.replace(f'.include "{included}"', text.replace(".end\n", "").rstrip() + "\n")
+
+
 def trials_deck(folder):
-    deck = (folder / "calibration.sp").read_text()
+    deck = _inlined((folder / "calibration.sp").read_text(), filter_split.CALIBRATION_DECK)
     vectors = " ".join(f"v({net})" for net in SAVED)
     deck, saves = re.subn(r"(?m)^save .*$", lambda line: f"{line.group(0)} {vectors}", deck, count=1)
     deck, runs = re.subn(r"(?m)^tran .*$",
