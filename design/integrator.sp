@@ -13,11 +13,11 @@ XRSP OUTP TP VSS rppd w=6u l=1.075u                               ; 58 Ohm, 0.93
 XRSN OUTN TN VSS rppd w=6u l=1.075u
 
 * trim
-* The replica node's extra capacitance (1.60 pF, extracted, tt) plus half a unit, less 0.18 pF,
+* The replica node's extra capacitance (1.56 pF, extracted, tt) plus half a unit, less 0.19 pF,
 * which centres the calibrated cutoff over the five corners (filter bench, extracted array, no
-* mismatch: -1.23 % at ff_cold to +0.55 % at ss_hot with 1.512 pF).
-XTP TP SP cap_cmim w=31.2u l=31.2u                               ; 1.465 pF
-XTN TN SN cap_cmim w=31.2u l=31.2u
+* mismatch: -1.27 % at ss_hot to +0.99 % at ss_cold, both at the 280 kHz code).
+XTP TP SP cap_cmim w=30.65u l=30.65u                             ; 1.414 pF
+XTN TN SN cap_cmim w=30.65u l=30.65u
 
 * wiring
 CPARSP SP VSS 60f
