@@ -394,3 +394,24 @@ Resistor loads added capacitance to REP
   ss_cold. With REP far below SENSE, PN rose toward TAIL, and the input pair ran
   in triode with its channel under the gate. Any linear load with that gain
   swings PN that far, so the loads stayed diodes (runs/residual/latch/rload.patch).
+
+Current sinks beside the diode loads added capacitance to REP
+  NMOS sinks that took two thirds of each side's current raised the
+  preamplifier's gain from 2.85 to 6, and the comparator read 0.59 mV at tt.
+  The clamp on PN stayed 10 mV below the cell with diode loads alone, but near
+  balance the input pair's gate-drain capacitance is multiplied by the larger
+  gain, and REP saw more from 0.35 to 0.42 V, up to 24 fF at tt and 37 fF at
+  ss_cold (cin.sp). The gain now comes from a second stage after the preamplifier,
+  whose input capacitance falls on PN and PP instead
+  (runs/residual/latch/sinks.patch).
+
+Second gain stage left the latch's offset larger at its input
+  A diode-loaded second stage between PN, PP and the latch raised the gain
+  ahead of the latch from 2.85 to 10.5, and the two stages at rest read
+  0.47 mV. The comparator still read 0.65 mV at tt and 0.77 mV at ff_hot, so
+  the latch's share had grown from 1.8 mV at its input to about 5 mV (6 mV at
+  ff_hot), and the budget was missed at ff_hot. Moving QN and QP from 0.68 to
+  0.56 V at tt changed that share little, and more gain (8/8 um loads, 11.5)
+  still read 0.69 mV at ff_hot. The latch's kick on QN and QP is a likely
+  cause, but it was not separated by runs. The cell was left as it was
+  (runs/residual/latch/stage2.patch).

@@ -40,8 +40,8 @@ the split's cells were run by hand with comparator.sp as the deck, seeds 1 to 30
 written as latch/sample.sh writes them (it gives the same preamplifier figure for seed 7). For the resistor trial and for the cell in place at tt this gave the same 30 figures as
 signoff sim.
 
-Decks of the cell alone (latch/cin.sp, latch/preamp.sp, latch/powerup_op.sp and
-latch/powerup_ramp.sp) run in a folder that latch/sample.sh writes, with the kit's corner
+Decks of the cell alone (latch/cin.sp, latch/preamp.sp, latch/preamp2.sp, latch/powerup_op.sp
+and latch/powerup_ramp.sp) run in a folder that latch/sample.sh writes, with the kit's corner
 and, for a seed above 0, its mismatch libraries::
 
    runs/residual/latch/sample.sh cells/afc_cmp.sp tt 7 runs/residual/latch/preamp.sp build/cmp_cell/s7
@@ -63,6 +63,12 @@ now                        ff_hot     30       -0.07 mV   1.16 mV    -1.98 to +3
 resistor-load trial        tt         30       +0.18 mV   0.47 mV    -0.62 to +1.08    1.74 ns
 resistor-load trial        ss_cold    30       +0.17 mV   0.44 mV    -0.55 to +0.97    4.31 ns
 resistor-load trial        ff_hot     30       +0.27 mV   0.52 mV    -0.68 to +1.41    1.49 ns
+third, current sinks       tt         30       +0.20 mV   0.59 mV    -1.00 to +1.28    4.57 ns
+third, stage 2, 16/4 um    tt         30       -0.03 mV   0.75 mV    -1.39 to +1.21    3.88 ns
+third, stage 2, 12/8 um    tt         30       +0.02 mV   0.65 mV    -1.15 to +1.06    4.20 ns
+third, stage 2, 12/8 um    ss_cold    30       +0.03 mV   0.61 mV    -1.18 to +0.95    6.05 ns
+third, stage 2, 12/8 um    ff_hot     30       +0.01 mV   0.77 mV    -1.42 to +1.37    3.37 ns
+third, stage 2, 8/8 um     ff_hot     30       +0.03 mV   0.69 mV    -1.30 to +1.22    4.19 ns
 =========================  =========  =======  =========  =========  ================  ==========
 
 first_high was 0 in every sample of every row. The bench of 2a024c9 (REP against an ideal
@@ -98,14 +104,14 @@ and the rest                              0.26 um2                        by dif
 By runs, with mm_ok=0 on every device of the cell but one group (seeds 1 to 30, tt, the
 bias cell's mismatch left on), on the resistor-load trial with its gain of about 10:
 
-=========================================  ============================  =========
-Group with mismatch                        Cross-coupled devices         Sigma
-=========================================  ============================  =========
-input pair and tail (XMP1, XMP2, XMT, XMB) 0.13 and 0.26 um2             0.46 mV
-everything after the latch pair            0.13 and 0.26 um2             0.46 mV
-everything after the latch pair            1 and 2 um2                   0.23 mV
-all                                        1 and 2 um2                   0.47 mV
-=========================================  ============================  =========
+==========================================  ============================  =========
+Group with mismatch                         Cross-coupled devices         Sigma
+==========================================  ============================  =========
+input pair and tail (XMP1, XMP2, XMT, XMB)  0.13 and 0.26 um2             0.46 mV
+everything after the latch pair             0.13 and 0.26 um2             0.46 mV
+everything after the latch pair             1 and 2 um2                   0.23 mV
+all                                         1 and 2 um2                   0.47 mV
+==========================================  ============================  =========
 
 A group's cell is made from the cell by appending mm_ok=0 to every other device line, for
 example for the latch pair::
@@ -219,3 +225,84 @@ ss_cold    79            79            +1.906 %      +1.906 %      +2.307 %     
 The before columns are the figures recorded for 2a024c9, not run again here. The cutoff
 errors follow from the code alone, so ss_cold, at the same code, reads the same. At tt the
 search now ends one code higher, which moved both cutoffs by about one step.
+
+Third attempt: more gain ahead of the latch
+-------------------------------------------
+
+With a preamplifier gain of 2.85 the latch's two pairs still made up most of the offset, so
+this attempt raised the gain in front of the latch and left the input pair alone. Each trial
+cell was copied into cells/afc_cmp.sp for its runs, and the cell in place was restored
+afterwards. A trial cell is made with, for example::
+
+   patch -s -o build/afc_cmp_stage2.sp cells/afc_cmp.sp runs/residual/latch/stage2.patch
+
+The commands were those of the offset bench with the folders below:
+
+==========================  ================================  ================================
+Trial                       Patch in latch/                   Folders (build/)
+==========================  ================================  ================================
+third, current sinks        sinks.patch                       cmp3a_tt
+third, stage 2, 16/4 um     stage2_first.patch                cmp3_tt
+third, stage 2, 12/8 um     stage2.patch                      cmp3b_tt, cmp3b_ss_cold,
+                                                              cmp3b_ff_hot
+third, stage 2, 8/8 um      stage2.patch, XMK1 and XMK2 at    cmp3c_ff_hot
+                            w=8u l=8u
+==========================  ================================  ================================
+
+The current-sink trial puts an NMOS sink beside each diode load. The sinks are long devices
+in strong inversion (3/20 um, biased from a 10 uA copy of the tail), and they take 3.3 uA of
+each side's 5 uA, so the diodes (3/18 um) carry a third and the gain rises to 6.0 at tt. A
+diode still clamps the side that takes the whole tail, 10 mV lower than the cell in place, so
+the input pair goes no further into triode when REP is far from SENSE. It read 0.59 mV at tt.
+Near balance, however, the larger gain multiplies the input pair's gate-drain capacitance,
+and REP sees more than with the cell in place (latch/cin.sp, no mismatch):
+
+======================  ======  ======  ======  ======  ======  ======  ======  ======
+Cell, corner            0.05 V  0.10 V  0.20 V  0.30 V  0.35 V  0.38 V  0.40 V  0.42 V
+======================  ======  ======  ======  ======  ======  ======  ======  ======
+now, tt                 411 fF  399 fF  348 fF  179 fF  124 fF  136 fF  146 fF  154 fF
+current sinks, tt       408 fF  395 fF  343 fF  141 fF  128 fF  146 fF  161 fF  178 fF
+now, ss_cold            375 fF  339 fF  154 fF  70 fF   112 fF  135 fF  148 fF  159 fF
+current sinks, ss_cold  368 fF  328 fF  125 fF  73 fF   120 fF  145 fF  165 fF  196 fF
+======================  ======  ======  ======  ======  ======  ======  ======  ======
+
+It was therefore stopped at tt. A narrower, longer input pair of the same area (16/2.25 and
+12/3 um) read less at low REP, but still more than the cell in place from 0.35 to 0.42 V.
+
+The second-stage trials keep the preamplifier as it is and add a stage between PN, PP and the
+latch: an NMOS pair (64/2 um, 128 um2) with PMOS diode loads and a 10 uA tail from a second
+copy of the tail current. The preamplifier's outputs see only the stage's gate capacitance,
+so REP sees the cell in place to within 0.3 fF at every level of the table, and never more
+(latch/cin.sp, tt and ss_cold, 16/4 um loads). The two 10 uA copies add 20 uA to the supply
+current (by design, not simulated).
+
+With 16/4 um loads the stage's gain was 2.5 (7.2 in all) and the comparator read 0.75 mV at
+tt. QN and QP sat at 0.68 V there, where PN and PP had given the latch 0.54 V. With 12/8 um
+loads they rest at 0.56 V at tt, 0.41 V at ss_cold and 0.72 V at ff_hot, and the gain is 10.5
+in all. That met the budget at tt (0.65 mV) and ss_cold (0.61 mV) but not at ff_hot
+(0.77 mV). With 8/8 um loads (gain 11.5, QN and QP at 0.64 V at ff_hot and 0.36 V at
+ss_cold) ff_hot read 0.69 mV, and tt and ss_cold were not run.
+
+At rest the two stages read little more than the preamplifier alone (latch/preamp2.sp, seeds
+1 to 30, sigma of the 30 figures):
+
+======================  ========  =================  =========================
+Cell, corner            Gain      Preamplifier       Preamplifier and stage 2
+======================  ========  =================  =========================
+stage 2, 16/4 um, tt    7.2       0.41 mV            0.47 mV
+stage 2, 12/8 um, tt    10.5      0.41 mV            0.47 mV
+stage 2, 12/8 um,       9.9       0.41 mV            0.48 mV
+ff_hot
+======================  ========  =================  =========================
+
+The latch's share, the rest in quadrature, is therefore about 0.45 mV at tt and 0.60 mV at
+ff_hot at the comparator's input, or 4.7 and 6 mV at the latch's own, where PN and PP gave
+1.8 mV when they drove it directly. It hardly changed with the level of QN and QP (4.2 mV
+with 16/4 um loads at tt). The latch's kick on QN and QP is a likely cause, but it was not
+separated by runs. Capacitance on QN and QP (as latch/pncap.patch put on PN and PP) is the
+next thing to try, together with the stage's own area.
+
+With 12/8 um loads REP again sees no more than the cell in place (409.9 to 153.5 fF at tt and
+373.8 to 158.6 fF at ss_cold over the levels of the table). replica_ac, the filter runs and the
+kick decks were not run on any third-attempt trial, because none met the budget at every
+corner, and cells/afc_cmp.sp is the cell of the rows marked now.
