@@ -401,9 +401,9 @@ Current sinks beside the diode loads added capacitance to REP
   The clamp on PN stayed 10 mV below the cell with diode loads alone, but near
   balance the input pair's gate-drain capacitance is multiplied by the larger
   gain, and REP saw more from 0.35 to 0.42 V, up to 24 fF at tt and 37 fF at
-  ss_cold (cin.sp). The gain now comes from a second stage after the preamplifier,
-  whose input capacitance falls on PN and PP instead
-  (runs/residual/latch/sinks.patch).
+  ss_cold (cin.sp). The sinks were dropped, and the next trial put the gain in a
+  second stage after the preamplifier, whose input capacitance falls on PN and
+  PP instead (runs/residual/latch/sinks.patch).
 
 Second gain stage left the latch's offset larger at its input
   A diode-loaded second stage between PN, PP and the latch raised the gain
@@ -412,6 +412,7 @@ Second gain stage left the latch's offset larger at its input
   the latch's share had grown from 1.8 mV at its input to about 5 mV (6 mV at
   ff_hot), and the budget was missed at ff_hot. Moving QN and QP from 0.68 to
   0.56 V at tt changed that share little, and more gain (8/8 um loads, 11.5)
-  still read 0.69 mV at ff_hot. The latch's kick on QN and QP is a likely
-  cause, but it was not separated by runs. The cell was left as it was
+  still read 0.69 mV at ff_hot. Adding 0.5 pF from QN and QP to VDD, against the
+  latch's kick, left ff_hot at 0.74 mV, so the cause is not yet known and a
+  split by runs of the two-stage cell comes next. The cell was left as it was
   (runs/residual/latch/stage2.patch).

@@ -69,6 +69,7 @@ third, stage 2, 12/8 um    tt         30       +0.02 mV   0.65 mV    -1.15 to +1
 third, stage 2, 12/8 um    ss_cold    30       +0.03 mV   0.61 mV    -1.18 to +0.95    6.05 ns
 third, stage 2, 12/8 um    ff_hot     30       +0.01 mV   0.77 mV    -1.42 to +1.37    3.37 ns
 third, stage 2, 8/8 um     ff_hot     30       +0.03 mV   0.69 mV    -1.30 to +1.22    4.19 ns
+third, 12/8 um, 0.5 pF     ff_hot     30       +0.10 mV   0.74 mV    -1.29 to +1.55    3.96 ns
 =========================  =========  =======  =========  =========  ================  ==========
 
 first_high was 0 in every sample of every row. The bench of 2a024c9 (REP against an ideal
@@ -247,6 +248,8 @@ third, stage 2, 12/8 um     stage2.patch                      cmp3b_tt, cmp3b_ss
                                                               cmp3b_ff_hot
 third, stage 2, 8/8 um      stage2.patch, XMK1 and XMK2 at    cmp3c_ff_hot
                             w=8u l=8u
+third, 12/8 um, 0.5 pF      stage2.patch, 18.26 um square     cmp3d_ff_hot
+                            cap_cmim from QN and QP to VDD
 ==========================  ================================  ================================
 
 The current-sink trial puts an NMOS sink beside each diode load. The sinks are long devices
@@ -298,9 +301,9 @@ ff_hot
 The latch's share, the rest in quadrature, is therefore about 0.45 mV at tt and 0.60 mV at
 ff_hot at the comparator's input, or 4.7 and 6 mV at the latch's own, where PN and PP gave
 1.8 mV when they drove it directly. It hardly changed with the level of QN and QP (4.2 mV
-with 16/4 um loads at tt). The latch's kick on QN and QP is a likely cause, but it was not
-separated by runs. Capacitance on QN and QP (as latch/pncap.patch put on PN and PP) is the
-next thing to try, together with the stage's own area.
+with 16/4 um loads at tt), and 0.5 pF MIM from QN and QP to VDD, which would hold them
+against the latch's kick, left ff_hot at 0.74 mV. The cause is therefore not yet known. A
+split by runs of the two-stage cell (mm_ok=0 as above) is the next step, before more area.
 
 With 12/8 um loads REP again sees no more than the cell in place (409.9 to 153.5 fF at tt and
 373.8 to 158.6 fF at ss_cold over the levels of the table). replica_ac, the filter runs and the
