@@ -413,6 +413,8 @@ Second gain stage left the latch's offset larger at its input
   ff_hot), and the budget was missed at ff_hot. Moving QN and QP from 0.68 to
   0.56 V at tt changed that share little, and more gain (8/8 um loads, 11.5)
   still read 0.69 mV at ff_hot. Adding 0.5 pF from QN and QP to VDD, against the
-  latch's kick, left ff_hot at 0.74 mV, so the cause is not yet known and a
-  split by runs of the two-stage cell comes next. The cell was left as it was
+  latch's kick, left ff_hot at 0.74 mV. With mismatch on the latch's two pairs
+  alone the two-stage cell read 0.41 mV at ff_hot, about 4 mV at the latch's
+  input. Whether the corner or the second stage raises it is not yet known,
+  since the cell in place was split at tt only. The cell was left as it was
   (runs/residual/latch/stage2.patch).

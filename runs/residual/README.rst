@@ -250,6 +250,8 @@ third, stage 2, 8/8 um      stage2.patch, XMK1 and XMK2 at    cmp3c_ff_hot
                             w=8u l=8u
 third, 12/8 um, 0.5 pF      stage2.patch, 18.26 um square     cmp3d_ff_hot
                             cap_cmim from QN and QP to VDD
+third, 12/8 um, latch       stage2.patch, mm_ok=0 on all      cmp3e_ff_hot
+mismatch only               but XMI1, XMI2, XMX1 to XMX4
 ==========================  ================================  ================================
 
 The current-sink trial puts an NMOS sink beside each diode load. The sinks are long devices
@@ -302,8 +304,13 @@ The latch's share, the rest in quadrature, is therefore about 0.45 mV at tt and 
 ff_hot at the comparator's input, or 4.7 and 6 mV at the latch's own, where PN and PP gave
 1.8 mV when they drove it directly. It hardly changed with the level of QN and QP (4.2 mV
 with 16/4 um loads at tt), and 0.5 pF MIM from QN and QP to VDD, which would hold them
-against the latch's kick, left ff_hot at 0.74 mV. The cause is therefore not yet known. A
-split by runs of the two-stage cell (mm_ok=0 as above) is the next step, before more area.
+against the latch's kick, left ff_hot at 0.74 mV. With mismatch on the latch pair and the
+cross-coupled pair alone (mm_ok=0 on every other device as above, 12/8 um loads, ff_hot,
+cmp3e_ff_hot) the comparator read 0.41 mV (mean +0.19 mV, -0.42 to +1.29 mV), about 4 mV at
+the latch's input. With the preamplifier's 0.48 mV that adds to 0.63 mV in quadrature,
+against 0.77 mV in all. The latch's two pairs thus give about twice what they gave behind
+the preamplifier alone at tt, and the split of the cell in place at ff_hot, which was not
+run, is needed to tell whether the corner or the second stage does that.
 
 With 12/8 um loads REP again sees no more than the cell in place (409.9 to 153.5 fF at tt and
 373.8 to 158.6 fF at ss_cold over the levels of the table). replica_ac, the filter runs and the
