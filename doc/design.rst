@@ -28,9 +28,9 @@ leak 8.7 nA/um at ff_hot and make the replica's resistance 7 % lower than the fi
 The capbank holds a fixed plate of 10.19 pF in four pieces and 127 units of 84 fF, switched
 on the virtual-ground side by NMOS switches of 2.0 um per unit at L = 0.13 um. Drawn, each
 unit's bit line adds about 6 fF, so the extracted array steps 90.2 fF from 10.34 pF at tt
-(capdnl). The replica, the array plus its node's own 1.60 pF, covers an RC product from 0.68
-to 1.34 of nominal, and the search finds code 42 at tt. With the 1.465 pF trim the filter's
-integrating capacitance runs from 11.79 to 23.26 pF. The first range, 0.75 to 1.25, railed
+(capdnl). The replica, the array plus its node's own 1.56 pF, covers an RC product from 0.68
+to 1.34 of nominal, and the search finds code 43 at tt. With the 1.414 pF trim the filter's
+integrating capacitance runs from 11.74 to 23.21 pF. The first range, 0.75 to 1.25, railed
 at code 0 at ss_hot, where the RC product is 1.26 of nominal. L = 0.13 um has twice the Ron
 of L = 0.26 um here, but a fifth of its off leakage at ff_hot (1.7 against 8.7 nA/um). Ron x C
 of a drawn bit is 0.26 ns at ss_cold (0.32 ns for bit 0) and 0.05 ns at ff_hot, and the
@@ -118,7 +118,8 @@ SENSE carries a 4 pF MIM to VSS. When the latch fires, its input pair pulls both
 preamplifier outputs down by about 240 mV, and the preamplifier's input pair passes that kick
 to both inputs. The replica holds on its 24 pF, but SENSE alone, 36 kOhm with 0.55 pF of its
 own, fell 5.4 mV and moved the comparator's threshold to +1.6 mV, which cost one code at three
-corners. With the MIM the threshold is +0.26 mV (runs/residual/latch). Its time constant with
+corners. With the MIM the threshold was +0.26 mV, and with the comparator's larger latch
+devices it is +0.06 mV (runs/residual/latch, tt). Its time constant with
 the branch, about 160 ns, is short against the eleven periods from one latch to the next.
 
 The replica node carries capacitance that the filter's integrators do not see (comparator
@@ -126,10 +127,10 @@ input, switch junctions and channels on the switch side, mirror, reset and prese
 wiring). Each on switch adds its channel and drain junction, which grew the node by 2.8 fF a
 unit with the code. Each bit therefore has a shorted NMOS dummy of 1.65 times its switch's
 width, driven on while its switch is off, and the node's own capacitance is then flat within
-14 fF over the codes on the extracted array (runs/replica_ac). The integrators' trim is that
-amount at tt plus half a unit, so the search rounds instead of truncating, less 0.180 pF
-(1.465 pF in all), which centres the calibrated cutoff over the five corners (-0.88 to
-+0.95 %, filter bench, extracted array, no mismatch, in the table below). The systematic
+18 fF over the codes on the extracted array (runs/replica_ac, tt, 1.56 pF). The integrators'
+trim is that amount at tt plus half a unit, so the search rounds instead of truncating, less
+0.19 pF (1.414 pF in all), which centres the calibrated cutoff over the five corners (-1.27 to
++0.99 %, filter bench, extracted array, no mismatch, in the table below). The systematic
 terms are split below.
 
 In the first half of each reset period every bit is closed and a PMOS pulls the replica to
@@ -201,80 +202,85 @@ code where the replica crosses SENSE in the transient. The filter's .ac runs at 
 and at code 48 give the code where the filter would sit exactly at 2.2 MHz. The error then
 splits into the replica against the filter, the rounding of the search, and the comparator's
 threshold in the transient. The replica against the filter splits again into the trim
-against the replica node's own capacitance (replica_ac at each corner) and the rest, of which
-the capbank switches' Ron and the phase-lead resistors were each run on their own
-(switch_share). Percent of cutoff, filter bench without mismatch, extracted array, trim
-1.465 pF, 4 pF on SENSE.
+against the replica node's own capacitance (replica_ac at each corner) and the rest
+(runs/residual/split.py). Percent of cutoff, filter bench without mismatch, extracted array,
+trim 1.414 pF, NMOS steering in the mirror, comparator of cells/afc_cmp.sp.
 
 =====================================  =======  =======  =======  =======  =======
 Term                                   tt       ss_cold  ff_hot   ss_hot   ff_cold
 =====================================  =======  =======  =======  =======  =======
-code found                             42       15       79       10       17
-calibrated error                       +0.573   +0.067   -0.324   +0.947   -0.880
-comparator threshold in the            0        0        0        0        0
+code found                             43       82       79       13       17
+calibrated error                       +0.378   +0.421   -0.048   -0.782   -0.496
+comparator threshold in the            0        +0.488   0        0        0
 transient
-rounding                               +0.157   +0.226   +0.033   -0.181   -0.195
-replica against the filter             +0.416   -0.159   -0.357   +1.128   -0.685
-of which trim against the replica      +1.061   -0.651   +2.125   +0.216   -0.131
+rounding                               +0.079   -0.220   +0.239   -0.295   +0.112
+replica against the filter             +0.299   +0.153   -0.288   -0.488   -0.608
+of which trim against the replica      +1.255   +0.774   +2.430   +0.537   +0.025
 node's extra capacitance
-of which the rest                      -0.645   +0.492   -2.482   +0.912   -0.554
-of the rest, capbank switches' Ron     -0.047   -0.069   -0.041   -0.032   -0.013
-of the rest, phase-lead resistors      -2.221   -2.221   -2.179   -1.950   -2.186
+of which the rest                      -0.956   -0.621   -2.718   -1.025   -0.633
 =====================================  =======  =======  =======  =======  =======
 
-The trim term is (node + half a unit - trim) over the filter's capacitance at the code,
-with the node's extra capacitance read at 1 MHz (replica_ac, extracted, at the corner;
-ff_cold from codes 0 and 32, since its operating point at code 16 did not converge) and the
-trim scaled by the MIM corner, as the fixed plate at code 0 is. It runs from -0.65 to
-+2.13 %, the largest term, because the node's 1.47 to 1.65 pF is MOS and junction
-capacitance while the trim is a MIM that moves 10 % with the MIM corner. The rest holds the
-OTAs' finite bandwidth, which raises the cutoff most at the slow corners, the phase-lead
-resistors, which lower it by about 2.2 % everywhere, the off units' leakage at 105 C, the
-mirror and the two branches' R. Without the phase-lead resistors and the switches' Ron it is +1.6
-to +2.9 % at every corner but ff_hot (-0.26 %), where the OTAs are fastest and the off units
-leak most. It was not split further at every corner.
+At ss_cold the trial of code 83 sat 0.05 of a code above SENSE and was cleared, which the
+threshold row counts as one code. The trim term is (node + half a unit - trim) over the
+filter's capacitance at the code, with the node's extra capacitance read at 1 MHz (1.35 to
+1.65 pF over the corners) and the trim scaled by the MIM corner, as the fixed plate at code 0
+is. It is the largest term because the node's capacitance is MOS and junction capacitance
+while the trim is a MIM that moves 10 % with the MIM corner. The rest holds the OTAs' finite
+bandwidth, which raises the cutoff most at the slow corners, the phase-lead resistors, which
+lower it by about 2.2 % everywhere, the off units' leakage at 105 C, and the two branches' R.
+The 280 kHz code reads 0.1 to 0.6 % above the 2.2 MHz code at every corner but ss_hot, where
+it reads 0.5 % below, so that code sets both ends of the range (-1.27 % at ss_hot, +0.99 % at
+ss_cold).
 
-Before the 4 pF on SENSE the comparator's threshold in the transient was +1.6 mV, and it
-cost one code (+0.55, +0.71 and +0.75 %) at tt, ss_cold and ss_hot, with the trim at
-1.512 pF (runs/README.rst). The other terms below were each taken on their own by the run
-named, the random ones by 30 mismatch samples of the block alone at tt (runs/residual).
+With low passives at ss_cold the calibrated cutoff sat at +1.91 % (2.2 MHz) and +2.31 %
+(280 kHz), code 79, and the 10 mismatch samples missed both stretch rows. The term that grew
+there was the charge current. Its PMOS steering switch held the charge copy's drain a VSG
+above the replica, 0.68 to 0.70 V, where the cascode left saturation, and the copy ran 1.36
+to 1.81 % below the sense copy over the ramp (res_mirror, ss_cold; 1.32 to 1.70 % at ss_hot,
+0.09 to 0.12 % at tt). The model bench read the same, I_CHG 1.5 % below V_B / R_B. With NMOS
+steering switches the drain follows the replica within 25 mV and the copy holds within
+0.04 % of the sense copy at all five corners, and ss_cold found code 82 at +0.14 % and +0.74 %
+with the trim then in place (1.465 pF). The comparator of the next section then moved the
+codes up at tt and ss_hot, and the trim went to 1.414 pF to centre them again.
+
+The random terms were each taken on their own by mismatch samples of the block alone
+(runs/residual):
 
 =====================================  =============  ==================================
-Term                                   Size           Run
+Term                                   Size (sigma)   Run
 =====================================  =============  ==================================
-replica capacitance against code       +-0.05 %       replica_ac, extracted, tt and
-                                                      ss_cold (flat within 26 fF)
-leakage into the off units             -0.7 % to      preset deck at ff_hot, code 85
-                                       +0.9 %         and 0 against 127
-mirror ratio, systematic               +0.1 %         res_mirror, tt, no mismatch
-                                                      (-0.11 % of current)
-filter below 1/(2 pi R C) at a held    -1.0 %         filter bench, tt, code 48
-code (OTA gain and bandwidth, phase                   uncalibrated, against R of
-lead, wiring)                                         res_rc and C of capdnl + trim
-search set by the last decision,       about -1.1 %   replica_path, tt: 0.6 to 0.9
-comparator on BRANCH (removed)         (tt)           step; filter bench tt, code 44
-                                                      on BRANCH against 42 on SENSE
-OTA bandwidth and phase lead           -0.1 %         filter_fixed, tt, code 48,
-                                                      FSEL 44 against FSEL 0
-280 kHz against 2.2 MHz code after     -0.47 to       filter bench, five corners,
-calibration                            +0.47 %        extracted, trim 1.465 pF
-comparator offset (sigma)              0.38 %         res_comparator (1.5 mV)
-mirror ratio (sigma)                   0.12 %         res_mirror, charge copy
-                                                      against sense copy
-replica R x C (sigma)                  0.064 %        res_rc
-four integrators and arrays (sigma)    0.08 %         res_filter, held code
-random, in quadrature (sigma)          0.41 %
+comparator offset                      0.25 %         res_comparator, tt, 30 samples,
+                                       (0.99 mV)      SENSE as built; 0.93 mV at
+                                                      ss_cold, 1.16 mV at ff_hot
+mirror ratio                           0.117 %        res_mirror, tt, 30 samples,
+                                                      NMOS steering
+replica R x C                          0.064 %        res_rc
+four integrators and arrays            0.08 %         res_filter, held code
+random, in quadrature                  0.30 %
 =====================================  =============  ==================================
 
-The mirror's terms were run with the comparator on SENSE (charge copy against sense copy,
--0.107 % of current, sigma 0.118 %); the other random terms were run with it on BRANCH and not
-again.
+The res_rc and res_filter terms were run with the comparator on BRANCH and not again.
 
-The comparator was the largest random term, 2.7 mV (0.68 %) with its first 1.04 um2 latch
-pair, whose offset the preamplifier's gain of about 3 divides only a little. The latch pair is
-now 8 um2. The comparator's delay does not enter, because the replica is held still from the
-end of the charge to the latch. The comparator's offset sigma leaves out one sample whose
-output was high at the first latch.
+The comparator's offset is over its budget of 2 mV at three sigma (0.67 mV). It was 2.03 mV
+against SENSE as built with the earlier cell (1.04 um2 cross-coupled devices and 4 um2 diode
+loads). A split by runs at tt put the preamplifier at 0.56 mV, the latch's input pair at
+0.43 mV and its cross-coupled pair at 0.44 mV, all divided by a preamplifier gain of only
+2.85. The cell now has 36 um2 diode loads, a 32 um2 latch pair and 4 and 8 um2 cross-coupled
+devices (0.99 mV). Three further designs were run and none is kept (runs/residual/README.rst):
+resistor loads (0.47 mV) and current sinks beside the diode loads (0.59 mV) both added up to
+150 fF to REP, and a second gain stage (0.65 mV at tt, 0.61 mV at ss_cold) left ff_hot at
+0.77 mV, where the latch's own offset at its input grew to about 5 mV for a cause not yet
+found. The input pair stays at 36 um2, since it sets the comparator's share of the replica
+node's capacitance. The comparator's delay does not enter, because the replica is held still
+from the end of the charge to the latch.
+
+The offset figure keeps every sample. An earlier bench left out one whose output was high at
+the first latch. In that sample, and two more of 30 in the bench against SENSE, ngspice's
+operating point left the SR latch's two NOR gates at their balance point (CMP near 0.6 V)
+until the first latch, and the old measure took that level's drift for the trip. The first
+decision was right in every sample, and a supply ramp from zero powered the latch up low in
+20 of 20. QB's pull-up and OUT's pull-down are now twice as wide as their mirror images, so
+the operating point puts CMP at a rail.
 
 A gap of 0.7 to 1.9 % between the two cutoff codes after calibration came from the bench,
 not the circuit. The .ac and .noise operating points were taken by optran with a source

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-TRIM_PF = 1.465
+TRIM_PF = 1.414
 
 
 def replica_ac(folder):
