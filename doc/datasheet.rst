@@ -147,28 +147,29 @@ Cutoff error budget
 
 The calibrated cutoff error splits into systematic terms, which move with the corner, and
 random terms from mismatch. The systematic terms were split at each corner from the filter
-bench's own runs without mismatch (extracted capbank, 2.2 MHz code), and they add up to the
-error that the bench reads. Each random term was taken on its own by 30 mismatch samples of
-its block at tt. doc/design.rst gives the splits and the runs in full.
+bench's own runs without mismatch (extracted capbank, 2.2 MHz code, trim 1.414 pF), and they
+add up to the error that the bench reads. Each random term was taken on its own by mismatch
+samples of its block. doc/design.rst gives the splits and the runs in full.
 
 =====================================  ===================  ================================
 Term                                   Size                 Run
 =====================================  ===================  ================================
-quantization, after the trim's half    -0.20 to +0.23 %     residual split, filter bench,
+quantization, after the trim's half    -0.30 to +0.24 %     residual split, filter bench,
 unit rounds the search                 over the corners     five corners
-                                       within 0.5 LSB       model sweep, 0.1 LSB steps,
-                                                            five corners (below)
-replica against filter capacitance     -0.65 to +2.13 %     replica_ac, extracted, five
-(trim against the replica node)                             corners
+comparator threshold in the search     one code at          residual split, five corners
+                                       ss_cold (+0.49 %),
+                                       0 elsewhere
+replica against filter capacitance     +0.03 to +2.43 %     replica_ac and split.py,
+(trim against the replica node)                             extracted, five corners
 leakage into the off units             -0.7 to +0.9 %       preset deck, ff_hot
-comparator threshold in the search     0 codes              residual split, five corners
-comparator offset                      0.38 % (sigma)       res_comparator, tt
-mirror ratio                           +0.1 %, and 0.12 %   res_mirror, tt
-                                       (sigma)
+mirror ratio                           within 0.04 %, and   res_mirror, five corners and
+                                       0.117 % (sigma)      30 samples at tt
+comparator offset                      0.25 % (sigma)       res_comparator, tt, 30 samples
+                                                            (0.99 mV; 1.16 mV at ff_hot)
 error amplifier                        cancels              SENSE is a copy of the branch
                                                             current, so the branch's error
-                                                            (-4.7 to +4.2 mV) is in both
-OTA bandwidth, phase lead, switches    -2.48 to +0.91 %     residual split, five corners
+                                                            (-6.7 to +5.8 mV) is in both
+OTA bandwidth, phase lead, switches    -2.72 to -0.62 %     residual split, five corners
 and the rest                           (phase lead about
                                        -2.2 % of it)
 resistor and capacitor mismatch        0.064 % (replica     res_rc and res_filter, tt
@@ -176,12 +177,11 @@ resistor and capacitor mismatch        0.064 % (replica     res_rc and res_filte
                                        (filter), sigma
 =====================================  ===================  ================================
 
-The systematic terms sum to -0.88 % (ff_cold) to +0.95 % (ss_hot) over the five corners,
-which is the calibrated error that the filter bench reads at each corner without mismatch
-(row func_corners). The random terms add to 0.41 % (sigma) in quadrature, so three sigma
-around the corners' systematic error gives -2.1 to +2.2 %. The sign-off's 10 mismatch
-samples at each of tt, ss_cold and ff_hot read -1.04 to +1.27 % (rows fc_2m2 and fc_280k),
-inside that range and inside the specification's 4 %.
+The systematic terms sum to -0.78 % (ss_hot) to +0.42 % (ss_cold) over the five corners at
+the 2.2 MHz code, and the 280 kHz code reads -1.27 to +0.99 %. The random terms add to
+0.30 % (sigma) in quadrature. The comparator's offset is over the plan's budget of 2 mV at
+three sigma (doc/design.rst). The sign-off's 10 mismatch samples at each of the five corners
+are in the table of characteristics above (rows fc_2m2 and fc_280k and their stretch rows).
 
 Model and sweep
 ---------------

@@ -103,8 +103,8 @@ preamplifier, StrongARM latch, SR latch) then decides whether the replica voltag
 SENSE, and the search logic (rtl/afc_sar.sv) keeps or clears the bit under test.
 
 The comparator's reference is I x R from the same gate as the charge, not VREF. The error
-amplifier has only about 31 dB of gain, so the branch misses VREF by -4.7 mV at ss_cold and
-+4.2 mV at ff_hot (filter bench), and comparing against a copy of the branch cancels that
+amplifier has only about 31 dB of gain, so the branch misses VREF by -6.2 mV at ss_cold,
+-6.7 mV at ss_hot and +5.8 mV at ff_cold (filter bench), and comparing against a copy of the branch cancels that
 error out of the calibrated product. A 10 pF capacitor from the amplifier's output to VDD
 makes its output pole dominant, and the loop crosses near 1 MHz with 63 to 77 degrees of phase
 margin (ealoop). The reference is a copy and not the branch itself because the comparator's
