@@ -223,3 +223,45 @@ locked limits.
      - Cutoff rows on the extracted array, trim from it
      - replica_ac: 1.506 pF schematic, 1.601 pF extracted at tt and code 48. Every bench of
        signoff/purcal.toml simulates the extracted capbank
+
+Review at the specification's completion
+----------------------------------------
+
+The landed design was run at the crossings again with the extracted capbank and with mismatch
+samples beyond CI's. Its findings and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - C1
+     - ss, 1.08 V, -40 C with low passives: +1.9 % at 2.2 MHz and +2.3 % at 280 kHz without
+       mismatch, both stretch rows missed in every sample
+     - The locked ss_cold has low passives and the cutoff rows take 10 samples at every
+       corner. The cause was the charge copy's cascode out of saturation behind a PMOS
+       steering switch (1.4 to 1.8 % low at ss_cold and ss_hot). The steering switches are
+       NMOS, and the trim was centred again at 1.414 pF
+     - res_mirror at the five corners (within 0.04 %), the residual split in doc/design.rst,
+       and rows fc_2m2, fc_280k and their stretch rows at every corner with 10 samples.
+       Filter bench at ss_cold with 10 samples before the sign-off: -0.28 to +0.92 % and
+       +0.33 to +1.32 %; at ss_hot -0.97 to -0.01 % and -1.49 to -0.40 %
+   * - C2
+     - The comparator's offset, 1.5 mV (0.38 %), the largest random term, twice the plan's
+       2 mV at 3 sigma; one sample left out of the figure
+     - Larger diode loads, latch pair and cross-coupled devices (0.99 mV at tt, 0.93 mV at
+       ss_cold, 1.16 mV at ff_hot, against SENSE as built, every sample kept). The sample
+       left out was the SR latch's balance point in ngspice's operating point, now skewed to
+       a rail. Three further designs did not meet the budget at all three corners without
+       adding capacitance to REP
+     - res_comparator with 30 samples at three corners (runs/residual/README.rst). Not met:
+       the budget of 0.67 mV (sigma) is missed by 0.3 to 0.5 mV. The random terms add to
+       0.30 % (sigma) in quadrature, and the stretch rows hold in every sample
+   * - C3
+     - ``make calibrate`` failed on a fresh clone and did not print the code
+     - The target builds the layout first and prints ``code``, ``fc_2m2_hz`` and
+       ``fc_280k_hz``
+     - .ci/run runs it beside the sign-off and fails if it fails
