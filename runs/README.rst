@@ -187,33 +187,29 @@ ff_hot     116   259.4 kHz       262.0 kHz
 Crossings (crossings.toml)
 --------------------------
 
-``signoff sim runs/crossings.toml BENCH --corner C --samples 0 -j 1`` runs the sign-off's
-benches at three corners outside the five: ff_hot_lowv (ff, 1.08 V, 105 C, bcs), ss_cold_bcs
-(ss, 1.08 V, -40 C, bcs) and sf_hot_wcs (sf, 1.08 V, 105 C, wcs). Schematic capbank, with the
-OTA, replica and section order of this revision.
+``signoff sim runs/crossings.toml BENCH --corner C --samples 0 -j 1 --out build/x/BENCH_C``
+runs the sign-off's benches at five corners outside the locked five: ff_hot_lowv (ff, 1.08 V,
+105 C, bcs), sf_hot_wcs (sf, 1.08 V, 105 C, wcs), ff_cold_hiv_bcs (ff, 1.32 V, -40 C, bcs),
+fs_cold_wcs (fs, 1.08 V, -40 C, wcs) and fs_hot_hiv_bcs (fs, 1.32 V, 105 C, bcs). The benches
+were startup, filter, im3, loop, cmloop and ealoop, four runs at a time, on the design of 7ef1829
+(NMOS steering, trim 1.414 pF, comparator of cells/afc_cmp.sp), extracted capbank. ss with
+low passives at -40 C is now the locked ss_cold.
 
-=============  ==============  ============  ============  ================
-Corner         pm, lowest      cm_pm         ea_pm         startup error
-=============  ==============  ============  ============  ================
-ff_hot_lowv    70.1 deg        64.3 deg      72.8 deg      12.0 mV
-ss_cold_bcs    67.6 deg        73.2 deg      65.0 deg      0.04 mV
-sf_hot_wcs     71.8 deg        75.0 deg      70.3 deg      7.2 mV
-=============  ==============  ============  ============  ================
+===============  ====  ==========  ==========  ========  ==========  ========  ========  ========  =========
+Corner           Code  2.2 MHz     280 kHz     Noise     IM3         pm        cm_pm     ea_pm     Start-up
+===============  ====  ==========  ==========  ========  ==========  ========  ========  ========  =========
+ff_hot_lowv      78    -0.02 %     +0.38 %     77.8 uV   -82.0 dBc   70.2 deg  63.3 deg  75.6 deg  12.0 mV
+sf_hot_wcs       13    -0.80 %     -1.20 %     83.1 uV   -85.5 dBc   72.5 deg  74.4 deg  73.0 deg  7.2 mV
+ff_cold_hiv_bcs  84    +0.49 %     +1.14 %     59.5 uV   -103.0 dBc  64.6 deg  74.8 deg  65.6 deg  0.58 mV
+fs_cold_wcs      17    -0.74 %     -0.79 %     64.8 uV   -103.9 dBc  70.7 deg  80.5 deg  65.0 deg  2.7 mV
+fs_hot_hiv_bcs   79    +0.16 %     +0.50 %     78.0 uV   -83.8 dBc   70.3 deg  64.6 deg  74.6 deg  11.9 mV
+===============  ====  ==========  ==========  ========  ==========  ========  ========  ========  =========
 
-Every row holds there. The filter and im3 benches were run at the same crossings on the
-extracted array, with the trim at 1.379 pF and the .ac operating points from rest:
-
-=============  ====  ===========  ===========  ========  ==========
-Corner         Code  2.2 MHz      280 kHz      Noise     IM3
-=============  ====  ===========  ===========  ========  ==========
-ff_hot_lowv    77    +0.66 %      +1.01 %      77.8 uV   -82.4 dBc
-ss_cold_bcs    80    +1.69 %      +2.12 %      60.6 uV   -102.8 dBc
-sf_hot_wcs     12    +0.21 %      -0.17 %      83.1 uV   -85.9 dBc
-=============  ====  ===========  ===========  ========  ==========
-
-Every row holds there too. The 280 kHz code at ss_cold_bcs is outside the 2 % of the stretch
-row, which CI's corners do not include.
-
+The pm column is the lowest of the loop bench (code 127 at every crossing), and the start-up
+column the output common-mode error after start-up. Power was 5.39 to 7.48 mW (7.48 mW at
+ff_cold_hiv_bcs) and attenuation at 8 MHz 45.0 to 46.3 dB. The start-up bench's whole-circuit
+calibration reached the filter bench's code at every crossing (startup_code_margin 49, 13, 43,
+17 and 48 codes from the rail). Every row holds, the stretch rows too.
 Replica node by small signal (replica_ac)
 -----------------------------------------
 
