@@ -23,8 +23,8 @@ XRSN OUTN TN VSS rppd w=6u l=1.075u
 * The replica node's extra capacitance (1.60 pF, extracted, tt) plus half a unit, less 0.13 pF,
 * which centres the calibrated cutoff between the coldest and hottest corners (filter bench,
 * extracted array, no mismatch: -1.57 % at ff_cold to +0.94 % at ss_hot with 1.560 pF).
-XTP TP SP cap_cmim w=31.2u l=31.2u                               ; 1.465 pF
-XTN TN SN cap_cmim w=31.2u l=31.2u
+XTP TP SP cap_cmim w=30.65u l=30.65u                             ; 1.414 pF
+XTN TN SN cap_cmim w=30.65u l=30.65u
 
 * wiring
 CPARSP SP VSS 60f

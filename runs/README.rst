@@ -205,7 +205,8 @@ fs_cold_wcs      17    -0.74 %     -0.79 %     64.8 uV   -103.9 dBc  70.7 deg  8
 fs_hot_hiv_bcs   79    +0.16 %     +0.50 %     78.0 uV   -83.8 dBc   70.3 deg  64.6 deg  74.6 deg  11.9 mV
 ===============  ====  ==========  ==========  ========  ==========  ========  ========  ========  =========
 
-The pm column is the lowest of the loop bench (code 127 at every crossing), and the start-up
+The pm column is the lowest of the loop bench (code 127 at every crossing), from a rerun
+after the loop bench's own copy of the trim was brought to 1.414 pF, and the start-up
 column the output common-mode error after start-up. Power was 5.39 to 7.48 mW (7.48 mW at
 ff_cold_hiv_bcs) and attenuation at 8 MHz 45.0 to 46.3 dB. The start-up bench's whole-circuit
 calibration reached the filter bench's code at every crossing (startup_code_margin 49, 13, 43,

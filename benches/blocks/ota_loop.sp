@@ -27,8 +27,8 @@ XSP fbn tp 0 rppd w=6u l=1.075u
 XSN fbp tn 0 rppd w=6u l=1.075u
 XBP tp vgp c0 c1 c2 c3 c4 c5 c6 0 capbank
 XBN tn vgn c0 c1 c2 c3 c4 c5 c6 0 capbank
-XTP tp vgp cap_cmim w=31.2u l=31.2u
-XTN tn vgn cap_cmim w=31.2u l=31.2u
+XTP tp vgp cap_cmim w=30.65u l=30.65u
+XTN tn vgn cap_cmim w=30.65u l=30.65u
 CPARSP vgp 0 60f
 CPARSN vgn 0 60f
 CPAROP fbp 0 80f
