@@ -202,9 +202,12 @@ charge copy drawn 10 % wide in the mirror (caught by func_tt and by the model's 
 calibrated cutoff, row model_cal), and a search that clears the bit below the one under test.
 
 The filter and im3 benches run the calibration transient on purcal less its filter, with the
-capbanks' switch gates as the code's load, and then the filter at the code read back
-(purcal/filter_split.py), which saves the idle filter's devices at every time point of the
-clocked calibration. The start-up bench runs the whole circuit in one transient at every
+capbanks' switch gates as the code's load, and then the filter at the code read back, which
+saves the idle filter's devices at every time point of the clocked calibration. Their decks
+are plain ngspice files (benches/filter_calibration.sp, filter_ac.sp and filter_im3.sp, with
+filter_supply.sp and filter_circuit.sp), and purcal/filter_split.py writes only each run's
+top deck (header, netlist, code load, cutoff code and held code), runs ngspice and reads the
+figures. The start-up bench runs the whole circuit in one transient at every
 corner, from a power-up with every OTA output at VDD through its calibration to CAL_DONE,
 and its own row (startup_code_margin) holds the code that it reaches.
 
