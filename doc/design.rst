@@ -315,11 +315,12 @@ The same rtl/afc_sar.sv runs the search in Icarus against model/afc_replica.sv, 
 and compares on the logic's own RESET, CHARGE and LATCH edges. In the same bench the
 transistors calibrate and the filter's .ac gives their cutoff at the code found.
 
-At tt (model bench, extracted capbank) both find code 42. The model's 2.2 MHz cutoff is
-2.2204 MHz against the transistors' 2.2126 MHz, +0.35 % (row model_fc), and its own
-calibrated error is +0.92 % (row model_cal). The parameters read: A0 52.4 dB, poles at
-244 kHz and 61.5 MHz, I_CHG 0.11 % below V_B / R_B, comparator threshold +0.10 mV. The bench
-takes 3.3 minutes, most of it in the transistors' calibration.
+At tt (model bench, extracted capbank, ``make sweep``) both find code 43. The model's
+2.2 MHz cutoff is 2.2131 MHz against the transistors' 2.2083 MHz, +0.21 % (row model_fc), and
+its own calibrated error is +0.59 % (row model_cal). The parameters read: A0 52.4 dB, poles at
+244 kHz and 61.8 MHz, I_CHG 0.005 % above V_B / R_B, comparator threshold +0.11 mV. At ss_cold
+the same bench read I_CHG 0.07 % above V_B / R_B with the NMOS steering, where the PMOS
+steering had read 1.5 % below.
 
 ``make sweep`` runs the model bench at the five corners, then model/purcal_sweep.sv on each
 corner's package: the 64 FSEL codes at the code found, the 2.2 MHz cutoff at the code found
