@@ -257,12 +257,17 @@ sense copy
 replica branch R x replica C       rc.sp              0.064 %             0.064 %
 filter at a held code (the four    filter_fixed.sp    0.08 %              0.08 %
 integrators and their arrays)
+comparator offset against SENSE    comparator.sp      0.99 mV             0.25 %
+as built, cell of f8f4ab3
+mirror ratio, NMOS steering        mirror.sp          0.117 %             0.117 %
 =================================  =================  ==================  ==================
 
-The comparator sigmas leave out one sample (the same seed in both runs) whose output was
-high at the first latch of the ramp, which reads as the ramp's start and not as an offset.
-The four terms add in quadrature to 0.71 % with the first latch pair, as the 30-sample run
-at tt of the last review found (0.70 %), and to 0.41 % with the larger one.
+The first two comparator sigmas leave out one sample (the same seed in both runs) whose
+output was high at the first latch of the ramp. That was the SR latch's balance point in the
+operating point, not a wrong decision (runs/residual/README.rst), and the bench against SENSE
+as built keeps every sample. Its figures at three corners and the three designs tried after
+it are in runs/residual/README.rst. The four terms add in quadrature to 0.71 % with the first
+latch pair, to 0.41 % with the 8 um2 one, and to 0.30 % with the cell in place.
 
 rc.sp first read R at the replica's mid-ramp bias of 0.2 V, where the operating point falls
 back on ngspice's transient operating point. That point read R 2.5 % low at tt (34.91
