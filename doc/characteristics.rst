@@ -1,6 +1,6 @@
-.. Written by purcal/datasheet.py (make datasheet) from the sign-off by .ci/run of commit 5806010 on a clean clone; not edited by hand.
+.. Written by purcal/datasheet.py (make datasheet) from signoff run in .ci/run on a clean clone of e49a6ee; not edited by hand.
 
-Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
+Figures from signoff run in .ci/run on a clean clone of e49a6ee.
 
 .. list-table::
    :header-rows: 1
@@ -16,81 +16,81 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - Source
    * - fc_2m2
      - Calibrated cutoff error at the 2.2 MHz code
-     - -1.041
-     - 0.3858 (mean of 10)
-     - 1.274
+     - -0.9724
+     - 0.3349 (mean of 10)
+     - 0.9684
      - >= -4, <= 4
      - %
      - met on the schematic
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - fc_280k
      - Calibrated cutoff error at the 280 kHz code
-     - -1.126
-     - 0.5018 (mean of 10)
-     - 1.179
+     - -1.486
+     - 0.4581 (mean of 10)
+     - 1.316
      - >= -4, <= 4
      - %
      - met on the schematic
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - func_tt
      - Whole circuit calibrates and sets both cutoffs, typical
-     - 0.573
-     - 0.573 to 0.6594
-     - 0.6594
+     - 0.3778
+     - 0.3778 to 0.4844
+     - 0.4844
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt
    * - func_corners
      - Whole circuit calibrates and sets both cutoffs, every corner
-     - -0.8802
-     - 0.573 to 0.6594
-     - 0.9474
+     - -1.275
+     - 0.3778 to 0.4844
+     - 0.9891
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - atten_8m
      - Attenuation at 8 MHz relative to the passband
-     - 45.36
-     - 45.36
-     - 45.85
+     - 45.09
+     - 45.42
+     - 46.4
      - >= 35
      - dB
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - noise
      - Input-referred noise, 20 kHz to 2.2 MHz, by .noise
-     - 64.08
+     - 60.63
      - 70.86
-     - 83.78
+     - 83.86
      - <= 100
      - uV
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - im3
      - IM3, tones at 700 and 800 kHz of 100 mV peak differential each
-     - -104
-     - -95.44
-     - -82.09
+     - -104.4
+     - -96.77
+     - -81.85
      - <= -60
      - dBc
      - met on the schematic
      - schematic blocks, extracted capbank; bench im3, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - pm
      - Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127
-     - 68.35
-     - 70.1 to 81.84
-     - 86.67
+     - 67.16
+     - 70.12 to 81.9
+     - 86.73
      - >= 60
      - deg
      - met on the schematic
      - schematic blocks, extracted capbank; bench loop, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - cm_pm
      - Phase margin of each OTA's common-mode loop
-     - 63.93
+     - 63.92
      - 75.68 to 76.99
-     - 83.53
+     - 82.43
      - >= 45
      - deg
      - met on the schematic
@@ -98,8 +98,8 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
    * - ea_pm
      - Phase margin of the calibration error-amplifier loop
      - 62.64
-     - 69.94
-     - 77.27
+     - 69.93
+     - 77.09
      - >= 45
      - deg
      - met on the schematic
@@ -115,9 +115,9 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - schematic blocks, extracted capbank; bench filter, tt
    * - model_fc
      - Model cutoff against transistors, 2.2 MHz code, calibrated
-     - 0.3499
-     - 0.3499
-     - 0.3499
+     - 0.2148
+     - 0.2148
+     - 0.2148
      - >= -2, <= 2
      - %
      - met on the schematic
@@ -169,43 +169,43 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - routed logic, OpenROAD; bench flow, no process corner
    * - fc_2m2_tight
      - Calibrated cutoff error at the 2.2 MHz code, tight
-     - -1.041
-     - 0.3858 (mean of 10)
-     - 1.274
+     - -0.9724
+     - 0.3349 (mean of 10)
+     - 0.9684
      - >= -2, <= 2
      - %
      - met on the schematic (stretch)
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - fc_280k_tight
      - Calibrated cutoff error at the 280 kHz code, tight
-     - -1.126
-     - 0.5018 (mean of 10)
-     - 1.179
+     - -1.486
+     - 0.4581 (mean of 10)
+     - 1.316
      - >= -2, <= 2
      - %
      - met on the schematic (stretch)
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - im3_tight
      - IM3, tight
-     - -104
-     - -95.44
-     - -82.09
+     - -104.4
+     - -96.77
+     - -81.85
      - <= -66
      - dBc
      - met on the schematic (stretch)
      - schematic blocks, extracted capbank; bench im3, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - uncal_spread
      - Cutoff error before calibration, nominal capacitor code, 2.2 MHz code
-     - -19.27
-     - -2.714 (mean of 10)
-     - 17.68
+     - -21.14
+     - -2.387 (mean of 10)
+     - 20.43
      - none
      - %
      - measured on the schematic (stretch)
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - startup
      - Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave
-     - 0.8822
+     - 0.03742
      - 2.501
      - 12.11
      - <= 20
@@ -214,8 +214,8 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - schematic blocks, extracted capbank; bench startup, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - code_margin
      - Calibrated capacitor code's distance from code 0 or 127, every corner
-     - 10
-     - 42
+     - 13
+     - 43
      - 48
      - >= 4
      - codes
@@ -223,17 +223,17 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - code_margin_samples
      - Calibrated capacitor code's distance from code 0 or 127, with mismatch
-     - 14
-     - 42.2 (mean of 10)
-     - 49
+     - 12
+     - 42.9 (mean of 10)
+     - 48
      - >= 4
      - codes
      - met on the schematic
-     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, 10 mismatch samples
+     - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - startup_code_margin
      - Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner
-     - 10
-     - 42
+     - 13
+     - 43
      - 48
      - >= 4
      - codes
@@ -241,9 +241,9 @@ Figures from the sign-off by .ci/run of commit 5806010 on a clean clone.
      - schematic blocks, extracted capbank; bench startup, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - model_cal
      - Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical
-     - 0.9249
-     - 0.9249
-     - 0.9249
+     - 0.5934
+     - 0.5934
+     - 0.5934
      - >= -4, <= 4
      - %
      - met on the schematic

@@ -45,7 +45,38 @@ gave the same ff_hot samples, and at ss_cold and tt the 2.2 MHz error ranged fro
 Sign-off time in CI
 -------------------
 
-``.ci/run`` on a clean clone of 5806010 (empty HOME, no ../shared, eight cores, six runs at
+``.ci/run`` on a clean clone of e49a6ee (empty HOME, no ../shared, eight cores, six runs at
+a time, ``make calibrate`` beside them) took 26 min 54 s in all, and signoff's runs summed
+127.5 core-minutes (1.4 for the capbank, 126.2 for purcal), with the cutoff rows sampled at
+all five corners. Each bench's runs and their time, from ``python3 -m purcal.run_time
+--benches build/signoff/purcal build/signoff/capbank`` on that run's folders (a planted
+fault counts as one run, with the runs of its own sign-off summed under it):
+
+============================  =====  ==========  ===========
+Bench                         Runs   Core-min    Longest run
+============================  =====  ==========  ===========
+filter                        55     67.5        85 s
+startup                       5      23.4        316 s
+fault ota-miller-half         1      11.6        695 s
+im3                           5      9.1         118 s
+loop                          10     7.2         54 s
+model                         1      2.0         120 s
+fault mirror-wide-model       1      1.9         116 s
+fault mirror-wide-func        1      1.2         69 s
+cmloop                        5      1.1         19 s
+capdnl                        40     1.1         3 s
+flow                          1      1.1         64 s
+drc (capbank)                 1      0.2         12 s
+ealoop                        5      0.1         1 s
+the other faults, logic,      5      under 0.1   2 s
+layout
+============================  =====  ==========  ===========
+
+The filter bench's 55 runs are the five corners and 10 mismatch samples at each. Against the
+CI of 5806010 it has 20 more runs and took 10 core-minutes less, since its filter deck takes
+its first operating point by gmin stepping (oppoint, below).
+
+Earlier, ``.ci/run`` on a clean clone of 5806010 (empty HOME, no ../shared, eight cores, six runs at
 a time) took 34.5 minutes in all, and signoff's runs summed 157.1 core-minutes (2.7 for the
 capbank, 154.5 for purcal). Of purcal's, the filter bench took 77.5, start-up 29.4, im3 11.1,
 loop 8.0, the model bench 3.2 (190 s at tt), the flow 1.4 (85 s), the logic bench under a

@@ -56,69 +56,69 @@ other blocks are schematics. doc/design.rst explains the figures and runs/README
 the design runs behind them.
 
 <!-- results: written by make results from signoff's spec/table.md, not by hand -->
-**purcal**: SIGNOFF PASS, from `build/signoff/purcal`.
+**purcal**: SIGNOFF PASS, from `/tmp/clean/build/signoff/purcal`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | 1.2736 | % | tt sample 6 | -1.0414 | 1.2736 | met on the schematic |
-| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | 1.1793 | % | tt sample 6 | -1.1262 | 1.1793 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.65942 | % | tt | 0.57301 | 0.65942 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | 0.94745 | % | ss_hot | -0.88024 | 0.94745 | met on the schematic |
-| Attenuation at 8 MHz relative to the passband | at least 35 | 45.363 | dB | tt | 45.363 | 45.855 | met on the schematic |
-| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.775 | uV | ss_hot | 64.085 | 83.775 | met on the schematic |
-| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -82.086 | dBc | ff_hot | -104.05 | -82.086 | met on the schematic |
-| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 68.353 | deg | ff_cold ccode=127 | 68.353 | 86.667 | met on the schematic |
-| Phase margin of each OTA's common-mode loop | at least 45 | 63.929 | deg | ff_hot | 63.929 | 83.533 | met on the schematic |
-| Phase margin of the calibration error-amplifier loop | at least 45 | 62.637 | deg | ff_cold | 62.637 | 77.271 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | -0.97243 | % | ss_hot sample 10 | -0.97243 | 0.96844 | met on the schematic |
+| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | -1.4863 | % | ss_hot sample 4 | -1.4863 | 1.3161 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.48436 | % | tt | 0.37781 | 0.48436 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | -1.275 | % | ss_hot | -1.275 | 0.98905 | met on the schematic |
+| Attenuation at 8 MHz relative to the passband | at least 35 | 45.094 | dB | ss_cold | 45.094 | 46.397 | met on the schematic |
+| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.86 | uV | ss_hot | 60.631 | 83.86 | met on the schematic |
+| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -81.848 | dBc | ff_hot | -104.38 | -81.848 | met on the schematic |
+| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 67.157 | deg | ss_cold ccode=127 | 67.157 | 86.727 | met on the schematic |
+| Phase margin of each OTA's common-mode loop | at least 45 | 63.923 | deg | ff_hot | 63.923 | 82.433 | met on the schematic |
+| Phase margin of the calibration error-amplifier loop | at least 45 | 62.636 | deg | ff_cold | 62.636 | 77.088 | met on the schematic |
 | Supply power from the transient, filter running, calibration done | at most 8 | 6.3137 | mW | tt | 6.3137 | 6.3137 | met on the schematic |
-| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 | 0.3499 | % | tt | 0.3499 | 0.3499 | met on the schematic |
+| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 | 0.21476 | % | tt | 0.21476 | 0.21476 | met on the schematic |
 | Self-checking RTL bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 14.23 | ns | tt | 14.23 | 14.23 | met |
 | Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | 1.2736 | % | tt sample 6 | -1.0414 | 1.2736 | met on the schematic (stretch) |
-| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | 1.1793 | % | tt sample 6 | -1.1262 | 1.1793 | met on the schematic (stretch) |
-| IM3, tight | at most -66 | -82.086 | dBc | ff_hot | -104.05 | -82.086 | met on the schematic (stretch) |
-| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.6739 | % | tt sample 1 | -19.274 | 17.68 | measured on the schematic (stretch) |
-| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.113 | mV | ff_hot | 0.88218 | 12.113 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
-| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 14 | codes | ss_cold sample 6 | 14 | 49 | met on the schematic |
-| Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 10 | codes | ss_hot | 10 | 48 | met on the schematic |
-| Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical | at least -4, at most 4 | 0.92491 | % | tt | 0.92491 | 0.92491 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | -0.97243 | % | ss_hot sample 10 | -0.97243 | 0.96844 | met on the schematic (stretch) |
+| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | -1.4863 | % | ss_hot sample 4 | -1.4863 | 1.3161 | met on the schematic (stretch) |
+| IM3, tight | at most -66 | -81.848 | dBc | ff_hot | -104.38 | -81.848 | met on the schematic (stretch) |
+| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.3527 | % | tt sample 1 | -21.144 | 20.434 | measured on the schematic (stretch) |
+| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.113 | mV | ff_hot | 0.037415 | 12.113 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 13 | codes | ss_hot | 13 | 48 | met on the schematic |
+| Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 12 | codes | ss_hot sample 1 | 12 | 48 | met on the schematic |
+| Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 13 | codes | ss_hot | 13 | 48 | met on the schematic |
+| Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical | at least -4, at most 4 | 0.59337 | % | tt | 0.59337 | 0.59337 | met on the schematic |
 
 Every value of purcal by corner: least to greatest, and in parentheses the count where a row has several values (samples, codes or OTAs).
 
 | Row | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| atten_8m | 45.36 | 45.67 | 45.44 | 45.85 | 45.8 |
-| cm_pm | 75.68 to 76.99 (4) | 80.23 to 83.53 (4) | 63.93 to 66.91 (4) | 74.83 to 77.14 (4) | 81.55 to 82.43 (4) |
-| code_margin | 42 | 15 | 48 | 10 | 17 |
-| code_margin_samples | 41 to 43 (10) | 14 to 16 (10) | 47 to 49 (10) |  |  |
-| ea_pm | 69.94 | 65.41 | 73.93 | 77.27 | 62.64 |
-| fc_280k | -0.1155 to 1.179 (10) | -1.126 to 0.5574 (10) | -0.5351 to 0.5553 (10) |  |  |
-| fc_280k_tight | -0.1155 to 1.179 (10) | -1.126 to 0.5574 (10) | -0.5351 to 0.5553 (10) |  |  |
-| fc_2m2 | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
-| fc_2m2_tight | -0.159 to 1.274 (10) | -1.041 to 0.7312 (10) | -1.016 to 0.1665 (10) |  |  |
+| atten_8m | 45.42 | 45.09 | 45.35 | 46.4 | 45.67 |
+| cm_pm | 75.68 to 76.99 (4) | 72.4 to 75.83 (4) | 63.92 to 66.9 (4) | 74.84 to 77.14 (4) | 81.56 to 82.43 (4) |
+| code_margin | 43 | 45 | 48 | 13 | 17 |
+| code_margin_samples | 42 to 44 (10) | 44 to 46 (10) | 47 to 48 (10) | 12 to 13 (10) | 16 to 17 (10) |
+| ea_pm | 69.93 | 68.12 | 73.93 | 77.09 | 62.64 |
+| fc_280k | -0.1363 to 0.9152 (10) | 0.3321 to 1.316 (10) | -0.4936 to 0.5274 (10) | -1.486 to -0.3962 (10) | -0.5993 to 0.3892 (10) |
+| fc_280k_tight | -0.1363 to 0.9152 (10) | 0.3321 to 1.316 (10) | -0.4936 to 0.5274 (10) | -1.486 to -0.3962 (10) | -0.5993 to 0.3892 (10) |
+| fc_2m2 | -0.2759 to 0.9684 (10) | -0.2805 to 0.9231 (10) | -0.8871 to 0.01706 (10) | -0.9724 to -0.01096 (10) | -0.7008 to 0.09825 (10) |
+| fc_2m2_tight | -0.2759 to 0.9684 (10) | -0.2805 to 0.9231 (10) | -0.8871 to 0.01706 (10) | -0.9724 to -0.01096 (10) | -0.7008 to 0.09825 (10) |
 | flow_drc | 0 |  |  |  |  |
 | flow_hold | 0.19 |  |  |  |  |
 | flow_setup | 14.23 |  |  |  |  |
-| func_corners | 0.573 to 0.6594 (2) | 0.02884 to 0.06715 (2) | -0.324 to 0.1406 (2) | 0.4797 to 0.9474 (2) | -0.8802 to -0.756 (2) |
-| func_tt | 0.573 to 0.6594 (2) |  |  |  |  |
-| im3 | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
-| im3_tight | -95.44 | -101.6 | -82.09 | -86.35 | -104 |
+| func_corners | 0.3778 to 0.4844 (2) | 0.4209 to 0.9891 (2) | -0.0482 to 0.435 (2) | -1.275 to -0.7823 (2) | -0.496 to -0.353 (2) |
+| func_tt | 0.3778 to 0.4844 (2) |  |  |  |  |
+| im3 | -96.77 | -101.3 | -81.85 | -86.77 | -104.4 |
+| im3_tight | -96.77 | -101.3 | -81.85 | -86.77 | -104.4 |
 | logic_bench | 0 |  |  |  |  |
 | logic_reset | 0 |  |  |  |  |
-| model_cal | 0.9249 |  |  |  |  |
-| model_fc | 0.3499 |  |  |  |  |
-| noise | 70.86 | 65.19 | 77.35 | 83.78 | 64.08 |
-| pm | 70.1 to 81.84 (8) | 70.29 to 82.47 (8) | 69.4 to 82.89 (8) | 73.21 to 86.67 (8) | 68.35 to 78.47 (8) |
+| model_cal | 0.5934 |  |  |  |  |
+| model_fc | 0.2148 |  |  |  |  |
+| noise | 70.86 | 60.63 | 77.34 | 83.86 | 64.07 |
+| pm | 70.12 to 81.9 (8) | 67.16 to 80.34 (8) | 69.42 to 82.96 (8) | 73.22 to 86.73 (8) | 68.37 to 78.52 (8) |
 | power | 6.314 |  |  |  |  |
-| startup | 2.501 | 2.653 | 12.11 | 6.269 | 0.8822 |
-| startup_code_margin | 42 | 15 | 48 | 10 | 17 |
-| uncal_spread | -2.825 to -2.575 (10) | -19.27 to -19.04 (10) | 17.4 to 17.68 (10) |  |  |
+| startup | 2.501 | 0.03742 | 12.11 | 6.269 | 0.8822 |
+| startup_code_margin | 43 | 45 | 48 | 13 | 17 |
+| uncal_spread | -2.482 to -2.268 (10) | 20.11 to 20.43 (10) | 17.76 to 18.04 (10) | -21.14 to -20.97 (10) | -18.37 to -18.15 (10) |
 
-**capbank**: SIGNOFF PASS, from `build/signoff/capbank`.
+**capbank**: SIGNOFF PASS, from `/tmp/clean/build/signoff/capbank`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Every value of capbank by corner: least to greatest, and in parentheses the coun
 |---|---|---|---|---|---|---|
 | area |  |  |  |  |  | 3.664e+04 |
 | dnl | 0.2922 to 0.3188 (10) |  |  |  |  |  |
-| dnl_corners | 0.2922 to 0.3188 (10) | 0.2683 to 0.2951 (10) | 0.3206 to 0.3469 (10) | 0.2683 to 0.295 (10) |  |  |
+| dnl_corners | 0.2922 to 0.3188 (10) | 0.3204 to 0.3468 (10) | 0.3206 to 0.3469 (10) | 0.2683 to 0.295 (10) |  |  |
 
 <!-- end of results -->
 
