@@ -362,10 +362,10 @@ Results
 -------
 
 The README's results table is written by ``make results`` from the spec table of the last
-whole sign-off. In CI (filter bench, extracted array, comparator on SENSE with its 4 pF, trim
-1.465 pF), without mismatch the calibrated cutoff sits at +0.57 % (2.2 MHz code) and +0.66 %
-(280 kHz code) at tt, and within -0.88 % (ff_cold) to +0.95 % (ss_hot) over the five corners;
-with 10 mismatch samples at each of tt, ss_cold and ff_hot it runs from -1.04 to +1.27 %,
-inside the stretch rows' 2 %. The residual table above splits the nominal figures. The
-start-up bench, the whole circuit in one transient, reaches the filter bench's code at every
-corner (42, 15, 79, 10 and 17).
+whole sign-off. In CI of e49a6ee (filter bench, extracted array, NMOS steering, trim
+1.414 pF), without mismatch the calibrated cutoff sits at +0.38 % (2.2 MHz code) and +0.48 %
+(280 kHz code) at tt, and within -1.27 % (ss_hot, 280 kHz) to +0.99 % (ss_cold, 280 kHz) over
+the five corners. With 10 mismatch samples at every corner it runs from -0.97 to +0.97 % at
+2.2 MHz and from -1.49 to +1.32 % at 280 kHz, inside the stretch rows' 2 %. The residual table
+above splits the nominal figures. The start-up bench, the whole circuit in one transient,
+reaches the filter bench's code at every corner (43, 82, 79, 13 and 17).
