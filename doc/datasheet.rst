@@ -139,7 +139,7 @@ and a stop elsewhere leaves it unchanged.
 .. image:: curve_calibration.png
 
 The calibration transient at tt (filter bench's calibration deck, extracted capbank): the
-trials go 64, 32, 48, 40, 44, 42 and 43, and the search ends on 42 with CAL_DONE 8.92 us into
+trials go 64, 32, 48, 40, 44, 42 and 43, and the search ends on 43 with CAL_DONE 8.92 us into
 the run, 112 periods after RST_N is released at 0.96 us.
 
 Cutoff error budget
@@ -204,9 +204,9 @@ Curves
 
 .. image:: curve_response.png
 
-Magnitude response at FSEL 0, 44 and 63 at the calibrated code 42, tt. FSEL 0 and 44 are from
+Magnitude response at FSEL 0, 44 and 63 at the calibrated code 43, tt. FSEL 0 and 44 are from
 the filter bench's .ac and FSEL 63 from a design-time run on the same netlist (``make
-curves``). The cutoffs read 282 kHz, 2.21 MHz and 3.06 MHz.
+curves``). The cutoffs read 281 kHz, 2.21 MHz and 3.05 MHz (sign-off of e49a6ee).
 
 .. image:: curve_noise.png
 
