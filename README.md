@@ -47,12 +47,12 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics with mini
 and maximum over the corners, the calibration's timing, the cutoff error budget and the main
 curves. The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
-configurations). The one below is from `.ci/run` on a clean clone of commit 5806010, with an
-empty HOME and no ../shared: 34.5 minutes on eight cores in all, six runs at a time, and
-157.1 core-minutes of signoff's runs. signoff's
-status column says "on the schematic" for every row of purcal, a configuration of kind
-models, although its benches hold the extracted capbank. Every bench that holds a capbank simulates the extracted array, and the
-other blocks are schematics. doc/design.rst explains the figures and runs/README.rst holds
+configurations). The one below is from `.ci/run` on a clean clone of commit e49a6ee, with an
+empty HOME and no ../shared: 26 min 54 s on eight cores in all, six runs at a time, and
+127.5 core-minutes of signoff's runs. signoff's status column says "on the schematic" for
+every row of purcal, a configuration of kind models, although its benches hold the extracted
+capbank. Every bench that holds a capbank simulates the extracted array, and the other blocks
+are schematics. doc/design.rst explains the figures and runs/README.rst holds
 the design runs behind them.
 
 <!-- results: written by make results from signoff's spec/table.md, not by hand -->
