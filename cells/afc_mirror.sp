@@ -29,7 +29,7 @@ XMCC X IB SC VDD sg13_lv_pmos w=18u l=1u ng=2 as=2.61p ad=2.61p ps=21.5u pd=21.5
 
 * steering, replica or dump
 * NMOS, so X follows the replica from 0 to 0.4 V. A PMOS switch held X a VSG above it, 0.68 to
-* 0.70 V at ss_cold, where the cascode left saturation and the charge copy ran 1.3 to 1.9 %
+* 0.70 V at ss_cold, where the cascode left saturation and the charge copy ran 1.36 to 1.81 %
 * below the sense copy over the ramp.
 XMSR REP CHG X VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u        ; small, its drain loads the replica
 XMSD DUMP CHGB X VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u

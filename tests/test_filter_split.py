@@ -483,11 +483,18 @@ def test_oppoint_compare_lists_the_largest_differences_first(tmp_path):
     spec = importlib.util.spec_from_file_location("compare", ROOT / "runs" / "oppoint" / "compare.py")
     compare = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(compare)
-    cases = Path(__file__).parent / "cases" / "oppoint"
-    first, second = compare.read_raw(cases / "optran.raw"), compare.read_raw(cases / "gmin.raw")
+    # two operating points as ngspice's ASCII write gives them, typed in here
+    for name, cmp, n0 in (("optran", "1.013790000e-07", "3.885320000e-01"),
+                          ("gmin", "6.110050000e-01", "8.542420000e-02")):
+        (tmp_path / f"{name}.raw").write_text(
+            "Title: * two operating points\nDate: -\nPlotname: Operating Point\nFlags: real\n"
+            "No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(vdd)\tvoltage\n"
+            "\t1\tv(cmp)\tvoltage\n\t2\tv(n0)\tvoltage\nValues:\n"
+            f" 0\t1.200000000e+00\n\t{cmp}\n\t{n0}\n")
+    first, second = compare.read_raw(tmp_path / "optran.raw"), compare.read_raw(tmp_path / "gmin.raw")
     assert [name for name, _, _ in compare.differences(first, second)] == ["v(cmp)", "v(n0)", "v(vdd)"]
     assert first["v(n0)"] == pytest.approx(0.388532)
     # a value short
-    (tmp_path / "short.raw").write_text((cases / "gmin.raw").read_text().rsplit("\n\t", 1)[0] + "\n")
+    (tmp_path / "short.raw").write_text((tmp_path / "gmin.raw").read_text().rsplit("\n\t", 1)[0] + "\n")
     with pytest.raises(ValueError, match="3 names and 2 values"):
         compare.read_raw(tmp_path / "short.raw")

@@ -4,21 +4,25 @@ the replica node's extra capacitance and the rest, at each corner.
 usage: python3 runs/residual/split.py FILTERRUN REPLICARUN CORNER...   (from the project's root)
 
 FILTERRUN and REPLICARUN are the spec folders of signoff sim runs of the filter bench and of
-replica_ac (runs/design.toml) at the corners. trials.py is run on each filter run first and
-gives the replica against the filter. The trim term is (extra + half a unit - trim) over the
-filter's capacitance at the code found, with the replica node's extra capacitance and the
+replica_ac (runs/design.toml) at the corners. trials.py runs each filter run's search again
+and gives the replica against the filter. The trim term is (extra + half a unit - trim) over
+the filter's capacitance at the code found, with the replica node's extra capacitance and the
 capbank read by replica_ac at 1 MHz and taken linearly between its codes, and the trim scaled
 by the MIM corner as the fixed plate at code 0 is.
 """
 
+import importlib.util
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 TRIM_PF = 1.414
+
+_SPEC = importlib.util.spec_from_file_location("trials", Path(__file__).with_name("trials.py"))
+trials = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(trials)
 
 
 def replica_ac(folder):
@@ -31,16 +35,6 @@ def replica_ac(folder):
     return np.array(codes), np.array(crep), np.array(cbank)
 
 
-def trials(folder):
-    done = subprocess.run([sys.executable, str(Path(__file__).with_name("trials.py")), str(folder)],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"trials.py {folder}: {done.stderr.strip()}")
-    figures = dict(re.findall(r"(?m)^([a-z ]+): (\S+)$", done.stdout))
-    code = int(re.search(r"(?m)^code = (\d+)", (Path(folder) / "command.log").read_text()).group(1))
-    return code, {name: float(value) for name, value in figures.items()}
-
-
 def main(filter_run, replica_run, corners):
     _, _, cbank_tt = replica_ac(Path(replica_run) / "tt")
     names = ["code found", "calibrated error", "comparator threshold in the transient", "rounding",
@@ -48,7 +42,7 @@ def main(filter_run, replica_run, corners):
              "of which the rest"]
     rows = {name: [] for name in names}
     for corner in corners:
-        code, split = trials(Path(filter_run) / corner)
+        code, _, split = trials.run(Path(filter_run) / corner)
         codes, crep, cbank = replica_ac(Path(replica_run) / corner)
         extra = np.interp(code, codes, crep - cbank)
         bank = np.interp(code, codes, cbank)

@@ -111,7 +111,8 @@ def split(folder, code, trials):
     return terms(code, error, found / cutoff(folder, "ac_code48.txt"), crossing(trials))
 
 
-def main(sim):
+def run(sim):
+    """The code found, the trials and the split of one filter bench run folder."""
     sim = Path(sim).resolve()
     log = (sim / "command.log").read_text()
     code = int(re.search(r"(?m)^code = (\d+)", log).group(1))
@@ -121,11 +122,16 @@ def main(sim):
     (folder / ".spiceinit").write_text((filter_split.ROOT / "build" / "spice" / ".spiceinit").read_text())
     filter_split.simulate(trials_deck(sim), folder, "trials")
     trials = read_trials(folder / "trials.txt", supply)
-    print(f"{sim.name}: code {code}")
+    return code, trials, split(sim, code, trials)
+
+
+def main(sim):
+    code, trials, terms_found = run(sim)
+    print(f"{Path(sim).resolve().name}: code {code}")
     print("trial code, replica - SENSE (mV), decision")
     for trial in trials:
         print(f"{trial[0]:4d} {trial[1]:+9.3f} {trial[2]}")
-    for name, value in split(sim, code, trials).items():
+    for name, value in terms_found.items():
         print(f"{name}: {value:+.3f}")
 
 
