@@ -51,7 +51,7 @@ XOC4 c4 c4a vdd 0 sg13g2_buf_2
 XOC5 c5 c5a vdd 0 sg13g2_buf_2
 XOC6 c6 c6a vdd 0 sg13g2_buf_2
 
-XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 vdd 0 filter
+XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 0 vdd 0 filter
 
 * next stage
 COUTP outp 0 1p

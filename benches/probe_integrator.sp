@@ -1,7 +1,7 @@
 * integrator with loop-gain injection at the OTA outputs and at its VCM pin
-.subckt integrator SP SN OUTP OUTN VCM IB C0 C1 C2 C3 C4 C5 C6 VDD VSS
+.subckt integrator SP SN OUTP OUTN VCM IB C0 C1 C2 C3 C4 C5 C6 LP VDD VSS
 * SP is the summing node of OUTP, so a resistor from X into SP gives OUTP = -X/(sRC).
-XA SN SP AP AN VCMA IB VDD VSS ota
+XA SN SP AP AN VCMA IB LP VDD VSS ota
 
 * injection, every source off until the control script alters it
 VINJP AP OUTP dc 0 ac 0

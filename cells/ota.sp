@@ -1,6 +1,6 @@
 * ota: fully differential two-stage Miller OTA with resistive CMFB, SG13G2
 
-.subckt ota INP INN OUTP OUTN VCM IB VDD VSS
+.subckt ota INP INN OUTP OUTN VCM IB LP VDD VSS
 
 * bias reference, 10 uA sunk at IB
 XB0 IB IB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u  ; 10 uA, gm/ID 13, keeps IB near VDD - 0.55 V

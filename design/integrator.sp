@@ -1,7 +1,7 @@
 * integrator: OTA with a capbank and trim capacitor on each side
-.subckt integrator SP SN OUTP OUTN VCM IB C0 C1 C2 C3 C4 C5 C6 VDD VSS
+.subckt integrator SP SN OUTP OUTN VCM IB C0 C1 C2 C3 C4 C5 C6 LP VDD VSS
 * SP is the summing node of OUTP, so a resistor from X into SP gives OUTP = -X/(sRC).
-XA SN SP OUTP OUTN VCM IB VDD VSS ota
+XA SN SP OUTP OUTN VCM IB LP VDD VSS ota
 
 * integrating capacitors
 XBP TP SP C0 C1 C2 C3 C4 C5 C6 VSS capbank

@@ -175,6 +175,7 @@ def _held_logic(code):
     levels = {"reset": 1, "charge": 0, "latch": 0, "done": 1, "sat": int(code in (0, CODE_MAX))}
     levels |= {f"r{bit}": 1 for bit in range(CODE_BITS)}
     levels |= {f"k{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
+    levels["lp"] = 0
     sources = "\n".join(f"V{net.upper()} {net} 0 {{{level}*vdd}}" for net, level in levels.items())
     return f".subckt held_logic {' '.join(levels)}\n{sources}\n.ends held_logic"
 

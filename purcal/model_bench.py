@@ -216,7 +216,7 @@ IBIAS vdd ibias dc 10u
 XBIAS ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias
 
 * DC loop closed through the inductors, open at AC
-XDUT inp inn outp outn vref ib1 vdd 0 ota
+XDUT inp inn outp outn vref ib1 0 vdd 0 ota
 LFP outn inp 1e3
 LFN outp inn 1e3
 CIP inp sigp 1

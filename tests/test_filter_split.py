@@ -72,7 +72,7 @@ def test_filter_deck_holds_the_code_read_back(tmp_path):
     assert [int(held[str(bit)]) for bit in range(7)] == [1, 0, 1, 1, 0, 1, 0]
     logic = deck[deck.index(".subckt held_logic"):deck.index(".ends held_logic")].strip().split("\n")
     assert logic[0].split()[2:] == instance(filter_split.CIRCUIT_DECK, "XHELD")[1:-1]
-    assert len(logic) == 1 + 5 + 14
+    assert len(logic) == 1 + 5 + 14 + 1
     levels = dict(re.findall(r"(?m)^V(RESET|CHARGE|LATCH|DONE|SAT|R6) \S+ 0 \{(\d)\*vdd\}$", deck))
     assert levels == {"RESET": "1", "CHARGE": "0", "LATCH": "0", "DONE": "1", "SAT": "0", "R6": "1"}
     assert re.search(r"(?m)^\.csparam code=45$", deck)
@@ -92,8 +92,8 @@ def test_filter_circuit_draws_as_purcal_does():
     circuit = Path(filter_split.CIRCUIT_DECK).read_text()
     # the calibration side before the filter, so that the draws follow purcal's order
     assert circuit.index("\nXDUT ") < circuit.index("\nXFIL ")
-    assert instance(filter_split.CIRCUIT_DECK, "XFIL")[-16:] == [
-        "f0", "f1", "f2", "f3", "f4", "f5", *filter_split.CODE_NETS, "vddf", "0", "filter"]
+    assert instance(filter_split.CIRCUIT_DECK, "XFIL")[-17:] == [
+        "f0", "f1", "f2", "f3", "f4", "f5", *filter_split.CODE_NETS, "lp", "vddf", "0", "filter"]
     assert "afc_logic" not in circuit
 
 

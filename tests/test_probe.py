@@ -64,7 +64,7 @@ def ota_lines(text):
 
 
 def test_probe_drives_the_break_from_the_ota():
-    assert ota_lines(PROBE.read_text()) == ["xa sn sp ap an vcma ib vdd vss ota"]
+    assert ota_lines(PROBE.read_text()) == ["xa sn sp ap an vcma ib lp vdd vss ota"]
 
 
 def test_a_changed_device_is_caught():

@@ -40,7 +40,7 @@ LDCP fbn vgp 1e3
 LDCN fbp vgn 1e3
 
 VCMR vcm 0 dc 0.4 ac 0
-XDUT vgp vgn outp outn vcm ib vdd 0 ota
+XDUT vgp vgn outp outn vcm ib 0 vdd 0 ota
 
 * injection between the OTA outputs and the network
 VPP outp fbp dc 0 ac 0

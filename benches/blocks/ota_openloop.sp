@@ -8,7 +8,7 @@ VREF vref 0 0.4
 IB ib 0 10u
 
 * DC loop closed through the inductors, open at AC
-XDUT inp inn outp outn vref ib vdd 0 ota
+XDUT inp inn outp outn vref ib 0 vdd 0 ota
 LFP outn inp 1e3
 LFN outp inn 1e3
 CIP inp sigp 1

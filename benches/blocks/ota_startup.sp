@@ -20,7 +20,7 @@ XRDP outn vgp 0 rppd w=2u l=13.7u
 XRDN outp vgn 0 rppd w=2u l=13.7u
 Cw1 vgp 0 0.3p  ; cparasitic wiring and array switch junctions
 Cw2 vgn 0 0.3p  ; cparasitic wiring and array switch junctions
-XDUT vgp vgn outp outn vref ib vdd 0 ota
+XDUT vgp vgn outp outn vref ib 0 vdd 0 ota
 XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 XRLP outp vref 0 rppd w=2u l=8.2u
