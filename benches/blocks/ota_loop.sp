@@ -1,9 +1,9 @@
-* ota as the output integrator at the 3 MHz code: differential loop gain by Middlebrook double injection, common-mode loop gain from VCM
+* ota as the output integrator at the 3 MHz code, both modes: differential loop gain by Middlebrook double injection, common-mode loop gain from VCM
 .include ../../build/corners/tt.spice
 .include ../../cells/ota.sp
 .include ../../cells/rarray.sp
 .include ../../cells/capbank.sp
-.param ccode=0
+.param ccode=0 lp=0
 
 VDD vdd 0 {vdd}
 VREF vref 0 0.4
@@ -22,13 +22,18 @@ VC6 c6 0 {vdd*(floor(ccode/64) - 2*floor(ccode/128))}
 XRIP vref vref vgp vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 XRIN vref vref vgn vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 
-* integrating capacitors, trim and wiring as in the integrator
-XSP fbn tp 0 rppd w=6u l=1.075u
-XSN fbp tn 0 rppd w=6u l=1.075u
-XBP tp vgp c0 c1 c2 c3 c4 c5 c6 0 capbank
-XBN tn vgn c0 c1 c2 c3 c4 c5 c6 0 capbank
-XTP tp vgp cap_cmim w=30.65u l=30.65u
-XTN tn vgn cap_cmim w=30.65u l=30.65u
+* integrating capacitors, trim, phase lead and wiring as in the integrator
+XBP fbn tp c0 c1 c2 c3 c4 c5 c6 0 capbank
+XBN fbp tn c0 c1 c2 c3 c4 c5 c6 0 capbank
+XTP fbn tp cap_cmim w=30.65u l=30.65u
+XTN fbp tn cap_cmim w=30.65u l=30.65u
+XRSP tp vgp 0 rppd w=1.885u l=1.075u
+XRSN tn vgn 0 rppd w=1.885u l=1.075u
+XRBP tp bp 0 rppd w=4.66u l=1.075u
+XRBN tn bn 0 rppd w=4.66u l=1.075u
+XSBP bp lpb vgp 0 sg13_lv_nmos w=320u l=0.13u ng=64 as=60.8p ad=60.8p ps=369u pd=369u
+XSBN bn lpb vgn 0 sg13_lv_nmos w=320u l=0.13u ng=64 as=60.8p ad=60.8p ps=369u pd=369u
+VLPB lpb 0 {vdd*(1 - lp)}
 CPARSP vgp 0 60f
 CPARSN vgn 0 60f
 CPAROP fbp 0 80f
@@ -40,7 +45,8 @@ LDCP fbn vgp 1e3
 LDCN fbp vgn 1e3
 
 VCMR vcm 0 dc 0.4 ac 0
-XDUT vgp vgn outp outn vcm ib 0 vdd 0 ota
+VLP lp 0 {vdd*lp}
+XDUT vgp vgn outp outn vcm ib lp vdd 0 ota
 
 * injection between the OTA outputs and the network
 VPP outp fbp dc 0 ac 0
@@ -59,9 +65,19 @@ XRL fbp fbn 0 rppd w=1u l=192.3u
 
 .control
 set num_threads=1
+foreach mode 0 1
 foreach code 0 127
   alterparam ccode = $code
+  alterparam lp = $mode
   reset
+  op
+  let idd_ua = -i(vdd)*1e6
+  let gm1_ms = @n.xdut.xm1p.nsg13_lv_pmos[gm]*1e3
+  let gm2_ms = @n.xdut.xm2p.nsg13_lv_nmos[gm]*1e3
+  echo "lp = $mode"
+  echo "idd_ua = $&idd_ua"
+  echo "gm1_ms = $&gm1_ms"
+  echo "gm2_ms = $&gm2_ms"
 
   * differential, voltage then current injection
   alter VPP acmag=0.5
@@ -110,6 +126,7 @@ foreach code 0 127
   echo "cm_fc_hz = $&cm_fc_hz"
   echo "cm_pm_deg = $&cm_pm_deg"
   alter VCMR acmag=0
+end
 end
 .endc
 .end

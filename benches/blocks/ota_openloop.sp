@@ -1,4 +1,4 @@
-* ota open loop: operating point, supply current, differential gain, input noise
+* ota open loop, either mode (lp): operating point, supply current, differential gain, input noise
 .include ../../build/corners/tt.spice
 .include ../../cells/ota.sp
 
@@ -6,9 +6,11 @@
 VDD vdd 0 {vdd}
 VREF vref 0 0.4
 IB ib 0 10u
+.param lp=0
+VLP lowp 0 {vdd*lp}
 
 * DC loop closed through the inductors, open at AC
-XDUT inp inn outp outn vref ib 0 vdd 0 ota
+XDUT inp inn outp outn vref ib lowp vdd 0 ota
 LFP outn inp 1e3
 LFN outp inn 1e3
 CIP inp sigp 1
