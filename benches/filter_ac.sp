@@ -77,4 +77,27 @@ optran 0 0 0 20n 3u 0
 ac dec 50 1k 30Meg
 let h = v(outp) - v(outn)
 wrdata ac_fsel0.txt h
+
+* low power at the 280 kHz code
+* LP comes from the held logic here, and the logic's own gate is in the logic and mode
+* benches. The response is taken from the noise analysis as output over input-referred noise,
+* which saves an operating point a code.
+alter v.xheld.vlp dc = $&supply
+op
+let p_filter_lp_mw = -i(vddf)*supply*1000
+print p_filter_lp_mw
+noise v(outp,outn) vind dec 50 10k 3Meg
+setplot previous
+let h = onoise_spectrum/inoise_spectrum
+wrdata ac_lp_fsel0.txt h
+wrdata noise_lp_fsel0.txt inoise_spectrum
+
+* low power at the 978 kHz code, FSEL 16
+alter v.xcutoff.vf4 dc = $&supply
+optran 0 0 0 20n 1.5u 0
+noise v(outp,outn) vind dec 50 10k 3Meg
+setplot previous
+let h = onoise_spectrum/inoise_spectrum
+wrdata ac_lp_fsel16.txt h
+wrdata noise_lp_fsel16.txt inoise_spectrum
 .endc

@@ -19,4 +19,17 @@ tran 5n 14u 0 5n
 let vout = v(outp) - v(outn)
 let done_level = v(cal_done)/supply
 wrdata im3.txt vout done_level
+
+* low-power tones at the 978 kHz code, FSEL 16, on the same calibration
+alter @vt1[sin] = [ 0 0.1 300k 1.5u ]
+alter @vt2[sin] = [ 0 0.1 400k 1.5u ]
+alter v.xheld.vlp dc = $&supply
+alter v.xcutoff.vf2 dc = 0
+alter v.xcutoff.vf3 dc = 0
+alter v.xcutoff.vf4 dc = $&supply
+alter v.xcutoff.vf5 dc = 0
+tran 5n 14u 0 5n
+let vout = v(outp) - v(outn)
+let done_level = v(cal_done)/supply
+wrdata lp_im3.txt vout done_level
 .endc

@@ -283,7 +283,7 @@ def read_code(value, where):
 code_margin = post.code_margin
 
 
-RESPONSES = ("ac_fsel44.txt", "ac_fsel0.txt", "ac_code48.txt")
+RESPONSES = ("ac_fsel44.txt", "ac_fsel0.txt", "ac_code48.txt", "ac_lp_fsel0.txt", "ac_lp_fsel16.txt")
 DC_GAIN_RANGE = (0.8, 1.25)
 
 
@@ -303,7 +303,7 @@ def _print(name, value):
 
 CALIBRATION_FIGURES = ("p_calibration_mw", "ron_r_replica", "cal_done_level", "cal_sat_level",
                        "branch_err_mv", "code")
-FILTER_FIGURES = ("p_filter_mw", "p_rest_mw", "ron_r_filter")
+FILTER_FIGURES = ("p_filter_mw", "p_rest_mw", "ron_r_filter", "p_filter_lp_mw")
 
 
 def calibrate(folder, header, netlist, *, waveforms=None):
@@ -329,6 +329,7 @@ def run(folder, header, netlist):
     _print("code", code)
     _print("code_margin", code_margin(code))
     _print("p_mw", calibration["p_calibration_mw"] + filtered["p_filter_mw"])
+    _print("p_lp_mw", calibration["p_calibration_mw"] + filtered["p_filter_lp_mw"])
     for name in ("p_calibration_mw", "ron_r_replica", "cal_done_level", "cal_sat_level", "branch_err_mv"):
         _print(name, calibration[name])
     for name in FILTER_FIGURES:
@@ -343,6 +344,7 @@ def run_im3(folder, header, netlist):
     simulate(im3_deck(header, netlist, folder, code), folder, "im3")
     _print("code", code)
     post.im3_figures(folder, IM3_WINDOW_S)
+    post.im3_figures(folder, IM3_WINDOW_S, "lp_im3", post.IM3_LOW_POWER_TONES_HZ)
 
 
 BENCHES = {"filter": run, "im3": run_im3}

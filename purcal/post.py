@@ -17,6 +17,8 @@ FSEL_2M2 = 44
 FSEL_280K = 0
 STOP_HZ = 8e6
 NOISE_BAND_HZ = (20e3, 2.2e6)
+FSEL_LOW_POWER = (0, 16)
+NOISE_START_HZ = 20e3
 
 
 def _print(name, value):
@@ -53,6 +55,19 @@ def filter_figures(folder):
     _print("uncal_err_pct", uncalibrated)
     _print("atten_8m_db", attenuation)
     _print("vin_uvrms", vin * 1e6)
+
+    for fsel in FSEL_LOW_POWER:
+        freq, h = _response(folder, f"ac_lp_fsel{fsel}.txt")
+        cutoff = measure.cutoff_hz(freq, h)
+        error = measure.cutoff_error_pct(cutoff, fsel)
+        noise = read_wrdata(folder / f"noise_lp_fsel{fsel}.txt")
+        vin = measure.integrated_noise_vrms(noise.scale, noise["inoise_spectrum"], NOISE_START_HZ,
+                                            measure.programmed_cutoff_hz(fsel))
+        _print(f"lp_fc_fsel{fsel}_hz", cutoff)
+        _print(f"lp_fc_err_fsel{fsel}_pct", error)
+        _print("lp_fc_err_pct", error)
+        _print(f"lp_vin_fsel{fsel}_uvrms", vin * 1e6)
+        _print("lp_vin_uvrms", vin * 1e6)
 
 
 # loop gain
@@ -198,14 +213,17 @@ IM3_TONES_HZ = (700e3, 800e3)
 IM3_WINDOW_S = (12e-6, 10e-6)
 
 
-def im3_figures(folder, window=IM3_WINDOW_S):
-    data = read_wrdata(folder / "im3.txt")
+IM3_LOW_POWER_TONES_HZ = (300e3, 400e3)
+
+
+def im3_figures(folder, window=IM3_WINDOW_S, name="im3", tones=IM3_TONES_HZ):
+    data = read_wrdata(folder / f"{name}.txt")
     time = data.scale
     start, length = window
     inside = (time >= start) & (time <= start + length)
     if not np.any(inside) or np.min(data["done_level"][inside]) < 0.5:
         raise ValueError(f"{data.path}: CAL_DONE is not high through the window")
-    _print("im3_dbc", measure.im3_dbc(time, data["vout"], start, length, *IM3_TONES_HZ))
+    _print(f"{name}_dbc", measure.im3_dbc(time, data["vout"], start, length, *tones))
 
 
 # calibrated code
