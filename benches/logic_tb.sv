@@ -15,10 +15,13 @@ module logic_tb;
   localparam real SWEEP_LOW = 0.55;
   localparam real SWEEP_HIGH = 1.6;
   localparam real CUTOFF_LIMIT_PCT = 4.0;
+  localparam int LOW_POWER_FSEL_MAX = 16;
 
   logic       CLK = 1'b0;
   logic       RST_N = 1'b0;
   logic       CMP;
+  logic [5:0] FSEL = 6'd44;
+  logic       LOWP = 1'b0;
   logic       RESET;
   logic       CHARGE;
   logic       LATCH;
@@ -26,9 +29,9 @@ module logic_tb;
   logic [6:0] CODE;
   logic       CAL_DONE;
   logic       CAL_SAT;
+  logic       LP;
   real        rc_scale = 1.0;
   real        replica_node;
-  int         fsel = 44;
 
   afc_sar dut (.*);
 
@@ -83,8 +86,13 @@ module logic_tb;
   endfunction
 
   function automatic string outputs_text();
-    return $sformatf("RESET %b CHARGE %b LATCH %b REP %0d CODE %0d CAL_DONE %b CAL_SAT %b",
-                     RESET, CHARGE, LATCH, REP, CODE, CAL_DONE, CAL_SAT);
+    return $sformatf("RESET %b CHARGE %b LATCH %b REP %0d CODE %0d CAL_DONE %b CAL_SAT %b LP %b",
+                     RESET, CHARGE, LATCH, REP, CODE, CAL_DONE, CAL_SAT, LP);
+  endfunction
+
+  // Every output but LP, to show that FSEL and LOWP reach nothing else
+  function automatic logic [18:0] search_outputs();
+    return {RESET, CHARGE, LATCH, REP, CODE, CAL_DONE, CAL_SAT};
   endfunction
 
   // Code that the search reaches when one bit's charge and leak times are longer than the
@@ -228,11 +236,11 @@ module logic_tb;
     real error_old;
     real error_new;
     name = $sformatf("FSEL %0d to %0d at rc_scale %0.2f", fsel_old, fsel_new, rc);
-    fsel = fsel_old;
+    FSEL = fsel_old;
     search({name, ", calibration"}, rc, HALF_PERIOD / 2, DONE_PERIOD, DONE_PERIOD);
     held_code = CODE;
     repeat (5) @(posedge CLK);
-    fsel = fsel_new;
+    FSEL = fsel_new;
     held = 1'b1;
     repeat (40) begin
       @(posedge CLK);
@@ -253,6 +261,82 @@ module logic_tb;
              held_code, error_old, error_new);
   endtask
 
+  // Low-power gate: LP is LOWP while FSEL is at most 16, and low above, at once and with
+  // nothing else moving
+  task automatic set_low_power(input string name, input int fsel, input bit lowp);
+    logic [18:0] unchanged;
+    bit          expected;
+    unchanged = search_outputs();
+    FSEL = fsel;
+    LOWP = lowp;
+    #0.5;
+    expected = lowp && fsel <= LOW_POWER_FSEL_MAX;
+    check(LP === expected, $sformatf("%s: LP %b at FSEL %0d and LOWP %b", name, LP, fsel, lowp));
+    check(search_outputs() === unchanged,
+          $sformatf("%s: FSEL %0d and LOWP %b moved another output, %s", name, fsel, lowp,
+                    outputs_text()));
+  endtask
+
+  // Every FSEL code with LOWP low and high, 2 ns apart
+  task automatic sweep_low_power(input string name);
+    for (int lowp = 0; lowp <= 1; lowp++)
+      for (int fsel = 0; fsel < 64; fsel++) begin
+        set_low_power(name, fsel, lowp[0]);
+        #1.5;
+      end
+  endtask
+
+  task automatic low_power_in_reset();
+    RST_N = 1'b0;
+    repeat (3) @(posedge CLK);
+    check(outputs_at_reset(), $sformatf("low power in reset: %s", outputs_text()));
+    sweep_low_power("RST_N low, clock running");
+    clock_stopped = 1'b1;
+    sweep_low_power("RST_N low, clock stopped");
+    clock_stopped = 1'b0;
+    check(outputs_at_reset(), $sformatf("low power in reset, at the end: %s", outputs_text()));
+    $display("RST_N low: LP at every FSEL code with LOWP low and high, clock running and stopped");
+  endtask
+
+  // FSEL and LOWP moved 10 ns after rising edges through the search, over the mode boundary:
+  // the code found must be the model's
+  task automatic low_power_during_search(input real rc);
+    string name;
+    int    codes[16] = '{16, 17, 0, 63, 16, 15, 32, 33, 1, 48, 31, 12, 17, 44, 16, 20};
+    bit    modes[16] = '{1, 1, 1, 1, 0, 1, 1, 1, 1, 0, 1, 1, 0, 1, 1, 1};
+    name = $sformatf("FSEL and LOWP moved during a search at rc_scale %0.2f", rc);
+    FSEL = 6'd44;
+    LOWP = 1'b0;
+    restart(rc, HALF_PERIOD / 2);
+    for (int index = 0; index < 16; index++) begin
+      wait (edges == 3 + 7 * index);
+      #10;
+      set_low_power($sformatf("%s, edge %0d", name, edges), codes[index], modes[index]);
+    end
+    wait_done();
+    check_result(name, predicted_code(rc), DONE_PERIOD, DONE_PERIOD);
+    $display("%s: code %0d, model %0d", name, CODE, predicted_code(rc));
+  endtask
+
+  // After CAL_DONE, with the clock running and stopped: CODE and CAL_DONE hold
+  task automatic low_power_after_search(input real rc);
+    string name;
+    name = $sformatf("after CAL_DONE at rc_scale %0.2f", rc);
+    FSEL = 6'd44;
+    LOWP = 1'b0;
+    search({name, ", calibration"}, rc, HALF_PERIOD / 2, DONE_PERIOD, DONE_PERIOD);
+    repeat (2) @(posedge CLK);
+    #10;
+    sweep_low_power({name, ", clock running"});
+    clock_stopped = 1'b1;
+    sweep_low_power({name, ", clock stopped"});
+    clock_stopped = 1'b0;
+    check(CAL_DONE === 1'b1 && CODE === predicted_code(rc),
+          $sformatf("%s: CODE %0d and CAL_DONE %b at the end, model %0d", name, CODE, CAL_DONE,
+                    predicted_code(rc)));
+    $display("%s: code %0d held through every FSEL code with LOWP low and high", name, CODE);
+  endtask
+
   // RST_N released offset from a rising edge
   task automatic release_near_edge(input realtime offset, input real rc);
     search($sformatf("RST_N released %0.3f ns from a rising edge, rc_scale %0.2f", offset, rc),
@@ -262,6 +346,7 @@ module logic_tb;
   endtask
 
   initial begin
+    low_power_in_reset();
     sweep();
 
     // reset in the start, in a charge, at a latch, in the last update, after CAL_DONE
@@ -283,6 +368,13 @@ module logic_tb;
     change_fsel(1.0, 44, 63);
     change_fsel(0.75, 0, 44);
     change_fsel(1.25, 63, 20);
+
+    low_power_during_search(1.0);
+    low_power_during_search(0.8);
+    low_power_during_search(1.25);
+    low_power_after_search(1.1);
+    FSEL = 6'd44;
+    LOWP = 1'b0;
 
     release_near_edge(-0.5, 1.0);
     release_near_edge(-0.05, 0.8);

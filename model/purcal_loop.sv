@@ -23,8 +23,9 @@ module purcal_loop
   real        replica;
 
   afc_sar search (
-      .CLK(clk), .RST_N(rst_n), .CMP(cmp), .RESET(reset), .CHARGE(charge), .LATCH(latch),
-      .REP(rep), .CODE(CODE), .CAL_DONE(CAL_DONE), .CAL_SAT(CAL_SAT)
+      .CLK(clk), .RST_N(rst_n), .CMP(cmp), .FSEL(6'd0), .LOWP(1'b0), .RESET(reset),
+      .CHARGE(charge), .LATCH(latch), .REP(rep), .CODE(CODE), .CAL_DONE(CAL_DONE),
+      .CAL_SAT(CAL_SAT), .LP()
   );
 
   afc_replica side (

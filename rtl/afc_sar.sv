@@ -3,7 +3,8 @@
 // tried, MSB first, in a step of 12 periods: 1 reset, 8 charge, 1 settle, 1 latch and 1
 // update period, at the end of which CMP keeps or clears the bit. The result is loaded into
 // CODE when CAL_DONE rises, 112 periods after reset release, and the replica then stays in
-// reset. Every output is taken straight from a flop because it drives analog switches.
+// reset. Every output but LP is taken straight from a flop because it drives analog
+// switches. LP, the OTAs' low-power mode, is LOWP gated by FSEL <= 16.
 // The replica code changes on the falling edge, so the switches that open do so while the
 // reset switch still holds the replica, which then takes their channel charge.
 
@@ -11,13 +12,16 @@ module afc_sar (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CMP,
+    input  logic [5:0] FSEL,
+    input  logic       LOWP,
     output logic       RESET,
     output logic       CHARGE,
     output logic       LATCH,
     output logic [6:0] REP,
     output logic [6:0] CODE,
     output logic       CAL_DONE,
-    output logic       CAL_SAT
+    output logic       CAL_SAT,
+    output logic       LP
 );
 
   localparam logic [6:0] NOMINAL_CODE = 7'd48;
@@ -27,6 +31,7 @@ module afc_sar (
   localparam logic [4:0] CHARGE_LAST = 5'd8;
   localparam logic [4:0] LATCH_PERIOD = 5'd10;
   localparam logic [2:0] LAST_STEP = 3'd7;
+  localparam logic [5:0] LOW_POWER_FSEL_MAX = 6'd16;
 
   // Step 0 is the start, step k tries bit 7 - k
   logic [4:0] period;
@@ -122,5 +127,9 @@ module afc_sar (
       CAL_SAT <= result_next == 7'd0 || result_next == 7'h7f;
     end
   end
+
+  // Low-power gate, decoded and not registered, because LP must follow FSEL and LOWP while
+  // RST_N holds the flops in reset and after CAL_DONE, when the clock may be stopped
+  assign LP = LOWP && FSEL <= LOW_POWER_FSEL_MAX;
 
 endmodule

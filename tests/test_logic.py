@@ -22,12 +22,16 @@ STEP_PERIODS = 12
 DONE_PERIOD = 112
 CLOCK_TO_OUTPUT = 1e-9
 TARGETS = (0, 37, 63, 90, 127)
+LOW_POWER_FSEL_MAX = 16
+INPUT_SETTLE = 2e-9
 
 SIGNALS = (
     ["clk", "rst_n", "cmp", "reset", "charge", "latch"]
     + [f"rep{bit}" for bit in range(7)]
     + [f"code{bit}" for bit in range(7)]
     + ["cal_done", "cal_sat"]
+    + [f"f{bit}" for bit in range(6)]
+    + ["lowp", "lp"]
 )
 
 # ngspice reports a d_cosim load failure and port count mismatches as plain messages and
@@ -84,8 +88,24 @@ def logic_level(table, name, at):
     return (value > VDD / 2).astype(int)
 
 
-def word(table, prefix, at):
-    return sum(logic_level(table, f"{prefix}{bit}", at) << bit for bit in range(7))
+def word(table, prefix, at, bits=7):
+    return sum(logic_level(table, f"{prefix}{bit}", at) << bit for bit in range(bits))
+
+
+def input_changes(table):
+    """Times at which FSEL or LOWP crosses mid-supply."""
+    names = [f"f{bit}" for bit in range(6)] + ["lowp"]
+    found = [crossings(table["time"], table[name], VDD / 2, rising)
+             for name in names for rising in (True, False)]
+    return np.sort(np.concatenate(found))
+
+
+def settled_times(table, settle=INPUT_SETTLE):
+    """Time points at least settle away from the start and from every FSEL or LOWP change."""
+    time = table["time"]
+    changes = np.concatenate([time[:1], input_changes(table)])
+    distance = np.min(np.abs(time[:, None] - changes[None, :]), axis=1)
+    return time[distance > settle]
 
 
 # Simulation
@@ -243,6 +263,15 @@ def test_read_table_rejects_garbled(tmp_path):
         read_table(tmp_path / "missing.txt", names)
 
 
+def test_settled_times_keep_clear_of_input_changes():
+    time = np.arange(0, 101) * 1e-9
+    table = {"time": time, "lowp": np.where(np.arange(101) >= 50, VDD, 0.0)}
+    table |= {f"f{bit}": np.zeros_like(time) for bit in range(6)}
+    # LOWP crosses at 49.5 ns
+    kept = np.round(settled_times(table, settle=2e-9) * 1e9).astype(int)
+    assert kept.tolist() == [*range(3, 48), *range(52, 101)]
+
+
 def test_missing_library_fails(tmp_path):
     empty = tmp_path / "empty_build"
     (empty / "logic").mkdir(parents=True)
@@ -333,3 +362,32 @@ def test_code_changes_once_with_done(smoke):
             assert changes == pytest.approx([done], abs=20e-12), name
         else:
             assert len(changes) == 0, name
+
+
+def test_low_power_follows_fsel_and_lowp(smoke):
+    _, table, edges = smoke
+    at = settled_times(table)
+    fsel = word(table, "f", at, bits=6)
+    lowp = logic_level(table, "lowp", at)
+    expected = (lowp == 1) & (fsel <= LOW_POWER_FSEL_MAX)
+    observed = logic_level(table, "lp", at) == 1
+    wrong = at[observed != expected]
+    assert len(wrong) == 0, f"LP wrong at {wrong[:5]}"
+
+    # Both levels of LP, and LOWP ignored above FSEL 16, in reset, in the search and after it
+    release, done = edges[0], edges[DONE_PERIOD]
+    for first, last in ((0, release), (release, done), (done, at[-1] + 1)):
+        inside = (at > first) & (at < last)
+        assert np.any(inside & expected) and np.any(inside & ~expected)
+        assert np.any(inside & (lowp == 1) & (fsel > LOW_POWER_FSEL_MAX))
+
+
+def test_low_power_reads_zero_at_the_operating_point(smoke):
+    _, table, _ = smoke
+    time = table["time"]
+    # FSEL 16 and LOWP high from time zero: LP is 0 in the operating point, set at the first step
+    assert word(table, "f", time[:1], bits=6)[0] == 16
+    assert logic_level(table, "lowp", time[:1])[0] == 1
+    assert table["lp"][0] == 0
+    rises = crossings(time, table["lp"], VDD / 2, rising=True)
+    assert 0 < rises[0] < CLOCK_TO_OUTPUT
