@@ -25,7 +25,10 @@ RH4 h4 ccode4 1e12
 RH5 h5 ccode5 1e12
 RH6 h6 ccode6 1e12
 
-XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5
+* low-power mode off
+VLOWP lowp 0 0
+
+XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 lowp
 + cal_done cal_sat ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd 0 purcal
 
 * next stage

@@ -10,7 +10,10 @@ EINN inns vref vind 0 -0.5
 RINP inps inp 100
 RINN inns inn 100
 
-XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5
+* low-power mode off
+VLOWP lowp 0 0
+
+XDUT inp inn outp outn vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 lowp
 + cal_done cal_sat ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd 0 purcal
 
 * next stage and pin loads

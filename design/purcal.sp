@@ -1,5 +1,5 @@
 * purcal: calibrated 4th-order active-RC low-pass filter
-.subckt purcal INP INN OUTP OUTN VREF IBIAS CLK RST_N FSEL0 FSEL1 FSEL2 FSEL3 FSEL4 FSEL5
+.subckt purcal INP INN OUTP OUTN VREF IBIAS CLK RST_N FSEL0 FSEL1 FSEL2 FSEL3 FSEL4 FSEL5 LOWP
 + CAL_DONE CAL_SAT CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CCODE6 VDD VSS
 XBIAS IBIAS IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS bias
 
@@ -12,9 +12,11 @@ XIF2 F2 FSEL2 VDD VSS sg13g2_buf_2
 XIF3 F3 FSEL3 VDD VSS sg13g2_buf_2
 XIF4 F4 FSEL4 VDD VSS sg13g2_buf_2
 XIF5 F5 FSEL5 VDD VSS sg13g2_buf_2
+XILP LOWPI LOWP VDD VSS sg13g2_buf_2
 
-* search logic
-XLOG CLKI RSTI CMP RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6 K0 K1 K2 K3 K4 K5 K6 DONE SAT afc_logic
+* search logic and low-power gate
+XLOG CLKI RSTI CMP F0 F1 F2 F3 F4 F5 LOWPI RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6
++ K0 K1 K2 K3 K4 K5 K6 DONE SAT LP afc_logic
 
 * code and status outputs; CCODE also drives the filter's capbanks
 XOC0 CCODE0 K0 VDD VSS sg13g2_buf_2
@@ -27,6 +29,9 @@ XOC6 CCODE6 K6 VDD VSS sg13g2_buf_2
 XODN CAL_DONE DONE VDD VSS sg13g2_buf_1
 XOST CAL_SAT SAT VDD VSS sg13g2_buf_1
 
+* low-power mode to the filter's OTAs
+XOLP LPB LP VDD VSS sg13g2_buf_2
+
 XCAL VREF RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6 CMP IB5 IB6 IB7 VDD VSS calibration
-XFIL INP INN OUTP OUTN VREF IB1 IB2 IB3 IB4 F0 F1 F2 F3 F4 F5 CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CCODE6 VSS VDD VSS filter
+XFIL INP INN OUTP OUTN VREF IB1 IB2 IB3 IB4 F0 F1 F2 F3 F4 F5 CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CCODE6 LPB VDD VSS filter
 .ends purcal
