@@ -339,13 +339,21 @@ figures. The table is written by purcal/sweep.py:
 Search logic and its flow
 -------------------------
 
+afc_sar also holds the low-power gate. LP is LOWP while FSEL is at most 16 (978 kHz) and
+stays low above it, so no cutoff code can leave the filter short of OTA bandwidth. Unlike the
+other outputs, LP is decoded and not registered, because it must follow FSEL and LOWP while
+RST_N holds the search in reset and after CAL_DONE, when the clock may be stopped.
+
 The logic bench (benches/logic_tb.sv, bench "logic", Icarus) runs afc_sar against the model
 at the design values of model/nominal_params.sv and checks the code against the one the
 model's equations predict for 64 RC spreads from 0.55 to 1.60, both rails with CAL_SAT among
 them, a reset in the middle of a search, clocks that stop and restart, FSEL changes after
-calibration, and RST_N released within 0.5 ns of a clock edge: 458 checks. The reset test
-(benches/logic_reset_tb.sv) counts outputs that are X or Z after reset, with the clock
-running and stopped low or high.
+calibration, and RST_N released within 0.5 ns of a clock edge. It checks LP at every FSEL
+code with LOWP low and high, with RST_N low and after CAL_DONE, each with the clock running
+and stopped, and it moves FSEL and LOWP across the mode boundary 16 times during three
+searches, whose codes must stay the model's. No other output may move with FSEL or LOWP.
+That makes 1601 checks. The reset test (benches/logic_reset_tb.sv) counts outputs that are X
+or Z after reset, with the clock running and stopped low or high.
 
 flow/run_flow.py takes rtl/afc_sar.sv through the kit's stock OpenROAD flow (platform
 ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate on
@@ -353,8 +361,11 @@ cells and nets, and a hold margin of 0.1 ns. The clock is constrained at 50 ns, 
 30 % under the bench's 71.05 ns (14.074 MHz), for a bench clock that runs fast or off its
 duty cycle. REP changes on the falling edge, so its paths have 25 ns of the constraint,
 against 35.5 ns at the bench's clock. Inputs arrive and outputs leave 10 ns from the edge.
-The routed block holds 35 flops, and the flow reads +14.23 ns of setup slack, +0.19 ns of
-hold slack and no routing violations, in 80 s. The budgets of the ports are not made to
+FSEL and LOWP take the same budgets although they are static pins, so the gate to LP has
+30 ns and stays timed. The routed block holds 35 flops, and the flow reads +14.24 ns of setup
+slack, +0.20 ns of hold slack and no routing violations, in about two minutes (bench "flow",
+with the LOWP gate). OpenSTA on the routed netlist gives the gate 0.73 ns from FSEL[3] to LP at
+the slow corner, +29.27 ns of setup slack, and +1.13 ns of hold slack. The budgets of the ports are not made to
 follow the clock tree's latency ('signoff help closing'), because no block sign-off judges
 this logic: its rows read the flow's own reports.
 

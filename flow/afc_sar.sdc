@@ -15,7 +15,15 @@ set_input_delay -clock CLK -max 10 [get_ports {CMP RST_N}]
 # earliest change after CLK
 set_input_delay -clock CLK -min 1 [get_ports {CMP RST_N}]
 
-# Switch buffers
+# Cutoff code and low-power pins
+# FSEL and LOWP are static pins with no timing to CLK, and their only path is the gate to LP.
+# They take the budgets of the other ports, which leave the gate 30 ns. That keeps the path
+# timed, and is nothing against the 5 us that the filter has to settle after a LOWP edge.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {FSEL[*] LOWP}]
+set_input_delay -clock CLK -max 10 [get_ports {FSEL[*] LOWP}]
+set_input_delay -clock CLK -min 1 [get_ports {FSEL[*] LOWP}]
+
+# Switch buffers, and the LP buffer to the OTAs
 set_load 0.01 [all_outputs]
 # a fifth of the period
 set_output_delay -clock CLK -max 10 [all_outputs]

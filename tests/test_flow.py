@@ -1,6 +1,7 @@
 """Report reading of flow/run_flow.py."""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -69,3 +70,35 @@ def test_final_setup():
         run_flow.check_setup(log.splitlines()[0], sdc)
     with pytest.raises(run_flow.FlowError):
         run_flow.check_setup(log, sdc.splitlines()[0])
+
+
+# Constraints
+
+def rtl_ports(direction):
+    text = (ROOT / "rtl" / "afc_sar.sv").read_text()
+    return re.findall(rf"^\s*{direction}\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", text, re.MULTILINE)
+
+
+def constrained_ports(sdc, command):
+    found = set()
+    for line in sdc.splitlines():
+        if line.startswith(command):
+            ports = line.split("[get_ports ", 1)[1].rsplit("]", 1)[0]
+            found.update(ports.strip("{}").split())
+    return {port.removesuffix("[*]") for port in found}
+
+
+def test_every_input_but_the_clock_has_both_delays():
+    sdc = (ROOT / "flow" / "afc_sar.sdc").read_text()
+    inputs = set(rtl_ports("input")) - {"CLK"}
+    assert {"FSEL", "LOWP"} <= inputs
+    assert constrained_ports(sdc, "set_input_delay -clock CLK -max") == inputs
+    assert constrained_ports(sdc, "set_input_delay -clock CLK -min") == inputs
+    assert constrained_ports(sdc, "set_driving_cell") == inputs
+
+
+def test_outputs_take_the_delays_of_all_outputs():
+    sdc = (ROOT / "flow" / "afc_sar.sdc").read_text()
+    assert "LP" in rtl_ports("output")
+    assert re.search(r"(?m)^set_output_delay -clock CLK -max \S+ \[all_outputs\]$", sdc)
+    assert re.search(r"(?m)^set_output_delay -clock CLK -min \S+ \[all_outputs\]$", sdc)

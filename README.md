@@ -36,6 +36,7 @@ extracted netlist for the replica and all eight filter arrays.
 | CLK | input | calibration clock, 14.074 MHz (71.05 ns) from the bench |
 | RST_N | input | reset, active low; calibration starts when it is released |
 | FSEL5..FSEL0 | input | cutoff code n, f = 280 kHz x (1 + 12n/77); 44 gives 2.2 MHz |
+| LOWP | input | low-power mode, honoured while FSEL <= 16 (978 kHz) and ignored above |
 | CCODE6..CCODE0 | output | capacitor code found by the calibration |
 | CAL_DONE | output | high once the search has ended |
 | CAL_SAT | output | high when the code ended at 0 or 127 |
