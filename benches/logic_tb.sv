@@ -261,8 +261,7 @@ module logic_tb;
              held_code, error_old, error_new);
   endtask
 
-  // Low-power gate: LP is LOWP while FSEL is at most 16, and low above, at once and with
-  // nothing else moving
+  // LP must be LOWP while FSEL is at most 16 and low above, at once, and nothing else may move
   task automatic set_low_power(input string name, input int fsel, input bit lowp);
     logic [18:0] unchanged;
     bit          expected;
@@ -298,8 +297,8 @@ module logic_tb;
     $display("RST_N low: LP at every FSEL code with LOWP low and high, clock running and stopped");
   endtask
 
-  // FSEL and LOWP moved 10 ns after rising edges through the search, over the mode boundary:
-  // the code found must be the model's
+  // FSEL and LOWP moved across the mode boundary 10 ns after 16 rising edges of a search,
+  // which must still find the model's code
   task automatic low_power_during_search(input real rc);
     string name;
     int    codes[16] = '{16, 17, 0, 63, 16, 15, 32, 33, 1, 48, 31, 12, 17, 44, 16, 20};

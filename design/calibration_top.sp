@@ -31,8 +31,8 @@ XOC6 CCODE6 K6 VDD VSS sg13g2_buf_2
 XODN CAL_DONE DONE VDD VSS sg13g2_buf_1
 XOST CAL_SAT SAT VDD VSS sg13g2_buf_1
 
-* low-power mode to the filter's OTAs
-XOLP LPB LP VDD VSS sg13g2_buf_2
-
 XCAL VREF RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6 CMP IB5 IB6 IB7 VDD VSS calibration
+
+* low-power mode to the filter's OTAs, after XCAL as in purcal
+XOLP LPB LP VDD VSS sg13g2_buf_2
 .ends calibration_top

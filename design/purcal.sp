@@ -29,9 +29,12 @@ XOC6 CCODE6 K6 VDD VSS sg13g2_buf_2
 XODN CAL_DONE DONE VDD VSS sg13g2_buf_1
 XOST CAL_SAT SAT VDD VSS sg13g2_buf_1
 
+XCAL VREF RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6 CMP IB5 IB6 IB7 VDD VSS calibration
+
 * low-power mode to the filter's OTAs
+* The buffer comes after XCAL. Among the other buffers it left the filter deck's first
+* operating point without a solution by gmin stepping at tt, which depends on element order.
 XOLP LPB LP VDD VSS sg13g2_buf_2
 
-XCAL VREF RESET CHARGE LATCH R0 R1 R2 R3 R4 R5 R6 CMP IB5 IB6 IB7 VDD VSS calibration
 XFIL INP INN OUTP OUTN VREF IB1 IB2 IB3 IB4 F0 F1 F2 F3 F4 F5 CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CCODE6 LPB VDD VSS filter
 .ends purcal

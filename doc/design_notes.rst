@@ -426,3 +426,13 @@ Second gain stage left the latch's offset larger at its input
   input. Whether the corner or the second stage raises it is not yet known,
   since the cell in place was split at tt only. The cell was left as it was
   (runs/residual/latch/stage2.patch).
+
+LP buffer broke the filter deck's operating point
+  With the LOWP input buffer and the LP output buffer both among the other
+  buffers of purcal and calibration_top, the split filter deck's first operating
+  point failed dynamic and true gmin stepping at tt, and its transient fallback
+  stopped on a time step too small (filter bench, tt, code 43). Either buffer
+  alone converged, and so did the filter deck without them, so the element order
+  and not the circuit was at fault, as the README describes for the 0 V supply.
+  The LP buffer now comes after XCAL, just before the filter, and the deck
+  converges by gmin stepping with the figures of the deck without the buffers.

@@ -56,6 +56,19 @@ def test_calibration_top_brings_out_the_logic_nets():
     assert set(logic.split()[1:-1]) <= set(ports)
 
 
+def test_purcal_buffers_lowp_into_the_logic_and_lp_out_to_the_filter():
+    text = re.sub(r"\n\+", " ", (ROOT / "design" / "purcal.sp").read_text())
+    pins = text.split(".subckt purcal", 1)[1].split("\n")[0].split()
+    assert pins[pins.index("FSEL5") + 1] == "LOWP"
+    whole = elements(ROOT / "design" / "purcal.sp", "purcal")
+    buffers = {line.split()[0]: line.split()[1:] for line in whole if line.endswith(" sg13g2_buf_2")}
+    assert buffers["XILP"] == ["LOWPI", "LOWP", "VDD", "VSS", "sg13g2_buf_2"]
+    assert buffers["XOLP"] == ["LPB", "LP", "VDD", "VSS", "sg13g2_buf_2"]
+    logic = next(line for line in whole if line.split()[-1] == "afc_logic").split()
+    assert logic[4:11] == ["F0", "F1", "F2", "F3", "F4", "F5", "LOWPI"] and logic[-2] == "LP"
+    assert whole[-1].split()[-4:] == ["LPB", "VDD", "VSS", "filter"]
+
+
 def test_calibration_top_brings_out_every_net_of_the_filter():
     ports = Path(ROOT / "design" / "calibration_top.sp").read_text()
     ports = re.sub(r"\n\+", " ", ports).split(".subckt calibration_top", 1)[1].split("\n")[0].split()
