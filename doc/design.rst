@@ -352,8 +352,8 @@ calibration, and RST_N released within 0.5 ns of a clock edge. It checks LP at e
 code with LOWP low and high, with RST_N low and after CAL_DONE, each with the clock running
 and stopped, and it moves FSEL and LOWP across the mode boundary 16 times during three
 searches, whose codes must stay the model's. No other output may move with FSEL or LOWP.
-That makes 1601 checks. The reset test (benches/logic_reset_tb.sv) counts outputs that are X
-or Z after reset, with the clock running and stopped low or high.
+The bench now makes 1601 checks. The reset test (benches/logic_reset_tb.sv) counts outputs
+that are X or Z after reset, with the clock running and stopped low or high.
 
 flow/run_flow.py takes rtl/afc_sar.sv through the kit's stock OpenROAD flow (platform
 ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate on
@@ -364,10 +364,11 @@ against 35.5 ns at the bench's clock. Inputs arrive and outputs leave 10 ns from
 FSEL and LOWP take the same budgets although they are static pins, so the gate to LP has
 30 ns and stays timed. The routed block holds 35 flops, and the flow reads +14.24 ns of setup
 slack, +0.20 ns of hold slack and no routing violations, in about two minutes (bench "flow",
-with the LOWP gate). OpenSTA on the routed netlist gives the gate 0.73 ns from FSEL[3] to LP at
-the slow corner, +29.27 ns of setup slack, and +1.13 ns of hold slack. The budgets of the ports are not made to
-follow the clock tree's latency ('signoff help closing'), because no block sign-off judges
-this logic: its rows read the flow's own reports.
+with the LOWP gate). OpenSTA on the same routed netlist and SDC puts the slowest path to LP,
+from FSEL[3], at 0.73 ns at the slow corner, with +29.27 ns of setup slack and +1.13 ns of
+hold slack. The budgets of the ports are not made to follow the clock tree's latency
+('signoff help closing'), because no block sign-off judges this logic: its rows read the
+flow's own reports.
 
 Results
 -------
