@@ -8,6 +8,7 @@ from purcal import logic_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 UNRESET_PATCH = Path(__file__).parent / "cases" / "logic" / "unreset_output.patch"
+LOWP_FAULT = Path(__file__).parent / "faults" / "lowp_gate_fsel32.patch"
 
 LOGIC_OUTPUT = """\
 sweep: 64 RC spreads from 0.55 to 1.60, 9 at code 127, 17 at code 0
@@ -95,3 +96,13 @@ def test_compile_error_fails_in_one_line(tmp_path):
     rtl.write_text(rtl.read_text().replace("endmodule", ""))
     with pytest.raises(logic_bench.LogicBenchError, match=r"^iverilog failed on benches/logic_tb.sv: "):
         logic_bench.run_bench("benches/logic_tb.sv", copy, tmp_path / "run")
+
+
+def test_bench_counts_a_low_power_gate_decoding_fsel_32(tmp_path):
+    copy = project_copy(tmp_path / "copy")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(LOWP_FAULT)], cwd=copy, check=True)
+    output = logic_bench.run_bench("benches/logic_tb.sv", copy, tmp_path / "run")
+    failures = [line for line in output.splitlines() if line.startswith("FAIL ")]
+    assert logic_bench.read_figure(output, "failures") == len(failures) > 0
+    assert "FAIL RST_N low, clock running: LP 1 at FSEL 17 and LOWP 1" in failures
+    assert all(": LP 1 at FSEL " in line for line in failures)
