@@ -1,4 +1,4 @@
-* cmloop: common-mode loop gain of each OTA in the filter, 3 MHz code
+* cmloop: common-mode loop gain of each OTA in the filter, 3 MHz code in full power and 978 kHz code in low power
 .include probe_integrator.sp
 .include ../design/biquad.sp
 .include ../design/filter.sp
@@ -19,15 +19,21 @@ VINS ins 0 0.4
 RINP ins inp 100
 RINN ins inn 100
 
-* cutoff code 63, 3.03 MHz
+* Cutoff code 63 (3.03 MHz). For code 16 (978 kHz) VF falls to 0 V and VF4 lifts bit 4 to
+* the supply. VF4 is a series source, not a driver of its own, because a separate driver for
+* bit 4 moved the full-power figures in their fifth digit through the operating point.
 VF fs 0 {vdd}
 RF fs fa 1k
+VF4 fa4 fa 0
 XIF0 f0 fa vdd 0 sg13g2_buf_2
 XIF1 f1 fa vdd 0 sg13g2_buf_2
 XIF2 f2 fa vdd 0 sg13g2_buf_2
 XIF3 f3 fa vdd 0 sg13g2_buf_2
-XIF4 f4 fa vdd 0 sg13g2_buf_2
+XIF4 f4 fa4 vdd 0 sg13g2_buf_2
 XIF5 f5 fa vdd 0 sg13g2_buf_2
+
+* low-power mode, off until the control script raises it
+VLP lp 0 0
 
 * capacitor code from ccode
 VC0 c0s 0 {vdd*(ccode - 2*floor(ccode/2))}
@@ -52,7 +58,7 @@ XOC4 c4 c4a vdd 0 sg13g2_buf_2
 XOC5 c5 c5a vdd 0 sg13g2_buf_2
 XOC6 c6 c6a vdd 0 sg13g2_buf_2
 
-XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 0 vdd 0 filter
+XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 lp vdd 0 filter
 
 * next stage
 COUTP outp 0 1p
@@ -71,15 +77,27 @@ set wr_vecnames
 * node, so a break at the integrator's outputs carries none of it. We drive the OTA's own
 * VCM input instead. VCM and the sense node face each other across one pair, so the sense
 * node follows as h = T/(1 + T), and the post takes T = h/(1 - h).
-foreach b 1 2
-  foreach i 1 2
-    set ota = xfil.xb{$b}.xi{$i}
-    save v({$ota}.xa.cmo) v({$ota}.vcma)
-    alter v.{$ota}.vinjc ac = 1
-    ac dec 20 1k 2G
-    let h = v({$ota}.xa.cmo)/v({$ota}.vcma)
-    wrdata cmloop_b{$b}i{$i}.txt h
-    alter v.{$ota}.vinjc ac = 0
+* Full power at code 63 is written to cmloop_*.txt, then low power at code 16 to
+* lp_cmloop_*.txt.
+set prefix = cmloop
+foreach mode 0 1
+  if $mode = 1
+    alter vlp dc = $&supply
+    alter vf dc = 0
+    alter vf4 dc = $&supply
+    set prefix = lp_cmloop
+  end
+
+  foreach b 1 2
+    foreach i 1 2
+      set ota = xfil.xb{$b}.xi{$i}
+      save v({$ota}.xa.cmo) v({$ota}.vcma)
+      alter v.{$ota}.vinjc ac = 1
+      ac dec 20 1k 2G
+      let h = v({$ota}.xa.cmo)/v({$ota}.vcma)
+      wrdata {$prefix}_b{$b}i{$i}.txt h
+      alter v.{$ota}.vinjc ac = 0
+    end
   end
 end
 .endc

@@ -1,4 +1,4 @@
-* loop: differential loop gain of each OTA in the filter, 3 MHz code, Middlebrook injection
+* loop: differential loop gain of each OTA in the filter, Middlebrook injection, 3 MHz code in full power and 978 kHz code in low power
 .include probe_integrator.sp
 .include ../design/biquad.sp
 .include ../design/filter.sp
@@ -18,15 +18,21 @@ VINS ins 0 0.4
 RINP ins inp 100
 RINN ins inn 100
 
-* cutoff code 63, 3.03 MHz
+* Cutoff code 63 (3.03 MHz). For code 16 (978 kHz) VF falls to 0 V and VF4 lifts bit 4 to
+* the supply. VF4 is a series source, not a driver of its own, because a separate driver for
+* bit 4 moved the full-power figures in their fifth digit through the operating point.
 VF fs 0 {vdd}
 RF fs fa 1k
+VF4 fa4 fa 0
 XIF0 f0 fa vdd 0 sg13g2_buf_2
 XIF1 f1 fa vdd 0 sg13g2_buf_2
 XIF2 f2 fa vdd 0 sg13g2_buf_2
 XIF3 f3 fa vdd 0 sg13g2_buf_2
-XIF4 f4 fa vdd 0 sg13g2_buf_2
+XIF4 f4 fa4 vdd 0 sg13g2_buf_2
 XIF5 f5 fa vdd 0 sg13g2_buf_2
+
+* low-power mode, off until the control script raises it
+VLP lp 0 0
 
 * capacitor code from ccode
 VC0 c0s 0 {vdd*(ccode - 2*floor(ccode/2))}
@@ -51,7 +57,7 @@ XOC4 c4 c4a vdd 0 sg13g2_buf_2
 XOC5 c5 c5a vdd 0 sg13g2_buf_2
 XOC6 c6 c6a vdd 0 sg13g2_buf_2
 
-XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 0 vdd 0 filter
+XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 c0 c1 c2 c3 c4 c5 c6 lp vdd 0 filter
 
 * next stage
 COUTP outp 0 1p
@@ -74,42 +80,53 @@ let done = 0
 
 * The OTA drives AP and AN inside the probe integrator. The series sources hold the load
 * side at AP - AN - 1 differential, so both ratios come from AP and AN and the sources.
-foreach b 1 2
-  foreach i 1 2
-    set ota = xfil.xb{$b}.xi{$i}
+* Full power at code 63 is written to loop_*.txt, then low power at code 16 to lp_loop_*.txt.
+set prefix = loop
+foreach mode 0 1
+  if $mode = 1
+    alter vlp dc = $&supply
+    alter vf dc = 0
+    alter vf4 dc = $&supply
+    set prefix = lp_loop
+  end
 
-    * voltage injection
-    save v({$ota}.ap) v({$ota}.an)
-    alter v.{$ota}.vinjp ac = 0.5
-    alter v.{$ota}.vinjn ac = -0.5
-    let const.done = 0
-    ac dec 20 1k 2G
-    let const.done = length(v({$ota}.ap))
-    if const.done = 0
-      quit
-    end
-    let vy = v({$ota}.ap) - v({$ota}.an)
-    let tv = -vy/(vy - 1)
-    set vplot = $curplot
-    alter v.{$ota}.vinjp ac = 0
-    alter v.{$ota}.vinjn ac = 0
+  foreach b 1 2
+    foreach i 1 2
+      set ota = xfil.xb{$b}.xi{$i}
 
-    * current injection
-    save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
-    alter i.{$ota}.iinjp ac = 0.5
-    alter i.{$ota}.iinjn ac = -0.5
-    let const.done = 0
-    ac dec 20 1k 2G
-    let const.done = length(i(v.{$ota}.vinjp))
-    if const.done = 0
-      quit
+      * voltage injection
+      save v({$ota}.ap) v({$ota}.an)
+      alter v.{$ota}.vinjp ac = 0.5
+      alter v.{$ota}.vinjn ac = -0.5
+      let const.done = 0
+      ac dec 20 1k 2G
+      let const.done = length(v({$ota}.ap))
+      if const.done = 0
+        quit
+      end
+      let vy = v({$ota}.ap) - v({$ota}.an)
+      let tv = -vy/(vy - 1)
+      set vplot = $curplot
+      alter v.{$ota}.vinjp ac = 0
+      alter v.{$ota}.vinjn ac = 0
+
+      * current injection
+      save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
+      alter i.{$ota}.iinjp ac = 0.5
+      alter i.{$ota}.iinjn ac = -0.5
+      let const.done = 0
+      ac dec 20 1k 2G
+      let const.done = length(i(v.{$ota}.vinjp))
+      if const.done = 0
+        quit
+      end
+      let iy = i(v.{$ota}.vinjp) - i(v.{$ota}.vinjn)
+      let ti = -iy/(iy + 1)
+      let tv = {$vplot}.tv
+      wrdata {$prefix}_b{$b}i{$i}.txt tv ti
+      alter i.{$ota}.iinjp ac = 0
+      alter i.{$ota}.iinjn ac = 0
     end
-    let iy = i(v.{$ota}.vinjp) - i(v.{$ota}.vinjn)
-    let ti = -iy/(iy + 1)
-    let tv = {$vplot}.tv
-    wrdata loop_b{$b}i{$i}.txt tv ti
-    alter i.{$ota}.iinjp ac = 0
-    alter i.{$ota}.iinjn ac = 0
   end
 end
 .endc

@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Failures met while building the circuit, with their cause and fix.
 
@@ -436,3 +436,14 @@ LP buffer broke the filter deck's operating point
   and not the circuit was at fault, as the README describes for the 0 V supply.
   The LP buffer now comes after XCAL, just before the filter, and the deck
   converges by gmin stepping with the figures of the deck without the buffers.
+
+A cutoff driver of its own for bit 4 moved the full-power loop margins
+  The loop and cmloop decks take the low-power mode at FSEL 16 after the
+  full-power analyses at FSEL 63, in the same run. A source and resistor of
+  their own for bit 4's buffer moved the full-power figures at tt in their fifth
+  digit (b2i1 at code 0 from 81.1065 to 81.1066 deg, crossovers by up to 4 ppm),
+  because the operating point comes from a transient from rest, which ended a
+  little differently. Bit 4 now takes the common driver through a 0 V series
+  source, which the control script raises to the supply with the common driver
+  at 0 V. The full-power figures then print exactly as before at tt (loop at
+  codes 0 and 127, cmloop, schematic OTAs with the extracted capbank).

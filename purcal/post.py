@@ -101,30 +101,42 @@ def cm_return_ratio(h):
     return h / (1.0 - h)
 
 
-def _print_margins(folder, prefix, loop_gain, reader):
-    """Prints every OTA's phase margin, then every crossover, under the shared and own names."""
+def _print_margins(folder, prefix, loop_gain, reader, mode=""):
+    """Prints every OTA's phase margin, then every crossover, under the shared and own names.
+
+    The files are PREFIX_OTA.txt, and a mode such as "lp_" goes ahead of the file and figure
+    names (lp_loop_b1i1.txt gives lp_pm_deg and b1i1_lp_pm_deg).
+    """
     results = []
     for ota in OTAS:
-        data = read_wrdata(folder / f"{prefix}_{ota}.txt")
+        data = read_wrdata(folder / f"{mode}{prefix}_{ota}.txt")
         results.append(reader(data.scale, loop_gain(data)))
     for ota, (margin, crossover) in zip(OTAS, results):
-        _print("pm_deg", margin)
-        _print(f"{ota}_pm_deg", margin)
+        _print(f"{mode}pm_deg", margin)
+        _print(f"{ota}_{mode}pm_deg", margin)
     for ota, (margin, crossover) in zip(OTAS, results):
-        _print("crossover_hz", crossover)
-        _print(f"{ota}_crossover_hz", crossover)
+        _print(f"{mode}crossover_hz", crossover)
+        _print(f"{ota}_{mode}crossover_hz", crossover)
+
+
+# full power at the 3 MHz code, then low power at FSEL 16, from one run of each deck
+MODES = ("", "lp_")
 
 
 def loop_figures(folder):
-    _print_margins(
-        folder, "loop", lambda data: measure.middlebrook(data["tv"], data["ti"]), local_margin
-    )
+    for mode in MODES:
+        _print_margins(
+            folder, "loop", lambda data: measure.middlebrook(data["tv"], data["ti"]),
+            local_margin, mode,
+        )
 
 
 def cmloop_figures(folder):
-    _print_margins(
-        folder, "cmloop", lambda data: cm_return_ratio(data["h"]), measure.phase_margin_deg
-    )
+    for mode in MODES:
+        _print_margins(
+            folder, "cmloop", lambda data: cm_return_ratio(data["h"]), measure.phase_margin_deg,
+            mode,
+        )
 
 
 def ealoop_figures(folder):
@@ -319,6 +331,140 @@ def startup_figures(folder):
     _print("code_margin", code_margin(code))
 
 
+# low-power start-up and mode changes
+
+SWITCH_READ_S = 5e-6
+SUPPLY_UP = 0.9
+RESET_CODE = 48
+
+
+def level_edges(time, level, supply):
+    """Rising and falling edges of a logic level, once the supply is up.
+
+    A level counts as high above half the supply at the same time point. Returns the
+    level at the first point with the supply up, and the edges as (time, rising) pairs.
+    """
+    time = _checked_time(time, 0.0)
+    level = np.asarray(level)
+    supply = np.asarray(supply)
+    if level.shape != time.shape or supply.shape != time.shape:
+        raise ValueError("a vector does not match the time points")
+    if not supply[-1] > 0:
+        raise ValueError("the supply never comes up")
+    up = np.flatnonzero(supply >= SUPPLY_UP * supply[-1])
+    start = up[0]
+    high = level[start:] > supply[start:] / 2
+    edges = []
+    for index in np.flatnonzero(np.diff(high.astype(int))) + start:
+        before, after = (level[index:index + 2] - supply[index:index + 2] / 2)
+        crossing = time[index] + before * (time[index + 1] - time[index]) / (before - after)
+        edges.append((float(crossing), bool(high[index + 1 - start])))
+    return bool(high[0]), edges
+
+
+def _one_edge(name, time, level, supply, rising):
+    initial, edges = level_edges(time, level, supply)
+    if initial == rising or len(edges) != 1:
+        raise ValueError(f"{name} must {'rise' if rising else 'fall'} once in the run, "
+                         f"has {len(edges)} edges from {'high' if initial else 'low'}")
+    return edges[0][0]
+
+
+def _mode_timeline(data):
+    """Release, cutoff step and LOWP edges, read from the saved sources, in order."""
+    time, supply = data.scale, data["vdd"]
+    release = _one_edge("the hold", time, data["hold"], supply, True)
+    fsel_step = _one_edge("FSEL4", time, data["fsel4"], supply, True)
+    initial, edges = level_edges(time, data["lowp"], supply)
+    if not initial or [rising for _, rising in edges] != [False, True]:
+        raise ValueError("LOWP must start high, fall once and rise once")
+    fall, rise = (edge for edge, _ in edges)
+    if not release < fsel_step < fall < rise:
+        raise ValueError(f"release {release:g} s, FSEL step {fsel_step:g} s and LOWP edges "
+                         f"{fall:g} and {rise:g} s are out of order")
+    return release, fsel_step, fall, rise
+
+
+def output_levels(time, data, start, stop):
+    """Output common mode against VREF and differential output, in V, averaged from start to stop."""
+    def mean(name):
+        return window_mean(time, data[name], start, stop)
+
+    return 0.5 * (mean("outp") + mean("outn")) - mean("vref"), mean("outp") - mean("outn")
+
+
+def switch_change(time, data, edge, stop, read=SWITCH_READ_S, span=SETTLED_S):
+    """Change of the output common mode and differential output from read after an edge to stop.
+
+    Both are averaged over span, centred on edge + read and ending at stop.
+    """
+    reading_end = edge + read + span / 2
+    if reading_end > stop - span:
+        raise ValueError(f"the state after the edge at {edge:g} s ends at {stop:g} s, before its "
+                         f"reading at {read:g} s and a final span of {span:g} s")
+    common_early, difference_early = output_levels(time, data, reading_end - span, reading_end)
+    common_final, difference_final = output_levels(time, data, stop - span, stop)
+    return abs(common_early - common_final), abs(difference_early - difference_final)
+
+
+def _mode_lp_level(data, start, stop, wanted):
+    """Checks that the filter's LP pin sat at the wanted level through a window."""
+    level = window_mean(data.scale, data["lp"], start, stop) / window_mean(
+        data.scale, data["vdd"], start, stop)
+    if (level > 0.5) != wanted:
+        raise ValueError(f"the filter's LP is {'high' if level > 0.5 else 'low'} from {start:g} "
+                         f"to {stop:g} s, so the logic did not set the mode")
+
+
+def mode_figures(folder):
+    data = read_wrdata(folder / "mode.txt")
+    time = _checked_time(data.scale, SETTLED_S)
+    release, fsel_step, fall, rise = _mode_timeline(data)
+    stop = float(time[-1])
+
+    # the outputs must have started from VDD
+    pairs = {"out": ("outp", "outn"), "inner": ("mp", "mn")}
+    for name, (positive, negative) in pairs.items():
+        drop = held_below_supply(time, data[positive], data[negative], data["vdd"], release)
+        if drop > HELD_BELOW_VDD_MAX_V:
+            raise ValueError(
+                f"{data.path}: {positive} and {negative} sat {drop * 1e3:.0f} mV below VDD "
+                "before the release, so the run did not start from VDD"
+            )
+        _print(f"{name}_held_below_vdd_mv", drop * 1e3)
+
+    # the filter's LP at the end of each state
+    states = {"lp_fsel0": (fsel_step, True), "lp_fsel16": (fall, True),
+              "fp_fsel16": (rise, False), "lp_end": (stop, True)}
+    for name, (end, low_power) in states.items():
+        _mode_lp_level(data, end - SETTLED_S, end, low_power)
+
+    # low power at the 280 kHz code, read just before the cutoff step
+    common, difference = output_levels(time, data, fsel_step - SETTLED_S, fsel_step)
+    _print("lp_startup_mv", abs(common) * 1e3)
+    _print("lp_startup_diff_mv", difference * 1e3)
+    _print("lp_startup_read_after_release_us", (fsel_step - release) * 1e6)
+
+    # each LOWP edge at the 978 kHz code
+    for name, edge, end in (("fall", fall, rise), ("rise", rise, stop)):
+        common, difference = switch_change(time, data, edge, end)
+        _print("lp_switch_mv", max(common, difference) * 1e3)
+        _print(f"lp_switch_{name}_cm_mv", common * 1e3)
+        _print(f"lp_switch_{name}_diff_mv", difference * 1e3)
+
+    # supply current at the end of each state, calibration side in reset
+    for name, (end, _) in states.items():
+        _print(f"idd_{name}_ma", window_mean(time, data["idd"], end - SETTLED_S, end) * 1e3)
+
+    # the logic in reset holds the nominal code
+    supply = data["vdd"][-1]
+    code = sum(2**bit for bit in range(CODE_BITS) if data[f"k{bit}"][-1] > supply / 2)
+    if code != RESET_CODE:
+        raise ValueError(f"{data.path}: the code is {code} at the end, not {RESET_CODE}, so the "
+                         "logic left reset")
+    _print("code", code)
+
+
 BENCHES = {
     "filter": filter_figures,
     "loop": loop_figures,
@@ -327,6 +473,7 @@ BENCHES = {
     "capdnl": capdnl_figures,
     "im3": im3_figures,
     "startup": startup_figures,
+    "mode": mode_figures,
 }
 
 

@@ -17,7 +17,7 @@ cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cases)
 two_pole, loop_model, steps_with, write_wrdata = (
     cases.two_pole, cases.loop_model, cases.steps_with, cases.write_wrdata)
-LOOP, CM = cases.LOOP, cases.CM
+LOOP, CM, LP_LOOP, LP_CM = cases.LOOP, cases.CM, cases.LP_LOOP, cases.LP_CM
 
 
 def exact_margin(loop_gain, low, high):
@@ -54,6 +54,30 @@ def test_loop_margins_in_ota_order(capsys):
     # the cases differ enough that a swapped file or a factor of 2 shows
     margins = [margin for margin, _ in expected]
     assert min(np.diff(sorted(margins))) > 3
+
+
+def test_low_power_loop_margins_apart_from_full_power(capsys):
+    printed = figures(capsys, "loop", CASES / "loop")
+    expected = [exact_margin(loop_model(*LP_LOOP[ota]), 10e6, 2e9) for ota in post.OTAS]
+    assert printed["lp_pm_deg"] == pytest.approx([margin for margin, _ in expected], abs=0.3)
+    assert printed["lp_crossover_hz"] == pytest.approx([hz for _, hz in expected], rel=0.01)
+    for ota, (margin, crossover) in zip(post.OTAS, expected):
+        assert printed[f"{ota}_lp_pm_deg"] == pytest.approx([margin], abs=0.3)
+        assert printed[f"{ota}_lp_crossover_hz"] == pytest.approx([crossover], rel=0.01)
+    # the full-power figures keep their own names
+    assert len(printed["pm_deg"]) == 4
+    margins = [margin for margin, _ in expected]
+    assert min(np.diff(sorted(margins))) > 3
+    full = [exact_margin(loop_model(*LOOP[ota]), 10e6, 2e9)[0] for ota in post.OTAS]
+    assert min(abs(a - b) for a, b in zip(margins, full)) > 3
+
+
+def test_loop_needs_the_low_power_files(tmp_path):
+    shutil.copytree(CASES / "loop", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "lp_loop_b2i2.txt").unlink()
+    with pytest.raises(SystemExit) as ended:
+        post.main(["loop", str(tmp_path)])
+    assert "lp_loop_b2i2.txt: cannot read" in str(ended.value.code)
 
 
 def test_lossy_integrator_case_starts_at_180_degrees():
@@ -104,6 +128,18 @@ def test_cmloop_margins_in_ota_order(capsys):
     assert printed["pm_deg"] == pytest.approx([margin for margin, _ in expected], abs=0.3)
     assert printed["crossover_hz"] == pytest.approx([hz for _, hz in expected], rel=0.01)
     assert printed["b2i1_pm_deg"] == pytest.approx([expected[2][0]], abs=0.3)
+
+
+def test_cmloop_low_power_margins(capsys):
+    printed = figures(capsys, "cmloop", CASES / "cmloop")
+    expected = [
+        exact_margin(lambda freq, ota=ota: two_pole(freq, *LP_CM[ota]), 1e3, 2e9)
+        for ota in post.OTAS
+    ]
+    assert printed["lp_pm_deg"] == pytest.approx([margin for margin, _ in expected], abs=0.3)
+    assert printed["lp_crossover_hz"] == pytest.approx([hz for _, hz in expected], rel=0.01)
+    assert printed["b2i2_lp_pm_deg"] == pytest.approx([expected[3][0]], abs=0.3)
+    assert len(printed["pm_deg"]) == 4
 
 
 # error-amplifier loop
@@ -336,6 +372,123 @@ def test_final_levels_refuse_bad_input():
         post.final_levels(time, np.where(time > 0.95e-6, np.nan, 0.4), flat, flat)
 
 
+# low-power start-up and mode changes
+
+def _mode_columns():
+    data = read_wrdata(CASES / "mode" / "mode.txt")
+    return data.scale, {name: data[name] for name in data if name != "time"}
+
+
+def _mode_change(edge, stop):
+    """The case's change from 5 us after an edge to its state's end, at the windows' centres.
+
+    The source crosses half the supply half a step before the case's edge.
+    """
+    crossing = edge - cases.STARTUP_STEP_S / 2
+    early = np.array([crossing + 5e-6])
+    final = np.array([stop - 50e-9])
+    common = [cases.mode_levels(time)[0][0] for time in (early, final)]
+    difference = [cases.mode_levels(time)[1][0] for time in (early, final)]
+    return abs(common[0] - common[1]), abs(difference[0] - difference[1])
+
+
+def test_mode_figures(capsys):
+    printed = figures(capsys, "mode", CASES / "mode")
+    assert printed["out_held_below_vdd_mv"] == pytest.approx([2.0], abs=0.01)
+    assert printed["inner_held_below_vdd_mv"] == pytest.approx([10.0], abs=0.01)
+    assert printed["lp_startup_mv"] == pytest.approx([0.9], abs=0.001)
+    assert printed["lp_startup_diff_mv"] == pytest.approx([0.2], abs=0.001)
+    assert printed["lp_startup_read_after_release_us"] == pytest.approx([3.0], abs=0.01)
+
+    fall = _mode_change(cases.MODE_FALL_S, cases.MODE_RISE_S - cases.STARTUP_STEP_S / 2)
+    rise = _mode_change(cases.MODE_RISE_S, cases.MODE_STOP_S)
+    assert printed["lp_switch_fall_cm_mv"] == pytest.approx([fall[0] * 1e3], rel=0.01)
+    assert printed["lp_switch_fall_diff_mv"] == pytest.approx([fall[1] * 1e3], abs=1e-3)
+    assert printed["lp_switch_rise_cm_mv"] == pytest.approx([rise[0] * 1e3], abs=1e-3)
+    assert printed["lp_switch_rise_diff_mv"] == pytest.approx([rise[1] * 1e3], rel=0.01)
+    # the larger of the two at each edge: common mode at the fall, offset at the rise
+    assert printed["lp_switch_mv"] == pytest.approx([fall[0] * 1e3, rise[1] * 1e3], rel=0.01)
+    assert fall[0] > 0.1e-3 and rise[1] > 0.1e-3
+
+    assert printed["idd_lp_fsel0_ma"] == pytest.approx([1.39], rel=1e-6)
+    assert printed["idd_lp_fsel16_ma"] == pytest.approx([1.39], rel=1e-6)
+    assert printed["idd_fp_fsel16_ma"] == pytest.approx([5.26], rel=1e-6)
+    assert printed["idd_lp_end_ma"] == pytest.approx([1.39], rel=1e-6)
+    assert printed["code"] == [48.0]
+
+
+def test_level_edges_find_both_directions():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = 1.2 * np.clip(time / 0.5e-6, 0, 1)
+    level = np.where((time < 3e-6) | (time >= 6e-6), supply, 0.0)
+    initial, edges = post.level_edges(time, level, supply)
+    assert initial is True
+    assert [rising for _, rising in edges] == [False, True]
+    assert [edge for edge, _ in edges] == pytest.approx([2.995e-6, 5.995e-6], abs=1e-12)
+    # a level that follows the ramp is high from the start, with no edge
+    assert post.level_edges(time, supply, supply) == (True, [])
+    with pytest.raises(ValueError, match="never comes up"):
+        post.level_edges(time, level, np.zeros(time.size))
+
+
+def test_mode_refuses_a_filter_left_in_full_power(tmp_path):
+    time, columns = _mode_columns()
+    columns["lp"] = np.zeros(time.size)
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="did not set the mode"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_an_lp_that_ignores_lowp(tmp_path):
+    time, columns = _mode_columns()
+    columns["lp"] = columns["vdd"]
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="LP is high from"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_an_extra_lowp_edge(tmp_path):
+    time, columns = _mode_columns()
+    columns["lowp"] = np.where((time > 14e-6) & (time < 15e-6), 0.0, columns["lowp"])
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="fall once and rise once"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_a_state_too_short_for_its_reading(tmp_path):
+    time, columns = _mode_columns()
+    short = time <= 16.5e-6
+    write_wrdata(tmp_path / "mode.txt", "time", time[short],
+                 {name: values[short] for name, values in columns.items()})
+    with pytest.raises(ValueError, match="before its reading"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_a_code_out_of_reset(tmp_path):
+    time, columns = _mode_columns()
+    columns["k0"] = columns["vdd"]
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="not 48"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_a_run_that_never_reached_vdd(tmp_path):
+    time, columns = _mode_columns()
+    held = time < cases.MODE_RELEASE_S
+    columns["mp"] = np.where(held, np.minimum(columns["mp"], 0.64), columns["mp"])
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="did not start from VDD"):
+        post.mode_figures(tmp_path)
+
+
+def test_mode_refuses_steps_out_of_order(tmp_path):
+    time, columns = _mode_columns()
+    columns["fsel4"] = np.where(time >= 7e-6, columns["vdd"], 0.0)
+    write_wrdata(tmp_path / "mode.txt", "time", time, columns)
+    with pytest.raises(ValueError, match="out of order"):
+        post.mode_figures(tmp_path)
+
+
 # missing and garbled files
 
 @pytest.mark.parametrize("bench, name", [
@@ -345,6 +498,9 @@ def test_final_levels_refuse_bad_input():
     ("capdnl", "capdnl_replica.txt"),
     ("im3", "im3.txt"),
     ("startup", "startup.txt"),
+    ("loop", "lp_loop_b1i2.txt"),
+    ("cmloop", "lp_cmloop_b2i2.txt"),
+    ("mode", "mode.txt"),
 ])
 def test_missing_or_garbled_file_ends_the_run(tmp_path, capsys, bench, name):
     shutil.copytree(CASES / bench, tmp_path / "missing")
@@ -366,4 +522,4 @@ def test_missing_or_garbled_file_ends_the_run(tmp_path, capsys, bench, name):
 
 
 def test_every_bench_is_listed():
-    assert set(post.BENCHES) >= {"loop", "cmloop", "ealoop", "capdnl", "im3", "startup"}
+    assert set(post.BENCHES) >= {"loop", "cmloop", "ealoop", "capdnl", "im3", "startup", "mode"}

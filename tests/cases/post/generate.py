@@ -24,6 +24,20 @@ CM = {
     "b2i2": (30.0, 0.5e6, 40e6),
 }
 
+# the same loops in low-power mode, with lower crossovers
+LP_LOOP = {
+    "b1i1": (1e4, 3.5e3, 100e6, True),
+    "b1i2": (1e4, 4.5e3, 30e6, False),
+    "b2i1": (1e4, 3.0e3, 60e6, True),
+    "b2i2": (1e4, 4.0e3, 45e6, False),
+}
+LP_CM = {
+    "b1i1": (30.0, 0.25e6, 9e6),
+    "b1i2": (30.0, 0.20e6, 20e6),
+    "b2i1": (30.0, 0.30e6, 6e6),
+    "b2i2": (30.0, 0.15e6, 30e6),
+}
+
 # error-amplifier loop as (gain, pole1, pole2), and the amplifier's own gain
 EA_LOOP = (50.0, 80e3, 3e6)
 EA_GAIN = 31.6
@@ -61,6 +75,23 @@ STARTUP_LEVELS = {
     "mp": (0.020, 0.395),
     "mn": (0.020, 0.398),
 }
+
+
+# mode bench: release, step to code 16 and LOWP edges; each edge starts a common-mode and a
+# differential step that decays with its own time constant, as (step V, time constant s)
+MODE_STOP_S = 18e-6
+MODE_RELEASE_S = 1.5e-6
+MODE_FSEL_STEP_S = 4.5e-6
+MODE_FALL_S = 6e-6
+MODE_RISE_S = 12e-6
+MODE_CM_ERROR_V = -0.9e-3
+MODE_STARTUP_DIFF_V = 0.2e-3
+MODE_STEPS = {
+    "fall": {"cm": (-0.030, 1.5e-6), "diff": (0.004, 0.5e-6)},
+    "rise": {"cm": (0.010, 0.8e-6), "diff": (-0.008, 2.5e-6)},
+}
+MODE_IDD_A = {True: 1.39e-3, False: 5.26e-3}
+MODE_SETTLING_S = 200e-9
 
 
 def two_pole(freq, gain, pole1, pole2):
@@ -119,13 +150,14 @@ def log_sweep(start, stop, per_decade):
 
 def loop_cases(folder):
     freq = np.logspace(3, np.log10(2e9), 127)
-    for ota in OTAS:
-        voltage, current = middlebrook_pair(loop_model(*LOOP[ota])(freq))
-        write_wrdata(folder / "loop" / f"loop_{ota}.txt", "frequency", freq,
-                     {"tv": voltage, "ti": current})
-        loop_gain = two_pole(freq, *CM[ota])
-        write_wrdata(folder / "cmloop" / f"cmloop_{ota}.txt", "frequency", freq,
-                     {"h": loop_gain / (1 + loop_gain)})
+    for mode, loops, cm_loops in (("", LOOP, CM), ("lp_", LP_LOOP, LP_CM)):
+        for ota in OTAS:
+            voltage, current = middlebrook_pair(loop_model(*loops[ota])(freq))
+            write_wrdata(folder / "loop" / f"{mode}loop_{ota}.txt", "frequency", freq,
+                         {"tv": voltage, "ti": current})
+            loop_gain = two_pole(freq, *cm_loops[ota])
+            write_wrdata(folder / "cmloop" / f"{mode}cmloop_{ota}.txt", "frequency", freq,
+                         {"h": loop_gain / (1 + loop_gain)})
 
 
 def ealoop_case(folder):
@@ -182,9 +214,51 @@ def startup_case(folder):
     write_wrdata(folder / "startup" / "startup.txt", "time", time, columns)
 
 
+def mode_step(time, edge, step, constant):
+    return np.where(time > edge, step * np.exp(-np.clip(time - edge, 0.0, None) / constant), 0.0)
+
+
+def mode_levels(time):
+    """Output common-mode error and differential output of the mode case, in V."""
+    common = MODE_CM_ERROR_V
+    difference = MODE_STARTUP_DIFF_V
+    for name, edge in (("fall", MODE_FALL_S), ("rise", MODE_RISE_S)):
+        common = common + mode_step(time, edge, *MODE_STEPS[name]["cm"])
+        difference = difference + mode_step(time, edge, *MODE_STEPS[name]["diff"])
+    return common, difference
+
+
+def mode_case(folder):
+    # The sources switch on the first point at or after each edge and the circuit answers
+    # from the next, so the source crosses half the supply half a step before the edge.
+    time = np.round(np.arange(0.0, MODE_STOP_S + STARTUP_STEP_S / 2, STARTUP_STEP_S), 15)
+    supply = SUPPLY_V * np.clip(time / RAMP_S, 0.0, 1.0)
+    released = time > MODE_RELEASE_S
+    decay = np.exp(-np.clip(time - MODE_RELEASE_S, 0.0, None) / MODE_SETTLING_S)
+    low_power = (time <= MODE_FALL_S) | (time > MODE_RISE_S)
+    common, difference = mode_levels(time)
+    columns = {}
+    for name, sign in (("outp", 0.5), ("outn", -0.5)):
+        settled = 0.4 + common + sign * difference
+        held = np.clip(supply - 0.002, 0.0, None)
+        columns[name] = np.where(released, settled + (held - settled) * decay, held)
+    for name, outer in (("mp", "outp"), ("mn", "outn")):
+        columns[name] = np.where(released, columns[outer], np.clip(supply - 0.010, 0.0, None))
+    columns["vref"] = np.full(time.size, 0.4)
+    columns["vdd"] = supply
+    columns["idd"] = np.where(low_power, MODE_IDD_A[True], MODE_IDD_A[False]) * supply / SUPPLY_V
+    columns["hold"] = np.where(time >= MODE_RELEASE_S, supply, 0.0)
+    columns["lowp"] = np.where((time < MODE_FALL_S) | (time >= MODE_RISE_S), supply, 0.0)
+    columns["fsel4"] = np.where(time >= MODE_FSEL_STEP_S, supply, 0.0)
+    columns["lp"] = columns["lowp"]
+    for bit in range(7):
+        columns[f"k{bit}"] = ((48 >> bit) & 1) * supply
+    write_wrdata(folder / "mode" / "mode.txt", "time", time, columns)
+
+
 def write_all(folder):
     folder = Path(folder)
-    for bench in ("loop", "cmloop", "ealoop", "capdnl", "im3", "startup", "filter"):
+    for bench in ("loop", "cmloop", "ealoop", "capdnl", "im3", "startup", "filter", "mode"):
         (folder / bench).mkdir(parents=True, exist_ok=True)
     loop_cases(folder)
     ealoop_case(folder)
@@ -192,6 +266,7 @@ def write_all(folder):
     im3_case(folder)
     startup_case(folder)
     filter_case(folder)
+    mode_case(folder)
 
 
 if __name__ == "__main__":
