@@ -58,14 +58,14 @@ CC6 ccode6 0 20f
 * each first-stage output held at VSS, as in benches/startup.sp.
 VHOLD hold 0 dc 0 pwl(0 0 {thold} 0 {thold+200p} {vdd})
 VHOLDN holdn 0 dc 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold+200p} 0)
-XH1 xdut.xfil.xb1.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u ; pull-up against a full-power output stage
-XH2 xdut.xfil.xb1.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u ; as XH1
-XH3 xdut.xfil.mp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u       ; as XH1
-XH4 xdut.xfil.mn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u       ; as XH1
-XH5 xdut.xfil.xb2.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u ; as XH1
-XH6 xdut.xfil.xb2.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u ; as XH1
-XH7 outp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u               ; as XH1
-XH8 outn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u               ; as XH1
+XH1 xdut.xfil.xb1.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u     ; holds the output at VDD until thold
+XH2 xdut.xfil.xb1.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u     ; as XH1
+XH3 xdut.xfil.mp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u          ; as XH1
+XH4 xdut.xfil.mn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u          ; as XH1
+XH5 xdut.xfil.xb2.o1p hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u     ; as XH1
+XH6 xdut.xfil.xb2.o1n hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u     ; as XH1
+XH7 outp hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u                  ; as XH1
+XH8 outn hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.6p ad=7.6p ps=44u pd=44u                  ; as XH1
 
 * first-stage outputs held low
 XL1 xdut.xfil.xb1.xi1.xa.d1p holdn 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; turns the output stage off
