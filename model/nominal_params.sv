@@ -25,11 +25,10 @@ package purcal_params;
     return 0.0;
   endfunction
 
-  // filter capbank, trim and phase lead
+  // filter capbank and trim
   localparam real FILTER_FIXED = 10.34e-12;
   localparam real FILTER_FIXED_RESISTANCE = 1.0;
   localparam real TRIM = 1.465e-12;
-  localparam real LEAD_RESISTANCE = 58.0;
 
   function automatic real filter_bit(input int bit_index);
     return 90.2e-15 * (1 << bit_index);
@@ -52,9 +51,17 @@ package purcal_params;
     return rarray_fixed(position) * 12.0 / 77.0 * (1 << bit_index);
   endfunction
 
-  // OTA in its integrator
+  // integrator in full power: phase lead, OTA and summing node
+  localparam real LEAD_RESISTANCE = 58.0;
   localparam real OTA_DC_GAIN = 1.0e3;
   localparam real OTA_POLE1_HZ = 100.0e3;
   localparam real OTA_POLE2_HZ = 300.0e6;
   localparam real SUMMING_CAPACITANCE = 1.0e-12;
+
+  // integrator in low power: 185 Ohm lead, gm1 a third and gm2 0.4 of full power's
+  localparam real LEAD_RESISTANCE_LP = 185.0;
+  localparam real OTA_DC_GAIN_LP = 1.0e3;
+  localparam real OTA_POLE1_HZ_LP = 31.0e3;
+  localparam real OTA_POLE2_HZ_LP = 120.0e6;
+  localparam real SUMMING_CAPACITANCE_LP = 1.0e-12;
 endpackage

@@ -1,5 +1,6 @@
 // Real-number model of purcal: the replica charge that the search compares, and the filter's
-// cutoff from the integrator equations with the OTA's measured A(s). Every number comes from
+// cutoff from the integrator equations with the OTA's measured A(s) in full power or low power
+// (LP high, a quarter of the OTA current and the longer phase lead). Every number comes from
 // the package purcal_params, which the model bench writes from block simulations at one corner
 // (purcal/model_bench.py), so the same equations serve every corner and the RC spread sweep.
 // Names follow doc/design.rst.
@@ -153,24 +154,38 @@ package purcal_model;
     return total;
   endfunction
 
-  // Feedback admittance Yf: phase-lead resistor in series with the capbank and the trim. Each
-  // capbank branch is a capacitor with its switch's resistance, as read at 1 MHz. The trim is an
+  // Elements that LP switches: the phase lead (its bypass branch opens), the OTA's A(s) and the
+  // summing node's capacitance
+
+  function automatic real lead_resistance(input logic low_power);
+    return low_power ? LEAD_RESISTANCE_LP : LEAD_RESISTANCE;
+  endfunction
+
+  function automatic real summing_capacitance(input logic low_power);
+    return low_power ? SUMMING_CAPACITANCE_LP : SUMMING_CAPACITANCE;
+  endfunction
+
+  // 1/A(s) of the OTA in its integrator: A0 over two poles
+  function automatic complex_t inverse_gain(input real freq, input logic low_power);
+    real dc_gain, pole1, pole2;
+    dc_gain = low_power ? OTA_DC_GAIN_LP : OTA_DC_GAIN;
+    pole1 = low_power ? OTA_POLE1_HZ_LP : OTA_POLE1_HZ;
+    pole2 = low_power ? OTA_POLE2_HZ_LP : OTA_POLE2_HZ;
+    return multiply(complex(1.0 / dc_gain, freq / (pole1 * dc_gain)), complex(1.0, freq / pole2));
+  endfunction
+
+  // Feedback admittance Yf: the capbank and the trim in series with the phase lead. Each capbank
+  // branch is a capacitor with its switch's resistance, as read at 1 MHz. The trim is an
   // argument so that the sweep can take the half unit out of it (truncation against rounding).
   function automatic complex_t feedback_admittance(input int code, input real rc_scale, input real omega,
-                                                   input real trim);
+                                                   input real trim, input logic low_power);
     complex_t bank;
     bank = series_rc(FILTER_FIXED_RESISTANCE, FILTER_FIXED * rc_scale, omega);
     for (int bit_index = 0; bit_index < CODE_BITS; bit_index++)
       if (code[bit_index])
         bank = add(bank, series_rc(filter_bit_resistance(bit_index), filter_bit(bit_index) * rc_scale, omega));
     bank = add(bank, complex(0.0, omega * trim * rc_scale));
-    return inverse(add(inverse(bank), complex(LEAD_RESISTANCE, 0.0)));
-  endfunction
-
-  // 1/A(s) of the OTA in its integrator: A0 over two poles
-  function automatic complex_t inverse_gain(input real freq);
-    return multiply(complex(1.0 / OTA_DC_GAIN, freq / (OTA_POLE1_HZ * OTA_DC_GAIN)),
-                    complex(1.0, freq / OTA_POLE2_HZ));
+    return inverse(add(inverse(bank), complex(lead_resistance(low_power), 0.0)));
   endfunction
 
   // Tow-Thomas section. With a = 1/A, the summing-node equations of the lossy and the second
@@ -179,15 +194,16 @@ package purcal_model;
   //   G Vo1 + Vo2 (a (G + Yf + Ys) + Yf) = 0
   // so H = G^2 / (P S + G^2), P and S the two brackets.
   function automatic complex_t biquad_response(input int damping, input int fsel, input int code,
-                                               input real rc_scale, input real freq, input real trim);
+                                               input real rc_scale, input real freq, input real trim,
+                                               input logic low_power);
     real omega, g, gq;
     complex_t feedback, a, summing, p, s;
     omega = 2.0 * PI * freq;
     g = rarray_conductance(UNITY, fsel);
     gq = rarray_conductance(damping, fsel);
-    feedback = feedback_admittance(code, rc_scale, omega, trim);
-    a = inverse_gain(freq);
-    summing = complex(0.0, omega * SUMMING_CAPACITANCE);
+    feedback = feedback_admittance(code, rc_scale, omega, trim, low_power);
+    a = inverse_gain(freq, low_power);
+    summing = complex(0.0, omega * summing_capacitance(low_power));
 
     p = add(multiply(a, add(add(feedback, summing), complex(2.0 * g + gq, 0.0))),
             add(feedback, complex(gq, 0.0)));
@@ -197,34 +213,38 @@ package purcal_model;
 
   // High-Q section first, as in the filter
   function automatic real filter_gain(input int fsel, input int code, input real rc_scale, input real freq,
-                                      input real trim);
-    return magnitude(multiply(biquad_response(DAMPING_HIGH_Q, fsel, code, rc_scale, freq, trim),
-                              biquad_response(DAMPING_LOW_Q, fsel, code, rc_scale, freq, trim)));
+                                      input real trim, input logic low_power);
+    return magnitude(multiply(biquad_response(DAMPING_HIGH_Q, fsel, code, rc_scale, freq, trim, low_power),
+                              biquad_response(DAMPING_LOW_Q, fsel, code, rc_scale, freq, trim, low_power)));
   endfunction
 
   // Half-power frequency against the gain two decades below the programmed cutoff, by
   // bisection in log frequency between a quarter and four times the programmed cutoff (40
   // halvings leave 3e-12 of the cutoff)
   function automatic real trimmed_cutoff_hz(input int fsel, input int code, input real rc_scale,
-                                            input real trim);
+                                            input real trim, input logic low_power);
     real target, low, high, middle;
-    target = HALF_POWER * filter_gain(fsel, code, rc_scale, programmed_cutoff_hz(fsel) / 100.0, trim);
+    target = HALF_POWER * filter_gain(fsel, code, rc_scale, programmed_cutoff_hz(fsel) / 100.0, trim,
+                                      low_power);
     low = programmed_cutoff_hz(fsel) / 4.0;
     high = programmed_cutoff_hz(fsel) * 4.0;
     for (int step = 0; step < 40; step++) begin
       middle = $sqrt(low * high);
-      if (filter_gain(fsel, code, rc_scale, middle, trim) > target) low = middle;
+      if (filter_gain(fsel, code, rc_scale, middle, trim, low_power) > target) low = middle;
       else high = middle;
     end
     return $sqrt(low * high);
   endfunction
 
-  function automatic real cutoff_hz(input int fsel, input int code, input real rc_scale);
-    return trimmed_cutoff_hz(fsel, code, rc_scale, TRIM);
+  // low_power is the LP net of the integrators, which the logic raises for LOWP at FSEL 16 or below
+  function automatic real cutoff_hz(input int fsel, input int code, input real rc_scale,
+                                    input logic low_power = 1'b0);
+    return trimmed_cutoff_hz(fsel, code, rc_scale, TRIM, low_power);
   endfunction
 
-  function automatic real cutoff_error_pct(input int fsel, input int code, input real rc_scale);
-    return 100.0 * (cutoff_hz(fsel, code, rc_scale) / programmed_cutoff_hz(fsel) - 1.0);
+  function automatic real cutoff_error_pct(input int fsel, input int code, input real rc_scale,
+                                           input logic low_power = 1'b0);
+    return 100.0 * (cutoff_hz(fsel, code, rc_scale, low_power) / programmed_cutoff_hz(fsel) - 1.0);
   endfunction
 
 endpackage

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// Model sweep at one corner's parameters: the cutoff of every FSEL code at the code found, and
-// the RC product in steps of 0.1 LSB with a fresh search at each step. purcal/sweep.py reads the
+// Model sweep at one corner's parameters: the cutoff of every FSEL code at the code found, in
+// full power and, for FSEL 0 to 16, in low power, and the RC product in steps of 0.1 LSB with a
+// fresh search at each step. purcal/sweep.py reads the
 // printed lines. +held_code=N holds that code for the uncalibrated figure (default: the code
 // found here).
 
@@ -10,6 +11,7 @@ module purcal_sweep;
   import purcal_model::*;
 
   localparam int FSEL_2M2 = 44;
+  localparam int FSEL_LP_MAX = 16;
   localparam real SPREAD_LOW = 0.45;
   localparam real SPREAD_HIGH = 1.75;
   localparam real STEP_LSB = 0.1;
@@ -35,6 +37,9 @@ module purcal_sweep;
     for (int fsel = 0; fsel < 64; fsel++)
       $display("fsel %0d %.6e %.6e %.5f", fsel, programmed_cutoff_hz(fsel),
                cutoff_hz(fsel, found, rc_scale), cutoff_error_pct(fsel, found, rc_scale));
+    for (int fsel = 0; fsel <= FSEL_LP_MAX; fsel++)
+      $display("lp_fsel %0d %.6e %.6e %.5f", fsel, programmed_cutoff_hz(fsel),
+               cutoff_hz(fsel, found, rc_scale, 1'b1), cutoff_error_pct(fsel, found, rc_scale, 1'b1));
     $display("uncalibrated %0d %.5f", held_code, cutoff_error_pct(FSEL_2M2, held_code, 1.0));
 
     rc_scale = SPREAD_LOW;
@@ -43,7 +48,7 @@ module purcal_sweep;
       crossing = crossing_code(code, rc_scale);
       $display("spread %.6f %0d %0d %.4f %.4f %.4f %.5f %.5f", rc_scale, code, cal_sat, crossing,
                code + 0.5 - crossing, code - crossing, cutoff_error_pct(FSEL_2M2, code, rc_scale),
-               100.0 * (trimmed_cutoff_hz(FSEL_2M2, code, rc_scale, TRIM - half_unit)
+               100.0 * (trimmed_cutoff_hz(FSEL_2M2, code, rc_scale, TRIM - half_unit, 1'b0)
                         / programmed_cutoff_hz(FSEL_2M2) - 1.0));
       rc_scale *= 1.0 + STEP_LSB * replica_bit(0) / replica_capacitance(code, 1.0);
     end

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_BITS = 7
 FSEL_BITS = 6
 FSEL_2M2 = 44
+FSEL_LP = 16
 NOMINAL_CODE = 48
 REFERENCE = 0.4
 DELTA = 0.01
@@ -37,16 +38,44 @@ MODEL_SOURCES = (*LOOP_SOURCES, "model/purcal_calibration.sv")
 
 # decks
 
-def _integrator_lines():
-    """The phase-lead resistor, trim and summing-node wiring lines of design/integrator.sp."""
-    text = (ROOT / "design" / "integrator.sp").read_text()
-    found = {}
-    for name in ("XRSP", "XTP", "CPARSP"):
-        line = re.search(rf"(?m)^{name}\s+(.*?)\s*(;.*)?$", text)
-        if not line:
-            raise BenchError(f"design/integrator.sp has no line {name}")
-        found[name] = ["0" if word.upper() == "VSS" else word for word in line.group(1).split()]
-    return found
+INTEGRATOR = ROOT / "design" / "integrator.sp"
+NETWORK = "integrator_network"
+_INTEGRATOR_SUBCKT = re.compile(r"(?ims)^\.subckt\s+integrator\s+(.*?)$(.*?)^\.ends\b[^\n]*")
+
+
+def _trim():
+    """Device, pins and parameters of the trim capacitor XTP of design/integrator.sp."""
+    line = re.search(r"(?m)^XTP\s+(.*?)\s*(;.*)?$", INTEGRATOR.read_text())
+    if not line:
+        raise BenchError("design/integrator.sp has no line XTP")
+    return line.group(1).split()
+
+
+def _instance_of(line):
+    """The subcircuit or model that an X line instantiates, or None for any other line."""
+    words = line.split(";")[0].split()
+    if not words or words[0][0] not in "xX":
+        return None
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else None
+
+
+def integrator_network(text=None):
+    """The integrator of design/integrator.sp less its OTA, as subcircuit integrator_network on
+    the same pins: capbanks, trim, phase lead with its switch and inverter, and wiring."""
+    text = INTEGRATOR.read_text() if text is None else text
+    found = _INTEGRATOR_SUBCKT.search(filter_split._joined(text))
+    if not found:
+        raise BenchError("design/integrator.sp has no subcircuit integrator")
+    pins = found.group(1).split()
+    if "LP" not in pins:
+        raise BenchError("the integrator has no pin LP")
+    body = found.group(2).splitlines()
+    elements = [line for line in body if line.strip() and not line.lstrip().startswith("*")]
+    kept = [line for line in elements if _instance_of(line) != "ota"]
+    if len(elements) - len(kept) != 1:
+        raise BenchError(f"the integrator has {len(elements) - len(kept)} OTA instances, not one")
+    return "\n".join([f".subckt {NETWORK} {' '.join(pins)}", *kept, f".ends {NETWORK}"])
 
 
 def _header(title, header, netlist):
@@ -60,12 +89,7 @@ def _echo(names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
 
 
-def _select(prefix, count, value, level="{vdd}"):
-    return " ".join(level if (value >> bit) & 1 else "0" for bit in range(count))
-
-
 def resistors_deck(header, netlist):
-    lead = _integrator_lines()["XRSP"]
     lines, names = [], []
     for position, scale in enumerate(POSITIONS):
         for bit in [None, *range(FSEL_BITS)]:
@@ -75,7 +99,7 @@ def resistors_deck(header, netlist):
             lines.append(f"V{name} n{name} 0 {REFERENCE}")
             names.append(name)
     lets = [f"let {name} = i(v{name})/{DELTA}" for name in names]
-    return _header("model bench, resistors: rarray conductances, replica branch and phase lead", header, netlist) + f"""
+    return _header("model bench, resistors: rarray conductances and replica branch", header, netlist) + f"""
 VON on 0 {{vdd}}
 VA a 0 {REFERENCE + DELTA}
 
@@ -86,18 +110,13 @@ VA a 0 {REFERENCE + DELTA}
 XRBR 0 br br 0 0 0 0 0 0 on 0 rarray scale=1
 VBR br 0 {REFERENCE}
 
-* phase-lead resistor of the integrator
-XRLEAD a lead {' '.join(lead[2:])}
-VLEAD lead 0 {REFERENCE}
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 op
 {chr(10).join(lets)}
 let r_branch = -{REFERENCE}/i(vbr)
-let r_lead = {DELTA}/i(vlead)
-{_echo(names + ["r_branch", "r_lead"])}
+{_echo(names + ["r_branch"])}
 .endc
 .end
 """, names
@@ -170,8 +189,7 @@ optran 0 0 0 20n 2u 0
 
 
 def capbank_deck(header, netlist):
-    parts = _integrator_lines()
-    trim = parts["XTP"]
+    trim = _trim()
     steps, names = [], []
     for code in TRIAL_CODES:
         steps.append(f"""{_code_alters('k', code)}
@@ -203,20 +221,89 @@ set num_threads=1
 """, names + []
 
 
+# The mode's LP level, and the FSEL code whose rarrays load the OTA in the A(s) deck
+MODES = {"full": (0, FSEL_2M2), "low": (1, FSEL_LP)}
+OTA_FILES = {"full": "ota_ac.txt", "low": "ota_ac_lp.txt"}
+
+
+def _fsel_sources():
+    return "\n".join(f"VF{bit} f{bit} 0 0" for bit in range(FSEL_BITS))
+
+
+def _mode_alters(mode):
+    level, fsel = MODES[mode]
+    alters = [f"alter vlp dc = {'$&supply' if level else '0'}"]
+    alters += [f"alter vf{bit} dc = " + ("$&supply" if (fsel >> bit) & 1 else "0") for bit in range(FSEL_BITS)]
+    return "\n".join(alters)
+
+
+def lead_deck(header, netlist):
+    steps, names = [], []
+    for mode in MODES:
+        steps.append(f"""* {mode} power
+{_mode_alters(mode)}
+op
+let lead_{mode} = {DELTA}/i(vsp)
+{_echo([f"lead_{mode}"])}
+ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
+let summing_{mode} = -imag(i(vsp))/(2*pi*{PROBE_HZ:g})
+{_echo([f"summing_{mode}"])}""")
+        names += [f"lead_{mode}", f"summing_{mode}"]
+    return _header("model bench, phase lead: the integrator less its OTA, in each mode", header, netlist) + f"""{integrator_network()}
+.csparam supply={{vdd}}
+
+VDD vdd 0 {{vdd}}
+VREF vref 0 {REFERENCE}
+VLP lp 0 0
+{_fsel_sources()}
+
+* every capbank unit on, so that no plate floats
+{_code_sources('k', 127)}
+
+* Output held, TP driven {DELTA * 1e3:g} mV above the summing node, summing node driven at AC
+XINT sp sn outp outn vref vref k0 k1 k2 k3 k4 k5 k6 lp vdd 0 {NETWORK}
+VOP outp 0 {REFERENCE}
+VON outn 0 {REFERENCE}
+VTP xint.tp 0 {REFERENCE + DELTA}
+VTN xint.tn 0 {REFERENCE}
+VSP sp 0 dc {REFERENCE} ac 1
+VSN sn 0 {REFERENCE}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+""", names
+
+
 def ota_deck(header, netlist):
-    parts = _integrator_lines()
-    lead, trim = parts["XRSP"], parts["XTP"]
-    fsel = _select("f", FSEL_BITS, FSEL_2M2, "on")
-    return _header("model bench, OTA: differential gain with its integrator's load, input admittance", header, netlist) + f""".csparam supply={{vdd}}
+    steps = []
+    for mode in MODES:
+        steps.append(f"""* {mode} power
+{_mode_alters(mode)}
+op
+let cm_{mode} = (v(outp) + v(outn))/2 - {REFERENCE}
+{_echo([f"cm_{mode}"])}
+ac dec 20 100 1G
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let input = i(vid)/(v(inp) - v(inn))
+wrdata {OTA_FILES[mode]} gain input""")
+    return _header("model bench, OTA: differential gain with its integrator's load, input admittance, each mode",
+                   header, netlist) + f"""{integrator_network()}
+.csparam supply={{vdd}}
 
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
 VREF vref 0 {REFERENCE}
+VLP lp 0 0
+{_fsel_sources()}
 IBIAS vdd ibias dc 10u
 XBIAS ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias
 
 * DC loop closed through the inductors, open at AC
-XDUT inp inn outp outn vref ib1 0 vdd 0 ota
+XDUT inp inn outp outn vref ib1 lp vdd 0 ota
 LFP outn inp 1e3
 LFN outp inn 1e3
 CIP inp sigp 1
@@ -224,29 +311,21 @@ CIN inn sign 1
 VID sigp sign dc 0 ac 1
 RSN sign vref 1
 
-* integrator load on each side: phase lead, capbank at code {NOMINAL_CODE} and trim to the
-* virtual ground, and two rarrays at the 2.2 MHz code
+* integrator load: its own capacitors, phase lead and wiring at capacitor code {NOMINAL_CODE}, from the
+* virtual ground, and two rarrays a side at the mode's cutoff code
 {_code_sources('k', NOMINAL_CODE)}
-XLP outp tp {' '.join(lead[2:])}
-XLN outn tn {' '.join(lead[2:])}
-XCBP tp vref k0 k1 k2 k3 k4 k5 k6 0 capbank
-XCBN tn vref k0 k1 k2 k3 k4 k5 k6 0 capbank
-XTP tp vref {' '.join(trim[2:])}
-XTN tn vref {' '.join(trim[2:])}
-XRP1 outp outp vref {fsel} on 0 rarray scale=1
-XRP2 outp outp vref {fsel} on 0 rarray scale=1
-XRN1 outn outn vref {fsel} on 0 rarray scale=1
-XRN2 outn outn vref {fsel} on 0 rarray scale=1
+XLOAD vref vref outp outn vref ib1 k0 k1 k2 k3 k4 k5 k6 lp vdd 0 {NETWORK}
+XRP1 outp outp vref f0 f1 f2 f3 f4 f5 on 0 rarray scale=1
+XRP2 outp outp vref f0 f1 f2 f3 f4 f5 on 0 rarray scale=1
+XRN1 outn outn vref f0 f1 f2 f3 f4 f5 on 0 rarray scale=1
+XRN2 outn outn vref f0 f1 f2 f3 f4 f5 on 0 rarray scale=1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 100 1G
-let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
-let input = i(vid)/(v(inp) - v(inn))
-wrdata ota_ac.txt gain input
+{chr(10).join(steps)}
 .endc
 .end
 """
@@ -359,8 +438,8 @@ def fit_inverse_gain(freq, gain, band=OTA_FIT_HZ):
     return 1.0 / d0, slow, fast
 
 
-def ota_parameters(folder):
-    data = read_wrdata(Path(folder) / "ota_ac.txt")
+def ota_parameters(folder, mode):
+    data = read_wrdata(Path(folder) / OTA_FILES[mode])
     freq, gain, admittance = data.scale, data["gain"], data["input"]
     dc_gain, pole1, pole2 = fit_inverse_gain(freq, gain)
     # The source's current flows out of its positive side into the inputs, and the differential
@@ -368,8 +447,32 @@ def ota_parameters(folder):
     at = np.argmin(np.abs(freq - PROBE_HZ))
     input_capacitance = -2.0 * admittance[at].imag / (2 * np.pi * freq[at])
     if input_capacitance <= 0:
-        raise BenchError(f"the OTA's input capacitance reads {input_capacitance:g} F")
+        raise BenchError(f"the OTA's input capacitance reads {input_capacitance:g} F in {mode} power")
     return {"dc_gain": dc_gain, "pole1": pole1, "pole2": pole2, "input_capacitance": input_capacitance}
+
+
+# An OTA output common mode this far from VREF means the deck's operating point is not the OTA's
+COMMON_MODE_LIMIT = 0.05
+
+
+def check_common_mode(values):
+    for mode in MODES:
+        offset = values[f"cm_{mode}"]
+        if abs(offset) > COMMON_MODE_LIMIT:
+            raise BenchError(f"the OTA's output common mode sits {1e3 * offset:.1f} mV from VREF in {mode} power")
+
+
+def lead_parameters(values):
+    """Phase-lead resistance and the summing node's own capacitance (lead network and wiring) of each mode."""
+    lead = {}
+    for mode in MODES:
+        resistance, summing = values[f"lead_{mode}"], values[f"summing_{mode}"]
+        if not 0 < resistance < 1e4:
+            raise BenchError(f"the phase lead reads {resistance:g} Ohm in {mode} power")
+        if summing <= 0:
+            raise BenchError(f"the summing node's capacitance reads {summing:g} F in {mode} power")
+        lead[mode] = {"resistance": resistance, "summing": summing}
+    return lead
 
 
 # the model's parameter package
@@ -389,7 +492,7 @@ def _case_function(name, argument, values):
 """
 
 
-def parameter_package(corner, resistors, replica, capbank, ota, offset, wiring):
+def parameter_package(corner, resistors, replica, capbank, lead, ota, offset):
     positions = [bit_values(resistors, f"g{position}", FSEL_BITS) for position in range(len(POSITIONS))]
     fixed_cases = "\n".join(f"      {index}: return {_real(fixed)};" for index, (fixed, _) in enumerate(positions))
     bit_cases = "\n".join(
@@ -413,11 +516,10 @@ package purcal_params;
   localparam real REPLICA_LEAK_FIXED = {_real(replica["leak_fixed"])};
 {_case_function("replica_bit", "bit_index", replica["bits"])}
 {_case_function("replica_leak_bit", "bit_index", replica["leak_bits"])}
-  // filter capbank, trim and phase lead
+  // filter capbank and trim
   localparam real FILTER_FIXED = {_real(capbank["fixed"][1])};
   localparam real FILTER_FIXED_RESISTANCE = {_real(capbank["fixed"][0])};
   localparam real TRIM = {_real(capbank["trim"])};
-  localparam real LEAD_RESISTANCE = {_real(resistors["r_lead"])};
 {_case_function("filter_bit", "bit_index", [c for _, c in capbank["bits"]])}
 {_case_function("filter_bit_resistance", "bit_index", [r for r, _ in capbank["bits"]])}
   // rarray positions: 0 unity, 1 damping Q 1.307, 2 damping Q 0.541
@@ -435,22 +537,31 @@ package purcal_params;
     endcase
   endfunction
 
-  // OTA in its integrator
-  localparam real OTA_DC_GAIN = {_real(ota["dc_gain"])};
-  localparam real OTA_POLE1_HZ = {_real(ota["pole1"])};
-  localparam real OTA_POLE2_HZ = {_real(ota["pole2"])};
-  localparam real SUMMING_CAPACITANCE = {_real(ota["input_capacitance"] + wiring)};
-endpackage
+{_mode_parameters(lead, ota)}endpackage
 """
 
 
-def wiring_capacitance():
-    return filter_split.spice_number(_integrator_lines()["CPARSP"][2])
+MODE_SUFFIX = {"full": "", "low": "_LP"}
+
+
+def _mode_parameters(lead, ota):
+    """The phase lead, the OTA's A(s) and the summing node in full power, then in low power (LP high)."""
+    lines = []
+    for mode, suffix in MODE_SUFFIX.items():
+        lines += [f"  // integrator in {mode} power: phase lead, OTA and summing node",
+                  f"  localparam real LEAD_RESISTANCE{suffix} = {_real(lead[mode]['resistance'])};",
+                  f"  localparam real OTA_DC_GAIN{suffix} = {_real(ota[mode]['dc_gain'])};",
+                  f"  localparam real OTA_POLE1_HZ{suffix} = {_real(ota[mode]['pole1'])};",
+                  f"  localparam real OTA_POLE2_HZ{suffix} = {_real(ota[mode]['pole2'])};",
+                  f"  localparam real SUMMING_CAPACITANCE{suffix} = "
+                  f"{_real(ota[mode]['input_capacitance'] + lead[mode]['summing'])};",
+                  ""]
+    return "\n".join(lines)
 
 
 # the model in Icarus
 
-MODEL_FIGURES = ("code", "predicted_code", "fc_2m2_hz", "fc_280k_hz", "fc_err_2m2_pct")
+MODEL_FIGURES = ("code", "predicted_code", "fc_2m2_hz", "fc_280k_hz", "fc_err_2m2_pct", "fc_lp_hz", "fc_err_lp_pct")
 
 
 def run_model(folder, package, sources=MODEL_SOURCES, top="purcal_calibration", root=Path(".")):
@@ -472,29 +583,72 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def lp_filter_deck(header, netlist, folder, code):
+    """The filter at FSEL 16 and at the calibrated code with LP held high, as the filter deck sets
+    up its first operating point."""
+    title = f"model bench, filter in low-power mode: FSEL {FSEL_LP} at the calibrated code"
+    circuit = filter_split._filter_circuit(header, netlist, folder, code, title, "VIND vind 0 dc 0 ac 1",
+                                           fsel=FSEL_LP)
+    return circuit + f"""
+* comparator output held low, as in the filter deck
+VCMP cmp 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option vntol=1e-3
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
+alter v.xheld.vlp dc = $&supply
+
+* The high-Q section's envelope at FSEL {FSEL_LP} decays with a time constant of about 0.4 us,
+* and the transient fallback runs 3 us, as the filter deck's does at FSEL 0.
+optran 1 1 0 20n 3u 0
+ac dec 50 1k 30Meg
+let h = v(outp) - v(outn)
+wrdata {LP_RESPONSE} h
+.endc
+.end
+"""
+
+
+LP_RESPONSE = "ac_lp_fsel16.txt"
+
+
 def transistor_cutoff(folder, header, netlist):
-    """The transistors' own calibration and the filter's cutoff at the 2.2 MHz code."""
+    """The transistors' own calibration, the filter's cutoff at the 2.2 MHz code, and at FSEL 16
+    in low-power mode."""
     calibration = filter_split.calibrate(folder, header, netlist)
-    simulate(filter_split.filter_deck(header, netlist, folder, calibration["code"]), folder, "filter")
+    code = calibration["code"]
+    simulate(filter_split.filter_deck(header, netlist, folder, code), folder, "filter")
     filter_split.check_dc_gain(folder)
-    data = read_wrdata(Path(folder) / "ac_fsel44.txt")
-    return calibration["code"], measure.cutoff_hz(data.scale, data["h"])
+    simulate(lp_filter_deck(header, netlist, folder, code), folder, "filter_lp")
+    filter_split.check_dc_gain(folder, (LP_RESPONSE,))
+    cutoffs = {}
+    for mode, name in (("full", "ac_fsel44.txt"), ("low", LP_RESPONSE)):
+        data = read_wrdata(Path(folder) / name)
+        cutoffs[mode] = measure.cutoff_hz(data.scale, data["h"])
+    return code, cutoffs
 
 
 def run(folder, header, netlist, corner):
     folder = Path(folder)
     deck, names = resistors_deck(header, netlist)
-    resistors = printed(simulate(deck, folder, "resistors"), names + ["r_branch", "r_lead"], folder / "resistors.log")
+    resistors = printed(simulate(deck, folder, "resistors"), names + ["r_branch"], folder / "resistors.log")
     deck, names = replica_deck(header, netlist, folder)
     replica = replica_parameters(printed(simulate(deck, folder, "replica"), names, folder / "replica.log"))
     deck, names = capbank_deck(header, netlist)
     capbank = capbank_parameters(printed(simulate(deck, folder, "capbank"), names, folder / "capbank.log"))
-    simulate(ota_deck(header, netlist), folder, "ota")
-    ota = ota_parameters(folder)
+    deck, names = lead_deck(header, netlist)
+    lead = lead_parameters(printed(simulate(deck, folder, "lead"), names, folder / "lead.log"))
+    log = simulate(ota_deck(header, netlist), folder, "ota")
+    check_common_mode(printed(log, [f"cm_{mode}" for mode in MODES], folder / "ota.log"))
+    ota = {mode: ota_parameters(folder, mode) for mode in MODES}
     offset = printed(simulate(comparator_deck(header, netlist), folder, "comparator"), ["offset"],
                      folder / "comparator.log")["offset"]
 
-    package = parameter_package(corner, resistors, replica, capbank, ota, offset, wiring_capacitance())
+    package = parameter_package(corner, resistors, replica, capbank, lead, ota, offset)
     model = printed(run_model(folder, package), MODEL_FIGURES, folder / "purcal_calibration.log")
 
     code, transistor_hz = transistor_cutoff(folder, header, netlist)
@@ -502,13 +656,20 @@ def run(folder, header, netlist, corner):
     _print("code", model["code"])
     _print("transistor_code", code)
     _print("fc_hz", model["fc_2m2_hz"])
-    _print("transistor_fc_hz", transistor_hz)
+    _print("transistor_fc_hz", transistor_hz["full"])
     _print("fc_err_pct", model["fc_err_2m2_pct"])
-    _print("fc_diff_pct", 100.0 * (model["fc_2m2_hz"] / transistor_hz - 1.0))
+    _print("fc_diff_pct", 100.0 * (model["fc_2m2_hz"] / transistor_hz["full"] - 1.0))
     _print("fc_280k_hz", model["fc_280k_hz"])
-    _print("ota_dc_gain_db", 20 * np.log10(ota["dc_gain"]))
-    _print("ota_pole1_hz", ota["pole1"])
-    _print("ota_pole2_hz", ota["pole2"])
+    _print("lp_fc_hz", model["fc_lp_hz"])
+    _print("transistor_lp_fc_hz", transistor_hz["low"])
+    _print("lp_fc_err_pct", model["fc_err_lp_pct"])
+    _print("lp_fc_diff_pct", 100.0 * (model["fc_lp_hz"] / transistor_hz["low"] - 1.0))
+    for mode, prefix in (("full", ""), ("low", "lp_")):
+        _print(f"{prefix}lead_ohm", lead[mode]["resistance"])
+        _print(f"{prefix}summing_pf", 1e12 * (ota[mode]["input_capacitance"] + lead[mode]["summing"]))
+        _print(f"{prefix}ota_dc_gain_db", 20 * np.log10(ota[mode]["dc_gain"]))
+        _print(f"{prefix}ota_pole1_hz", ota[mode]["pole1"])
+        _print(f"{prefix}ota_pole2_hz", ota[mode]["pole2"])
     _print("charge_ratio_err_pct", 100.0 * (replica["charge_current"] * resistors["r_branch"] / replica["branch"] - 1.0))
     _print("comparator_offset_mv", 1000.0 * offset)
 

@@ -1,5 +1,6 @@
-"""Model sweep: the real-number model over all 64 FSEL codes and the RC spread, at each corner's
-parameters from the model bench, then the datasheet's table and plot.
+"""Model sweep: the real-number model over all 64 FSEL codes in full power, FSEL 0 to 16 in low
+power, and the RC spread, at each corner's parameters from the model bench, then the datasheet's
+table and plot.
 
     python3 -m purcal.sweep run SWEEP_DIR          SWEEP_DIR/params/<corner>.sv to SWEEP_DIR/out
     python3 -m purcal.sweep draw SWEEP_DIR DOC_DIR     DOC_DIR/model_sweep.rst and curve_sweep.png
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 SOURCES = (*LOOP_SOURCES, "model/purcal_sweep.sv")
 FSEL_CODES = 64
+LP_FSEL_CODES = 17
 CODE_MAX = 127
 TABLE = "model_sweep.rst"
 PLOT = "curve_sweep.png"
@@ -43,8 +45,8 @@ def run_corner(params, out, held_code=None):
 
 
 def read_sweep(text, where="sweep"):
-    """The sweep's lines as a dict: code, fsel rows, uncalibrated, spread rows."""
-    result = {"code": None, "fsel": [], "uncalibrated": None, "spread": []}
+    """The sweep's lines as a dict: code, fsel and lp_fsel rows, uncalibrated, spread rows."""
+    result = {"code": None, "fsel": [], "lp_fsel": [], "uncalibrated": None, "spread": []}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -52,14 +54,14 @@ def read_sweep(text, where="sweep"):
         try:
             if fields[0] == "calibrated_code" and len(fields) == 2:
                 result["code"] = int(fields[1])
-            elif fields[0] == "fsel" and len(fields) == 5:
-                result["fsel"].append((int(fields[1]), *map(float, fields[2:])))
+            elif fields[0] in ("fsel", "lp_fsel") and len(fields) == 5:
+                result[fields[0]].append((int(fields[1]), *map(float, fields[2:])))
             elif fields[0] == "uncalibrated" and len(fields) == 3:
                 result["uncalibrated"] = (int(fields[1]), float(fields[2]))
             elif fields[0] == "spread" and len(fields) == 9:
                 scale, code, saturated = float(fields[1]), int(fields[2]), int(fields[3])
                 result["spread"].append((scale, code, saturated, *map(float, fields[4:])))
-            elif fields[0] in ("calibrated_code", "fsel", "uncalibrated", "spread"):
+            elif fields[0] in ("calibrated_code", "fsel", "lp_fsel", "uncalibrated", "spread"):
                 raise ValueError("wrong number of fields")
         except ValueError as error:
             raise BenchError(f"{where}, line {number}: {line.strip()!r} ({error})") from None
@@ -67,6 +69,8 @@ def read_sweep(text, where="sweep"):
         raise BenchError(f"{where}: no calibrated_code or uncalibrated line")
     if [row[0] for row in result["fsel"]] != list(range(FSEL_CODES)):
         raise BenchError(f"{where}: the fsel lines are not codes 0 to {FSEL_CODES - 1}")
+    if [row[0] for row in result["lp_fsel"]] != list(range(LP_FSEL_CODES)):
+        raise BenchError(f"{where}: the lp_fsel lines are not codes 0 to {LP_FSEL_CODES - 1}")
     if not inside(result["spread"]):
         raise BenchError(f"{where}: no spread step lands inside the code range")
     return result
@@ -81,9 +85,11 @@ def summary(sweep):
     """Figures of one corner's sweep for the datasheet's table."""
     steps = inside(sweep["spread"])
     errors = [row[3] for row in sweep["fsel"]]
+    lp_errors = [row[3] for row in sweep["lp_fsel"]]
     return {
         "code": sweep["code"],
         "fsel_error": (min(errors), max(errors)),
+        "lp_fsel_error": (min(lp_errors), max(lp_errors)),
         "held_code": sweep["uncalibrated"][0],
         "uncalibrated": sweep["uncalibrated"][1],
         "range": (steps[0][0], steps[-1][0]),
@@ -125,7 +131,7 @@ def bench_figures(text, corner, where):
             figures[name] = float(value)
         except ValueError:
             raise BenchError(f"{where}: {pair.strip()!r} is not name=number") from None
-    for name in ("code", "transistor_code", "fc_diff_pct", "fc_err_pct"):
+    for name in ("code", "transistor_code", "fc_diff_pct", "fc_err_pct", "lp_fc_diff_pct"):
         if name not in figures:
             raise BenchError(f"{where}: no {name}")
     return figures
@@ -136,7 +142,9 @@ def table(summaries, out_dir):
         ("code, transistors (model bench)", lambda s: f"{s['bench']['transistor_code']:.0f}"),
         ("code, model (model bench)", lambda s: f"{s['bench']['code']:.0f}"),
         ("model against transistors, 2.2 MHz, %", lambda s: f"{s['bench']['fc_diff_pct']:+.2f}"),
+        ("model against transistors, FSEL 16 low power, %", lambda s: f"{s['bench']['lp_fc_diff_pct']:+.2f}"),
         ("cutoff error over the 64 FSEL codes, %", lambda s: _range(s["fsel_error"])),
+        ("same, FSEL 0 to 16 in low power, %", lambda s: _range(s["lp_fsel_error"])),
         ("uncalibrated 2.2 MHz error at the tt code, %", lambda s: f"{s['uncalibrated']:+.2f}"),
         ("RC spread within codes 1 to 126", lambda s: f"{s['range'][0]:.3f} to {s['range'][1]:.3f}"),
         ("calibrated 2.2 MHz error over it, %", lambda s: _range(s["calibrated"])),
@@ -183,10 +191,13 @@ def draw(sweep_dir, doc_dir, corners=CORNERS):
     figure, (codes, spread) = plt.subplots(1, 2, figsize=(9.0, 3.4), dpi=100)
     for corner in corners:
         rows = sweeps[corner]["fsel"]
-        codes.plot([row[0] for row in rows], [row[3] for row in rows], label=corner, linewidth=1)
+        line, = codes.plot([row[0] for row in rows], [row[3] for row in rows], label=corner, linewidth=1)
+        rows = sweeps[corner]["lp_fsel"]
+        codes.plot([row[0] for row in rows], [row[3] for row in rows], color=line.get_color(),
+                   linestyle="--", linewidth=1)
     codes.set_xlabel("FSEL")
     codes.set_ylabel("calibrated cutoff error (%)")
-    codes.set_title("64 FSEL codes, each corner's RC", fontsize=9)
+    codes.set_title("64 FSEL codes, each corner's RC (dashed: low power)", fontsize=9)
     codes.legend(fontsize=7)
     codes.grid(alpha=0.3)
     steps = inside(sweeps["tt"]["spread"])
