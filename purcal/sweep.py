@@ -9,6 +9,7 @@ SWEEP_DIR also holds sim_<corner>.log, the model bench's own output at each corn
 """
 
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -137,6 +138,18 @@ def bench_figures(text, corner, where):
     return figures
 
 
+def commit():
+    """The checked-out commit, marked when the tree has changes, for the table's first line."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"{head} with local changes" if changed else head
+
+
 def table(summaries, out_dir):
     rows = [
         ("code, transistors (model bench)", lambda s: f"{s['bench']['transistor_code']:.0f}"),
@@ -158,7 +171,8 @@ def table(summaries, out_dir):
     width = max(max(len(corner) for corner in corners), *(len(cell) for row in cells for cell in row))
     rule = "=" * head_width + "  " + "  ".join("=" * width for _ in corners)
     lines = [
-        f".. Written by purcal/sweep.py (make sweep) from the sweep's output in {out_dir}; not edited by hand.",
+        f".. Written by purcal/sweep.py (make sweep) at {commit()} from the model bench at each corner",
+        f".. (signoff sim, extracted capbank) and the sweep's output in {out_dir}; not edited by hand.",
         "",
         rule,
         "Figure".ljust(head_width) + "  " + "  ".join(corner.ljust(width) for corner in corners),
