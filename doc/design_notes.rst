@@ -426,3 +426,16 @@ Second gain stage left the latch's offset larger at its input
   input. Whether the corner or the second stage raises it is not yet known,
   since the cell in place was split at tt only. The cell was left as it was
   (runs/residual/latch/stage2.patch).
+
+Model bench's OTA deck found no operating point with the low-power OTA
+  Once the OTA had its LP pin (5dc7815), the model bench failed at tt in its
+  OTA deck. Newton, gmin and source stepping failed on the OTA with its DC loop
+  closed through the 1 kH inductors, and ngspice's transient fallback stopped on
+  a time step too small. The deck now loads the OTA with the integrator's own
+  network (capbanks, trim, phase lead with its switch, wiring) at the mode's
+  cutoff code and runs with rshunt=1e12, as the filter decks do. Gmin and source
+  stepping still fail, but the transient fallback converges in both modes, and
+  the deck fails the bench unless the output common mode sits within 50 mV of
+  VREF (+5.3 mV in full power, -0.3 mV in low power, model bench, tt). Which of
+  the changes let the fallback converge was not isolated. The four fallbacks
+  take about 15 s of the bench's 143 s.
