@@ -584,8 +584,7 @@ def _print(name, value):
 
 
 def lp_filter_deck(header, netlist, folder, code):
-    """The filter at FSEL 16 and at the calibrated code with LP held high, as the filter deck sets
-    up its first operating point."""
+    """The filter at FSEL 16 and at the calibrated code with LP held high."""
     title = f"model bench, filter in low-power mode: FSEL {FSEL_LP} at the calibrated code"
     circuit = filter_split._filter_circuit(header, netlist, folder, code, title, "VIND vind 0 dc 0 ac 1",
                                            fsel=FSEL_LP)
@@ -602,9 +601,11 @@ alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
 alter v.xheld.vlp dc = $&supply
 
-* The high-Q section's envelope at FSEL {FSEL_LP} decays with a time constant of about 0.4 us,
-* and the transient fallback runs 3 us, as the filter deck's does at FSEL 0.
-optran 1 1 0 20n 3u 0
+* operating point by the transient from rest
+* At ss_cold gmin stepping stalled here, and ngspice's transient fallback from the stalled point
+* stopped on a time step too small, as in the filter deck after a code change. The high-Q
+* section's envelope at FSEL {FSEL_LP} decays with a time constant of about 0.4 us, so 3 us is ample.
+optran 0 0 0 20n 3u 0
 ac dec 50 1k 30Meg
 let h = v(outp) - v(outn)
 wrdata {LP_RESPONSE} h
