@@ -439,3 +439,11 @@ Model bench's OTA deck found no operating point with the low-power OTA
   VREF (+5.3 mV in full power, -0.3 mV in low power, model bench, tt). Which of
   the changes let the fallback converge was not isolated. The four fallbacks
   take about 15 s of the bench's 143 s.
+
+Low-power filter deck of the model bench stalled at ss_cold
+  The model bench's .ac of the filter at FSEL 16 with LP high took its operating
+  point by gmin stepping, as the filter deck's first one does. At ss_cold gmin
+  stepping failed, and ngspice's transient fallback from the stalled point
+  stopped on a time step too small (make sweep at 0a6c85c). The deck now takes
+  that operating point by the transient from rest alone, 3 us, and converged at
+  all five corners (make sweep at 0696143), in about 10 s at tt.
