@@ -447,3 +447,24 @@ A cutoff driver of its own for bit 4 moved the full-power loop margins
   source, which the control script raises to the supply with the common driver
   at 0 V. The full-power figures then print exactly as before at tt (loop at
   codes 0 and 127, cmloop, schematic OTAs with the extracted capbank).
+
+Model bench's OTA deck found no operating point with the low-power OTA
+  Once the OTA had its LP pin (5dc7815), the model bench failed at tt in its
+  OTA deck. Newton, gmin and source stepping failed on the OTA with its DC loop
+  closed through the 1 kH inductors, and ngspice's transient fallback stopped on
+  a time step too small. The deck now loads the OTA with the integrator's own
+  network (capbanks, trim, phase lead with its switch, wiring) at the mode's
+  cutoff code and runs with rshunt=1e12, as the filter decks do. Gmin and source
+  stepping still fail, but the transient fallback converges in both modes, and
+  the deck fails the bench unless the output common mode sits within 50 mV of
+  VREF (+5.3 mV in full power, -0.3 mV in low power, model bench, tt). Which of
+  the changes let the fallback converge was not isolated. The four fallbacks
+  take about 15 s of the bench's 143 s.
+
+Low-power filter deck of the model bench stalled at ss_cold
+  The model bench's .ac of the filter at FSEL 16 with LP high took its operating
+  point by gmin stepping, as the filter deck's first one does. At ss_cold gmin
+  stepping failed, and ngspice's transient fallback from the stalled point
+  stopped on a time step too small (make sweep at 0a6c85c). The deck now takes
+  that operating point by the transient from rest alone, 3 us, and converged at
+  all five corners (make sweep at 0696143), in about 10 s at tt.
