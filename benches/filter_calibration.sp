@@ -3,12 +3,15 @@
 .include ../design/calibration_top.sp
 .include stimulus.sp
 
-XDUT vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 cal_done cal_sat
-+ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5
-+ clki rsti cmp reset charge latch r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 done sat
+* low-power mode off; the calibration runs at full power in either mode
+VLOWP lowp 0 0
+
+XDUT vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 lowp cal_done cal_sat
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 lpb
++ clki rsti cmp lowpi reset charge latch r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 done sat lp
 + vdd 0 calibration_top
-XLOG clki rsti cmp reset charge latch r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 done sat
-+ afc_logic
+XLOG clki rsti cmp f0 f1 f2 f3 f4 f5 lowpi reset charge latch r0 r1 r2 r3 r4 r5 r6
++ k0 k1 k2 k3 k4 k5 k6 done sat lp afc_logic
 
 * code nets' load
 * The switches of the filter's eight capbanks load the code nets. Their channels sit at the

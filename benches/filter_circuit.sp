@@ -27,13 +27,16 @@ RF5 f5s fsel5 1k
 * search logic held
 XHELD reset charge latch done sat r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 lp held_logic
 
+* LOWP pin low; the held lp stands for the logic's LP, through purcal's LP buffer
+VLOWP lowp 0 0
+
 * The calibration side comes first, so every device draws the mismatch it has in purcal.
-XDUT vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 cal_done cal_sat
-+ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5
-+ clki rsti cmp reset charge latch r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 done sat
+XDUT vref ibias clk rst_n fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 lowp cal_done cal_sat
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5 lpb
++ clki rsti cmp lowpi reset charge latch r0 r1 r2 r3 r4 r5 r6 k0 k1 k2 k3 k4 k5 k6 done sat lp
 + vdd 0 calibration_top
 XFIL inp inn outp outn vref ib1 ib2 ib3 ib4 f0 f1 f2 f3 f4 f5
-+ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 lp vddf 0 filter
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 lpb vddf 0 filter
 
 * next stage and pin loads
 COUTP outp 0 1p

@@ -106,7 +106,7 @@ def test_filter_circuit_draws_as_purcal_does():
     # the calibration side before the filter, so that the draws follow purcal's order
     assert circuit.index("\nXDUT ") < circuit.index("\nXFIL ")
     assert instance(filter_split.CIRCUIT_DECK, "XFIL")[-17:] == [
-        "f0", "f1", "f2", "f3", "f4", "f5", *filter_split.CODE_NETS, "lp", "vddf", "0", "filter"]
+        "f0", "f1", "f2", "f3", "f4", "f5", *filter_split.CODE_NETS, "lpb", "vddf", "0", "filter"]
     assert "afc_logic" not in circuit
 
 
@@ -115,12 +115,13 @@ def test_filter_deck_takes_operating_points_by_gmin_stepping():
     control = deck.split(".control", 1)[1]
     # gmin stepping at a 1 mV vntol for the first operating point, with optran from rest as
     # its fallback; after each code change optran from rest alone: 1.5 us at the 2.2 MHz
-    # code, 3 us at the slower 280 kHz code
+    # code, 3 us at the slower 280 kHz code, 1.5 us at the low-power 978 kHz code
     assert re.findall(r"(?m)^optran .*$", control) == [
-        "optran 1 1 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0"]
+        "optran 1 1 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0",
+        "optran 0 0 0 20n 1.5u 0"]
     assert re.findall(r"(?m)^option .*$", control) == ["option vntol=1e-3"]
     assert control.index("option vntol=1e-3") < control.index("optran 1 1 0 20n 1.5u 0")
-    assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "1.5u"), ("20n", "3u")]
+    assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "1.5u"), ("20n", "3u"), ("20n", "1.5u")]
     assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
     assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0") < control.index(
         "wrdata ac_code48.txt")
@@ -306,6 +307,7 @@ code = 4.500000e+01
 FILTER_LOG = """p_filter_mw = 5.780000e+00
 p_rest_mw = 4.000000e-01
 ron_r_filter = 8.200000e-03
+p_filter_lp_mw = 1.300000e+00
 """
 
 
@@ -336,6 +338,13 @@ def test_bench_prints_the_figures_of_both_netlists(monkeypatch, tmp_path, capsys
     printed = figures(capsys)
     assert printed["code"] == [45] and printed["code_margin"] == [45]
     assert printed["p_mw"] == pytest.approx([6.19])
+    assert printed["p_lp_mw"] == pytest.approx([1.71])
+    assert printed["lp_fc_err_fsel0_pct"] == pytest.approx([1.0], abs=0.15)
+    assert printed["lp_fc_err_fsel16_pct"] == pytest.approx([-1.0], abs=0.15)
+    assert printed["lp_fc_err_pct"] == pytest.approx([1.0, -1.0], abs=0.15)
+    assert printed["lp_vin_fsel0_uvrms"] == pytest.approx([70e-3 * np.sqrt(280e3 - 20e3)], rel=1e-3)
+    assert printed["lp_vin_uvrms"][1] == pytest.approx(80e-3 * np.sqrt(280e3 * (1 + 12 * 16 / 77) - 20e3),
+                                                       rel=1e-3)
     assert printed["fc_err_2m2_pct"] == pytest.approx([1.2], abs=0.15)
     assert printed["fc_err_280k_pct"] == pytest.approx([-1.5], abs=0.15)
     assert printed["fc_err_pct"] == pytest.approx([1.2, -1.5], abs=0.15)
@@ -440,7 +449,10 @@ def test_im3_deck_starts_the_tones_after_the_power_up(tmp_path):
     assert re.search(r"(?m)^VT1 vt1 0 dc 0 sin\(0 0\.1 700k 1\.5u\)$", bench)
     assert re.search(r"(?m)^VT2 vind vt1 dc 0 sin\(0 0\.1 800k 1\.5u\)$", bench)
     stop = re.findall(r"(?m)^tran 5n (\S+) 0 5n$", bench)
-    assert stop == ["14u"]
+    # full power, then the low-power tones at 300 and 400 kHz on the same calibration
+    assert stop == ["14u", "14u"]
+    assert re.search(r"(?m)^alter @vt1\[sin\] = \[ 0 0\.1 300k 1\.5u \]$", bench)
+    assert re.search(r"(?m)^alter @vt2\[sin\] = \[ 0 0\.1 400k 1\.5u \]$", bench)
     assert "ac dec" not in bench and "afc_logic" not in bench
     start, length = filter_split.IM3_WINDOW_S
     assert start >= 1.5e-6 + 2e-6 and start + length <= filter_split.spice_number(stop[0]) * (1 + 1e-9)
@@ -452,13 +464,16 @@ def test_im3_bench_measures_the_window_after_calibration(monkeypatch, tmp_path, 
     vout = tone(700e3, 0.2) + tone(800e3, 0.19) + tone(900e3, 0.19e-3) + tone(600e3, 0.05e-3)
     decks = {}
 
+    lp_vout = tone(300e3, 0.2) + tone(400e3, 0.2) + tone(500e3, 0.2e-4)
+
     def simulate(deck, folder, name):
         decks[name] = deck
         if name == "im3":
-            with open(Path(folder) / "im3.txt", "w") as stream:
-                stream.write("time vout done_level\n")
-                for row in zip(time, vout, np.ones_like(time)):
-                    stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            for file, wave in (("im3.txt", vout), ("lp_im3.txt", lp_vout)):
+                with open(Path(folder) / file, "w") as stream:
+                    stream.write("time vout done_level\n")
+                    for row in zip(time, wave, np.ones_like(time)):
+                        stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
         return filter_split.check_log(CALIBRATION_LOG if name == "calibration" else "", name)
 
     monkeypatch.setattr(filter_split, "simulate", simulate)
@@ -467,6 +482,7 @@ def test_im3_bench_measures_the_window_after_calibration(monkeypatch, tmp_path, 
     printed = figures(capsys)
     assert printed["code"] == [45]
     assert printed["im3_dbc"] == pytest.approx([20 * np.log10(0.19e-3 / 0.19)], abs=0.1)
+    assert printed["lp_im3_dbc"] == pytest.approx([-80.0], abs=0.1)
     assert re.search(r"(?m)^VK0 k0 0 \{1\*vdd\}$", decks["im3"])
 
 

@@ -60,6 +60,10 @@ FILTER_START_HZ = {"ac_fsel44": 10e3, "ac_fsel0": 1e3, "ac_code48": 10e3}
 FILTER_GAIN = 0.98
 NOISE_DENSITY = 60e-9
 
+# low power: magnitudes from the noise analysis, 10 kHz to 3 MHz, at FSEL 0 and 16
+LP_CUTOFF_HZ = {"ac_lp_fsel0": 280e3 * 1.01, "ac_lp_fsel16": 280e3 * (1 + 12 * 16 / 77) * 0.99}
+LP_NOISE_DENSITY = {"noise_lp_fsel0": 70e-9, "noise_lp_fsel16": 80e-9}
+
 # start-up: supply ramp, outputs held below VDD until the release, then settling
 RAMP_S = 0.5e-6
 RELEASE_S = 1.5e-6
@@ -193,6 +197,13 @@ def filter_case(folder):
     freq = log_sweep(10e3, 3e6, 20)
     write_wrdata(folder / "filter" / "noise_fsel44.txt", "frequency", freq,
                  {"inoise_spectrum": np.full(freq.size, NOISE_DENSITY)})
+    freq = log_sweep(10e3, 3e6, 50)
+    for name, cutoff in LP_CUTOFF_HZ.items():
+        write_wrdata(folder / "filter" / f"{name}.txt", "frequency", freq,
+                     {"h": np.abs(butterworth(freq, cutoff))})
+    for name, density in LP_NOISE_DENSITY.items():
+        write_wrdata(folder / "filter" / f"{name}.txt", "frequency", freq,
+                     {"inoise_spectrum": np.full(freq.size, density)})
 
 
 def startup_case(folder):
