@@ -23,16 +23,20 @@ XRIP vref vref vgp vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 XRIN vref vref vgn vdd vdd vdd vdd vdd vdd vdd 0 rarray scale=1
 
 * integrating capacitors, trim, phase lead and wiring as in the integrator
-XBP fbn tp c0 c1 c2 c3 c4 c5 c6 0 capbank
-XBN fbp tn c0 c1 c2 c3 c4 c5 c6 0 capbank
-XTP fbn tp cap_cmim w=30.65u l=30.65u
-XTN fbp tn cap_cmim w=30.65u l=30.65u
-XRSP tp vgp 0 rppd w=1.885u l=1.075u
-XRSN tn vgn 0 rppd w=1.885u l=1.075u
-XRBP tp bp 0 rppd w=4.66u l=1.075u
-XRBN tn bn 0 rppd w=4.66u l=1.075u
-XSBP bp lpb vgp 0 sg13_lv_nmos w=320u l=0.13u ng=64 as=60.8p ad=60.8p ps=369u pd=369u
-XSBN bn lpb vgn 0 sg13_lv_nmos w=320u l=0.13u ng=64 as=60.8p ad=60.8p ps=369u pd=369u
+XRAP fbn cp 0 rppd w=12u l=1.075u
+XRAN fbp cn 0 rppd w=12u l=1.075u
+XBP cp tp c0 c1 c2 c3 c4 c5 c6 0 capbank
+XBN cn tn c0 c1 c2 c3 c4 c5 c6 0 capbank
+XTP cp tp cap_cmim w=30.65u l=30.65u
+XTN cn tn cap_cmim w=30.65u l=30.65u
+XRSP tp vgp 0 rppd w=2.235u l=1.075u
+XRSN tn vgn 0 rppd w=2.235u l=1.075u
+XRBP tp bp 0 rppd w=9.12u l=1.075u
+XRBN tn bn 0 rppd w=9.12u l=1.075u
+XSBP bp gp vgp 0 sg13_lv_nmos w=720u l=0.13u ng=144 as=136.8p ad=136.8p ps=830u pd=830u
+XSBN bn gn vgn 0 sg13_lv_nmos w=720u l=0.13u ng=144 as=136.8p ad=136.8p ps=830u pd=830u
+XRGP lpb gp 0 rppd w=1u l=154u
+XRGN lpb gn 0 rppd w=1u l=154u
 VLPB lpb 0 {vdd*(1 - lp)}
 CPARSP vgp 0 60f
 CPARSN vgn 0 60f
