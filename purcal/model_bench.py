@@ -243,7 +243,7 @@ def lead_deck(header, netlist):
         steps.append(f"""* {mode} power
 {_mode_alters(mode)}
 op
-let lead_{mode} = {DELTA}/i(vsp)
+let lead_{mode} = {DELTA}/i(vsp) + {DELTA}/i(vop)
 {_echo([f"lead_{mode}"])}
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let summing_{mode} = -imag(i(vsp))/(2*pi*{PROBE_HZ:g})
@@ -260,11 +260,15 @@ VLP lp 0 0
 * every capbank unit on, so that no plate floats
 {_code_sources('k', 127)}
 
-* Output held, TP driven {DELTA * 1e3:g} mV above the summing node, summing node driven at AC
+* Both sides of the capacitors driven {DELTA * 1e3:g} mV above the output and the summing node,
+* so the lead's two parts carry their own currents. TP moves with the summing node at AC, so
+* that the summing node's AC current is its own and not the lead's.
 XINT sp sn outp outn vref vref k0 k1 k2 k3 k4 k5 k6 lp vdd 0 {NETWORK}
 VOP outp 0 {REFERENCE}
 VON outn 0 {REFERENCE}
-VTP xint.tp 0 {REFERENCE + DELTA}
+VCP xint.cp 0 {REFERENCE + DELTA}
+VCN xint.cn 0 {REFERENCE}
+VTP xint.tp 0 dc {REFERENCE + DELTA} ac 1
 VTN xint.tn 0 {REFERENCE}
 VSP sp 0 dc {REFERENCE} ac 1
 VSN sn 0 {REFERENCE}
@@ -462,6 +466,9 @@ def check_common_mode(values):
             raise BenchError(f"the OTA's output common mode sits {1e3 * offset:.1f} mV from VREF in {mode} power")
 
 
+SUMMING_NETWORK_LIMIT = 10e-12
+
+
 def lead_parameters(values):
     """Phase-lead resistance and the summing node's own capacitance (lead network and wiring) of each mode."""
     lead = {}
@@ -469,8 +476,11 @@ def lead_parameters(values):
         resistance, summing = values[f"lead_{mode}"], values[f"summing_{mode}"]
         if not 0 < resistance < 1e4:
             raise BenchError(f"the phase lead reads {resistance:g} Ohm in {mode} power")
-        if summing <= 0:
-            raise BenchError(f"the summing node's capacitance reads {summing:g} F in {mode} power")
+        # The lead switches' gates follow their channels through 40 kOhm, and in full power
+        # that leaves the network's own susceptance at 1 MHz negative (-1.0 pF at tt). Only
+        # the whole node, with the OTA's input, must be capacitive (_mode_parameters).
+        if not abs(summing) < SUMMING_NETWORK_LIMIT:
+            raise BenchError(f"the summing node's network reads {summing:g} F in {mode} power")
         lead[mode] = {"resistance": resistance, "summing": summing}
     return lead
 
@@ -548,13 +558,15 @@ def _mode_parameters(lead, ota):
     """The phase lead, the OTA's A(s) and the summing node in full power, then in low power (LP high)."""
     lines = []
     for mode, suffix in MODE_SUFFIX.items():
+        summing = ota[mode]["input_capacitance"] + lead[mode]["summing"]
+        if summing <= 0:
+            raise BenchError(f"the summing node's capacitance reads {summing:g} F in {mode} power")
         lines += [f"  // integrator in {mode} power: phase lead, OTA and summing node",
                   f"  localparam real LEAD_RESISTANCE{suffix} = {_real(lead[mode]['resistance'])};",
                   f"  localparam real OTA_DC_GAIN{suffix} = {_real(ota[mode]['dc_gain'])};",
                   f"  localparam real OTA_POLE1_HZ{suffix} = {_real(ota[mode]['pole1'])};",
                   f"  localparam real OTA_POLE2_HZ{suffix} = {_real(ota[mode]['pole2'])};",
-                  f"  localparam real SUMMING_CAPACITANCE{suffix} = "
-                  f"{_real(ota[mode]['input_capacitance'] + lead[mode]['summing'])};",
+                  f"  localparam real SUMMING_CAPACITANCE{suffix} = {_real(summing)};",
                   ""]
     return "\n".join(lines)
 
