@@ -468,3 +468,53 @@ Low-power filter deck of the model bench stalled at ss_cold
   stopped on a time step too small (make sweep at 0a6c85c). The deck now takes
   that operating point by the transient from rest alone, 3 us, and converged at
   all five corners (make sweep at 0696143), in about 10 s at tt.
+
+Narrow low-power fingers moved the full-power crossover
+  The first low-power OTA split each current source into a small always-on
+  device and a large switched one, the small ones drawn narrower (5 and 4 um)
+  than the bias diode XB0. Their different width changed the mirror ratios and
+  the drain capacitances, and the full-power crossover of the loop moved by 2.5
+  to 6 % (benches/blocks/ota_loop.sp over the corners). Every finger now keeps
+  XB0's 8 um, and the modes differ only in how many fingers take gate gl.
+
+Output cascodes lost headroom in low power
+  With the tail and output sources at a quarter, the cascode bias from XB1 kept
+  its full-power level, so XM5 left saturation in low power. XB1 is now split
+  into XB1 and XB1L on gl, one finger each, and the cascode bias falls with the
+  mode (5 uA in low power).
+
+Phase lead wholly on the summing-node side cost 1.2 degrees
+  The first switched lead put all of it between the capacitors and the summing
+  node (the capbank's TOP on the output), 185 Ohm with a switched branch beside
+  it. The cutoffs matched today's within 0.03 % with 62.7 Ohm in full power,
+  but the loop margin at code 127 fell by up to 1.22 degrees (loop bench, tt),
+  and the same structure with an ideal switch lost about 1 degree, so the
+  position and not the switch was at fault. 29 Ohm of the lead now sits on the
+  output side, fixed, and the rest on the summing-node side.
+
+Lead switch loaded the summing node
+  With its gate driven straight from LPB, the 480 um lead switch put its
+  channel capacitance on the summing node behind the whole lead, and the margin
+  at code 127 fell 1.09 degrees at tt (b1i1). The gates now take LPB through
+  40 kOhm each, so they follow the channels above a few megahertz, and the same
+  loss was 0.46 degrees (loop bench, tt, runs/README.rst, Low-power phase lead).
+
+Switch alone across the low-power resistor spread the cutoff
+  A switch straight across the low-power part of the lead passes its whole Ron
+  into the full-power lead. With 480 um the 2.2 MHz cutoff was +0.19 % off
+  today's at tt and -0.18 % at ss_cold, where Ron is three times higher (filter
+  bench, no mismatch), which leaves no room for the other corners inside 0.2 %.
+  A 38 Ohm resistor in series with the switch, beside 156 Ohm, passes 63 % of
+  Ron's spread, and the switch is now 720 um wide.
+
+Model bench read only the summing-side part of the lead
+  The model bench's lead deck drove TP and read the current into the summing
+  node, which gave 32 Ohm in full power once 29 Ohm of the lead had moved to
+  the output side, and the summing node's AC current with TP held still took in
+  the lead's own reactance. At 1 MHz the node then read -1.0 pF, and the bench
+  stopped. The deck now drives both sides of the capacitors, reads each part's
+  current (61.3 and 184.8 Ohm at tt), and lets TP move with the summing node at
+  AC. The network's own susceptance stays negative in full power, because the
+  lead switch's gate follows its channel through 40 kOhm (+1.36 pF with the gate
+  held at LPB). Only the node with the OTA's input, which the model takes, must
+  now be capacitive.
