@@ -47,11 +47,17 @@ The filter runs the high-Q biquad first. With the low-Q one first, its noise rea
 output through the Q = 1.307 section's 3 dB of peaking, and the input noise was 97 to
 104 uVrms at ss_hot. It is 83.8 uVrms there now (filter bench in CI, ss_hot, extracted array).
 
-Each integrating capacitor (capbank and trim) has a 58 Ohm rppd in series on the output
-side. The OTAs' finite bandwidth raises the cutoff through Q enhancement of the Q = 1.307
-stage, and the effect grows with frequency. Without the resistor the 2.2 MHz code read 1.8 %
-above the 280 kHz code at tt, and the resistor's phase lead (0.93 ns with 16 pF) cancels
-that.
+Each integrating capacitor (capbank and trim) has a phase lead in series. The OTAs' finite
+bandwidth raises the cutoff through Q enhancement of the Q = 1.307 stage, and the effect grows
+with frequency. Without the lead the 2.2 MHz code read 1.8 % above the 280 kHz code at tt,
+and a lead of about 1 ns with 16 pF cancels that. The lead must follow gm1, so it is 61 Ohm
+in full power and 185 Ohm in low power (see Low-power mode). 29 Ohm of it sits on the output
+side of the capacitors and never changes. On the summing-node side 156 Ohm carries the rest,
+and in full power a branch of 38 Ohm and a 720/0.13 um NMOS switch closes beside it. The
+switch sees no swing there, and 63 % of its Ron's spread (1.4 to 7.6 Ohm over the corners)
+reaches the full-power lead. Each switch gate takes LPB through 40 kOhm, so above a few
+megahertz the gate follows its channel, and the channel's capacitance stays off the summing
+node at the loop's crossover.
 
 OTA
 ---
@@ -89,6 +95,33 @@ output CM error after start-up (mV)    2.5      2.65     12.1     6.27     0.88
 The phase margins come from the loop and cmloop benches at FSEL 63, and the common-mode
 error from the start-up bench. The lowest margin is the output OTA's (biquad 2, integrator 2)
 at capacitor code 127, at every corner.
+
+Low-power mode
+--------------
+
+LOWP asks for low power, and the logic grants it as LP = LOWP and (FSEL <= 16), a decode
+beside afc_sar in rtl/afc_sar.sv that follows FSEL and LOWP at once, also in reset and after
+CAL_DONE. Above FSEL 16 (978 kHz) the OTAs would lack the bandwidth, so LOWP is ignored
+there. LP reaches every OTA and every integrator's lead switches through one buffer.
+
+In the OTA every current source is a row of fingers of XB0's 8 um, and LP takes most of
+them off a shared gate (gl). A transmission gate joins gl to IB in full power, and XSGU pulls
+it to VDD in low power. The tail keeps 15 of its 75 fingers, the output sources 18 of 71,
+and the CMFB tails 1 of 5, so one CMFB finger still balances the load mirror's ratio of 8. The
+cascode bias XB1 is split in two as well, since at full level it took XM5 out of saturation
+at a quarter of the current. The nulling diodes gain 15 and 3 um through two switches, four
+times their width, so that the nulling resistor follows the lower gm2. The OTA draws 1.18 mA
+in full power and about 0.29 mA in low power (benches/blocks/ota_loop.sp, tt), and gm1
+falls by 3.02 to 3.34 over the five corners (3.18 at tt). That ratio sets the low-power lead
+to three times the full-power one, 185 Ohm.
+
+The full-power figures stay where they were before the mode. Against cbbeec8, without
+mismatch at the five corners, the 2.2 MHz cutoff moved by -0.11 to +0.09 %, the 280 kHz
+cutoff by -0.02 to +0.02 %, the loop margins by -0.69 to +0.60 degrees and the common-mode
+margins by -0.48 to -0.04 degrees (runs/README.rst, Low-power phase lead). In low power the
+lowest loop margin is 64.1 degrees (ss_cold, code 127) and the lowest common-mode margin 64.9
+degrees (ss_cold), on the same runs. The filter draws 1.55 mW in low power against 6.20 mW in
+full power (filter bench, tt, schematic, FSEL 0).
 
 Calibration
 -----------
@@ -308,23 +341,28 @@ real numbers, with every number from a package (purcal_params) that the model be
 - Each Tow-Thomas section of the filter follows from its two summing-node equations, with
   a = 1/A(s) of the OTA in its integrator (A0 and two poles fitted from 1 kHz to 10 MHz),
   the rarray conductances of each FSEL bit, the capbank as a series R and C for each bit at
-  1 MHz, the trim, the 58 Ohm phase-lead rppd and the summing node's capacitance. The cutoff
-  is the half-power frequency against the gain two decades below it.
+  1 MHz, the trim, the phase lead and the summing node's capacitance. The cutoff is the
+  half-power frequency against the gain two decades below it.
+- LP switches the lead, A(s) and the summing node. The lead and the summing node come from
+  the integrator less its OTA in each mode (61.3 and 184.8 Ohm at tt), and A(s) from the
+  OTA with that network as its load, with LP low and high.
 
 The same rtl/afc_sar.sv runs the search in Icarus against model/afc_replica.sv, which charges
 and compares on the logic's own RESET, CHARGE and LATCH edges. In the same bench the
 transistors calibrate and the filter's .ac gives their cutoff at the code found.
 
-At tt (model bench, extracted capbank, ``make sweep``) both find code 43. The model's
-2.2 MHz cutoff is 2.2131 MHz against the transistors' 2.2083 MHz, +0.21 % (row model_fc), and
-its own calibrated error is +0.59 % (row model_cal). The parameters read: A0 52.4 dB, poles at
-244 kHz and 61.8 MHz, I_CHG 0.005 % above V_B / R_B, comparator threshold +0.11 mV. At ss_cold
+At tt (model bench, extracted capbank, ``signoff sim``) both find code 43. The model's
+2.2 MHz cutoff is 2.2061 MHz against the transistors' 2.2100 MHz, -0.18 % (row model_fc), and
+its own calibrated error is +0.28 % (row model_cal). In low power at FSEL 16 it gives
+985.1 kHz against 986.2 kHz, -0.11 % (row model_lp_fc). The parameters read: A0 52.7 dB,
+poles at 238 kHz and 60.8 MHz in full power, A0 57.5 dB, poles at 44.2 kHz and 22.8 MHz in
+low power, I_CHG 0.005 % above V_B / R_B, comparator threshold +0.11 mV. At ss_cold
 the same bench read I_CHG 0.07 % above V_B / R_B with the NMOS steering, where the PMOS
 steering had read 1.5 % below.
 
 ``make sweep`` runs the model bench at the five corners, then model/purcal_sweep.sv on each
-corner's package: the 64 FSEL codes at the code found, the 2.2 MHz cutoff at the code found
-at tt (uncalibrated), and the RC product swept from 0.45 to 1.75 of the corner's in steps of
+corner's package: the 64 FSEL codes at the code found (FSEL 0 to 16 also in low power), the
+2.2 MHz cutoff at the code found at tt (uncalibrated), and the RC product swept from 0.45 to 1.75 of the corner's in steps of
 0.1 LSB, where afc_sar searches again at every step. At each step the sweep prints the
 continuous code where the replica would cross the threshold (the crossing) and the code
 found. The search keeps the largest code below the crossing, so code minus crossing runs from

@@ -174,7 +174,7 @@ tables. Other targets:
 |---|---|
 | `make logic-bench` | the self-checking logic bench and reset test in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow, into build/flow |
-| `make sweep` | the model bench at five corners, then the model over 64 FSEL codes and the RC spread; writes doc/model_sweep.rst and doc/curve_sweep.png |
+| `make sweep` | the model bench at five corners, then the model over 64 FSEL codes in full power, FSEL 0 to 16 in low power, and the RC spread; writes doc/model_sweep.rst and doc/curve_sweep.png |
 | `make curves` | the datasheet's response, calibration, noise and IM3 plots from a whole sign-off's folders |
 | `make datasheet` | the datasheet's electrical characteristics (doc/characteristics.rst) from a whole sign-off |
 | `make results` | the results table below |
