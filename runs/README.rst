@@ -692,3 +692,34 @@ and the transient fallback from the stalled point stopped on a time step too sma
 operating points at code 48 and at the 280 kHz code are now taken by the transient from rest
 alone. ``signoff sim signoff/purcal.toml filter --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
 --samples 0 -j 4``: the filter deck took 28, 34, 24, 26 and 23 s, with four runs at a time.
+
+Low-power phase lead
+--------------------
+
+The switched lead was held against the design before the low-power mode (cbbeec8, a fixed
+58 Ohm lead) with ``signoff sim signoff/purcal.toml BENCH --corner C --samples 0 -j 1``,
+benches filter, loop and cmloop at the five corners, on cbbeec8 and on the lead of b5f4951
+(29 Ohm on the output side, 156 Ohm beside 38 Ohm and a 720 um switch on the summing-node
+side, gates through 40 kOhm), extracted capbank, no mismatch. The changes in full power,
+b5f4951 less cbbeec8, with the lowest and highest over the four OTAs:
+
+=========  ===========  ===========  ===============  ===============  ===============
+Corner     2.2 MHz      280 kHz      pm, code 0       pm, code 127     cm_pm
+=========  ===========  ===========  ===============  ===============  ===============
+tt         +0.077 %     +0.016 %     -0.05 to +0.29   -0.48 to -0.18   -0.26 to -0.13
+ss_cold    -0.107 %     -0.015 %     -0.20 to +0.26   -0.58 to -0.18   -0.48 to -0.35
+ff_hot     +0.060 %     +0.005 %     +0.21 to +0.55   -0.22 to +0.08   -0.45 to -0.16
+ss_hot     +0.091 %     +0.020 %     +0.08 to +0.60   -0.30 to +0.07   -0.31 to -0.19
+ff_cold    +0.086 %     +0.022 %     -0.21 to -0.01   -0.69 to -0.49   -0.12 to -0.04
+=========  ===========  ===========  ===============  ===============  ===============
+
+Margins are in degrees. The cutoffs of cbbeec8 were 0.378, 0.421, -0.048, -0.782 and -0.496 %
+at 2.2 MHz and 0.484, 0.989, 0.435, -1.275 and -0.353 % at 280 kHz, in the order above. The
+same runs of b5f4951 gave, in low power at FSEL 16, loop margins of 78.6 (tt), 64.1
+(ss_cold), 80.2 (ff_hot), 84.8 (ss_hot) and 75.1 degrees (ff_cold) at code 127, the lowest
+of each corner, and common-mode margins of 73.2, 64.9, 67.4, 74.5 and 77.2 degrees.
+
+The trials before it, at tt and ss_cold on the same benches, are in doc/design_notes.rst: the
+whole lead on the summing-node side (margin -1.22 degrees), 29 Ohm on the output side with
+the switch's gate held at LPB (-1.09 degrees), and the switch alone across 130 Ohm (2.2 MHz
+cutoff +0.19 % at tt and -0.18 % at ss_cold).
