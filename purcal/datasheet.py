@@ -1,12 +1,13 @@
 """The datasheet's electrical characteristics, from the folder that a whole signoff run leaves.
 
-    python3 -m purcal.datasheet OUT.rst --run "TEXT" CONFIG.toml=FOLDER...
+    python3 -m purcal.datasheet OUT.rst --run "TEXT" [--lowpower LOW.rst] CONFIG.toml=FOLDER...
 
 Each row of the configurations gets its least value (min), its value at tt without mismatch
 (typ; the mean of the samples at tt for a row that has samples alone), its greatest value (max), its limit and its source: the bench that made it, and
 whether that is the schematic blocks with the extracted capbank, the model, the RTL or the
 routed logic. Each configuration's values come from its FOLDER/spec/values.csv and the verdict
-of each row from FOLDER/spec/table.md.
+of each row from FOLDER/spec/table.md. With --lowpower, the rows of the low-power mode (lp_
+rows and model_lp_fc) go into a table of their own in LOW.rst.
 """
 
 import sys
@@ -70,6 +71,20 @@ def statuses_of(folder):
     return found
 
 
+def low_power(row):
+    """A row of the low-power mode, such as lp_fc or model_lp_fc."""
+    return "lp" in row["name"].lower().split("_")
+
+
+def _status(row, statuses):
+    status = statuses.get(row.get("about", ""), "")
+    if not status:
+        raise ResultsError(f"row {row['name']}: no status in the spec table")
+    if row.get("stretch") and "stretch" not in status:
+        status += " (stretch)"
+    return status
+
+
 def _limit(row):
     parts = []
     if "min" in row:
@@ -121,9 +136,7 @@ def table(rows, values, statuses, run):
     for row in rows:
         found = values.get(row["name"], [])
         numbers = [value for _, value in found]
-        status = statuses.get(row.get("about", ""), "")
-        if not status:
-            raise ResultsError(f"row {row['name']}: no status in the spec table")
+        status = _status(row, statuses)
         body.append((
             row["name"], row.get("about", ""),
             _value(min(numbers)) if numbers else "", typical(found),
@@ -138,18 +151,42 @@ def table(rows, values, statuses, run):
     return "\n".join(lines) + "\n"
 
 
+def _arguments(argv):
+    """(out, run, lowpower or None, [(config, folder)]), or None for a malformed command line."""
+    argv = list(argv)
+    if not argv:
+        return None
+    out, options = argv.pop(0), {"--run": None, "--lowpower": None}
+    while argv and argv[0] in options:
+        name = argv.pop(0)
+        if not argv or options[name] is not None:
+            return None
+        options[name] = argv.pop(0)
+    if options["--run"] is None or not argv or not all("=" in pair for pair in argv):
+        return None
+    return out, options["--run"], options["--lowpower"], [pair.split("=", 1) for pair in argv]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 4 or argv[1] != "--run" or not all("=" in pair for pair in argv[3:]):
+    parsed = _arguments(sys.argv[1:] if argv is None else argv)
+    if parsed is None:
         sys.exit(__doc__)
-    out, run, pairs = Path(argv[0]), argv[2], [pair.split("=", 1) for pair in argv[3:]]
+    out, run, lowpower, pairs = parsed
     try:
         rows, values, statuses = [], {}, {}
         for config, folder in pairs:
             rows += rows_of([config])
             values.update(values_of(folder))
             statuses.update(statuses_of(folder))
-        out.write_text(table(rows, values, statuses, run))
+        if lowpower is None:
+            Path(out).write_text(table(rows, values, statuses, run))
+            return
+        low = [row for row in rows if low_power(row)]
+        if not low:
+            raise ResultsError("the configurations hold no low-power rows")
+        full = table([row for row in rows if not low_power(row)], values, statuses, run)
+        Path(lowpower).write_text(table(low, values, statuses, run))
+        Path(out).write_text(full)
     except ResultsError as error:
         sys.exit(f"datasheet: {error}")
 
