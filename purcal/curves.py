@@ -1,8 +1,9 @@
 """Datasheet curves from a sign-off's run folders and a design-time run beside them.
 
 Usage: python3 -m purcal.curves simulate RUNS WORK SPICEINIT
+       python3 -m purcal.curves power RUNS WORK SPICEINIT full|low
        python3 -m purcal.curves draw RUNS WORK DOC
-RUNS is the sign-off folder (build/signoff/purcal) and WORK the design-time run's folder.
+RUNS is the sign-off folder (build/signoff/purcal) and WORK the design-time runs' folder.
 """
 
 import os
@@ -26,6 +27,18 @@ NOISE_FILE = "noise_fsel44.txt"
 IM3_FILE = "im3.txt"
 SPECTRUM_TOP_HZ = 3e6
 CODE_BITS = post.CODE_BITS
+MODE_FILE = "mode.txt"
+
+# both modes at FSEL 16, and the filter's supply power over a few cutoff codes
+FSEL_LOW_POWER_TOP = post.FSEL_LOW_POWER[-1]
+POWER_CODES = {"full": (0, 8, 16, 24, 32, 40, 44, 48, 56, 63), "low": (0, 4, 8, 12, 16)}
+MODE_FOLDERS = {"full": "full_power", "low": "low_power"}
+MODE_DECK = "modes"
+MODE_RESPONSE_FILE = "ac_fsel16.txt"
+# The filter bench's own power figure at one code of each mode, which the design-time point
+# at that code must repeat within POWER_AGREEMENT.
+RECORDED_POWER = {"full": (post.FSEL_2M2, "p_filter_mw"), "low": (post.FSEL_280K, "p_filter_lp_mw")}
+POWER_AGREEMENT = 0.01
 
 
 class CurveError(ValueError):
@@ -79,10 +92,14 @@ def recorded_code(folder):
         raise CurveError(str(error)) from error
 
 
-def check_work_source(work, runs):
+WORK_DECKS = ("calibration.sp", "fsel63.sp")
+MODE_DECKS = tuple(f"{folder}/{MODE_DECK}.sp" for folder in MODE_FOLDERS.values())
+
+
+def check_work_source(work, runs, decks=WORK_DECKS):
     """The design-time decks in work include the header of the run folder that is drawn."""
     header = (tt_folder(runs) / "header.spice").resolve()
-    for deck in ("calibration.sp", "fsel63.sp"):
+    for deck in decks:
         path = Path(work) / deck
         includes = re.findall(r'(?m)^\.include\s+"([^"]+)"', _read(path))
         if not includes or Path(includes[0]) != header:
@@ -161,7 +178,54 @@ def im3_spectrum(path, window=filter_split.IM3_WINDOW_S, tones=post.IM3_TONES_HZ
     return freqs, level, im3
 
 
-# design-time run
+# both modes
+
+def power_points(path, codes):
+    """{fsel: filter supply power in mW} as a power deck's log printed it."""
+    names = [f"p_filter_mw_fsel{fsel}" for fsel in codes]
+    try:
+        found = filter_split.printed(_read(path), names, path)
+    except filter_split.BenchError as error:
+        raise CurveError(str(error)) from error
+    return {fsel: found[name] for fsel, name in zip(codes, names)}
+
+
+def recorded_power(folder):
+    """{mode: (fsel, mW)}, the filter bench's own power figures of a run folder."""
+    log = Path(folder) / "filter.log"
+    names = [name for _, name in RECORDED_POWER.values()]
+    try:
+        found = filter_split.printed(_read(log), names, log)
+    except filter_split.BenchError as error:
+        raise CurveError(str(error)) from error
+    return {mode: (fsel, found[name]) for mode, (fsel, name) in RECORDED_POWER.items()}
+
+
+def check_power(power, recorded):
+    """Each mode's design-time point at the recorded code agrees with the filter bench."""
+    for mode, (fsel, value) in recorded.items():
+        if fsel not in power[mode]:
+            raise CurveError(f"{mode} power has no point at FSEL {fsel}, the filter bench's code")
+        design = power[mode][fsel]
+        if abs(design - value) > POWER_AGREEMENT * abs(value):
+            raise CurveError(f"{mode} power at FSEL {fsel} is {design:.4g} mW here and "
+                             f"{value:.4g} mW in the filter bench, so the design differs from that run")
+
+
+def mode_waveforms(path):
+    """Output common mode against VREF and differential output in V, supply current in A, and
+    the release, FSEL step and LOWP edges as post.mode reads them."""
+    data = read_wrdata(path)
+    release, fsel_step, fall, rise = post._mode_timeline(data)
+    return {"time": data.scale,
+            "common": 0.5 * (data["outp"] + data["outn"]) - data["vref"],
+            "difference": data["outp"] - data["outn"],
+            "idd": data["idd"],
+            "edges": {"release": release, "FSEL 0 to 16": fsel_step, "LOWP falls": fall,
+                      "LOWP rises": rise}}
+
+
+# design-time runs
 
 def _fsel_deck(header, netlist, work, code, fsel):
     first, stop = filter_split.OPERATING_POINT_2M2
@@ -215,6 +279,69 @@ def simulate(runs, work, spiceinit):
     print(f"ac at cutoff code {FSEL_3M}: {time.monotonic() - began:.0f} s")
 
 
+def _operating_point(fsel):
+    first, stop = filter_split.OPERATING_POINT_2M2
+    # The filter deck runs 3 us from rest at the 280 kHz code, where the envelope decays slowest.
+    return first, "3u" if fsel == post.FSEL_280K else stop
+
+
+def power_deck(header, netlist, work, code, mode):
+    """Operating points at POWER_CODES[mode] with the filter's supply power printed at each,
+    and the .ac at FSEL 16 in the same mode."""
+    codes = POWER_CODES[mode]
+    if FSEL_LOW_POWER_TOP not in codes:
+        raise ValueError(f"the {mode} power codes hold no FSEL {FSEL_LOW_POWER_TOP}")
+    circuit = filter_split._filter_circuit(
+        header, netlist, work, code,
+        f"filter supply power in {mode} power over cutoff codes {' '.join(map(str, codes))}, "
+        "the calibration side as after calibration", "VIND vind 0 dc 0 ac 1", fsel=codes[0])
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(outp) v(outn) i(vddf)", "",
+             "* constant supplies and transient operating points, as in the filter bench",
+             "alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]",
+             "alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]"]
+    if mode == "low":
+        lines += ["",
+                  "* LP held high. afc_logic is not in this deck, and its own LP reads 0 at every",
+                  "* operating point, because the clock is stopped.",
+                  "alter v.xheld.vlp dc = $&supply"]
+    for fsel in codes:
+        lines += ["", f"* cutoff code {fsel}"]
+        lines += [f"alter v.xcutoff.vf{bit} dc = " + ("$&supply" if (fsel >> bit) & 1 else "0")
+                  for bit in range(6)]
+        lines += [f"optran 0 0 0 {' '.join(_operating_point(fsel))} 0", "op",
+                  f"let p_filter_mw_fsel{fsel} = -i(vddf)*supply*1000",
+                  f"print p_filter_mw_fsel{fsel}"]
+        if fsel == FSEL_LOW_POWER_TOP:
+            lines += ["ac dec 50 10k 30Meg", "let h = v(outp) - v(outn)",
+                      f"wrdata {MODE_RESPONSE_FILE} h"]
+    return circuit + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def power(runs, work, spiceinit, mode):
+    """One mode's supply power over its codes and its response at FSEL 16, at the recorded code."""
+    if mode not in POWER_CODES:
+        raise CurveError(f"mode {mode!r} is not one of {', '.join(POWER_CODES)}")
+    recorded = tt_folder(runs)
+    header, netlist = recorded / "header.spice", recorded / "cells.spice"
+    for path in (header, netlist, Path(spiceinit)):
+        if not path.is_file():
+            raise CurveError(f"no file {path}")
+    code = recorded_code(recorded)
+    folder = Path(work).resolve() / MODE_FOLDERS[mode]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    began = time.monotonic()
+    filter_split.simulate(power_deck(header.resolve(), netlist.resolve(), folder, code, mode),
+                          folder, MODE_DECK)
+    filter_split.check_dc_gain(folder, names=(MODE_RESPONSE_FILE,))
+    points = power_points(folder / f"{MODE_DECK}.log", POWER_CODES[mode])
+    print(f"{mode} power at code {code}: " + ", ".join(
+        f"FSEL {fsel} {value:.4g} mW" for fsel, value in points.items())
+          + f", {time.monotonic() - began:.0f} s")
+
+
 # plots
 
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
@@ -224,11 +351,16 @@ def collect(runs, work, run=None):
     """Every vector and label of the four plots, read before any plot is drawn. run names the
     recorded runs in the labels in place of their folder."""
     runs, work = Path(runs), Path(work).resolve()
-    check_work_source(work, runs)
+    check_work_source(work, runs, WORK_DECKS + MODE_DECKS)
     recorded = tt_folder(runs)
     im3_folder = tt_folder(runs, "im3")
+    mode_folder = tt_folder(runs, "mode")
     responses = {fsel: response((recorded if fsel in RECORDED_FSEL else work) / name)
                  for fsel, name in RESPONSE_FILES.items()}
+    power = {mode: power_points(work / folder / f"{MODE_DECK}.log", POWER_CODES[mode])
+             for mode, folder in MODE_FOLDERS.items()}
+    sign_off_power = recorded_power(recorded)
+    check_power(power, sign_off_power)
     return {
         "work": _shown(work),
         "code": recorded_code(recorded),
@@ -238,6 +370,12 @@ def collect(runs, work, run=None):
         "calibration": calibration_waveforms(work / WAVEFORMS_FILE),
         "noise": noise_density(recorded / NOISE_FILE),
         "im3": im3_spectrum(im3_folder / IM3_FILE),
+        "modes": {mode: response(work / folder / MODE_RESPONSE_FILE)
+                  for mode, folder in MODE_FOLDERS.items()},
+        "power": power,
+        "recorded_power": sign_off_power,
+        "mode_label": run_label(mode_folder, run),
+        "mode": mode_waveforms(mode_folder / MODE_FILE),
     }
 
 
@@ -344,6 +482,87 @@ def draw_im3(plt, data, path):
           f"in {1 / length / 1e3:g} kHz bins, from the transient's own 5 ns samples")
 
 
+MODE_NAMES = {"full": "full power", "low": "low power (LOWP high)"}
+
+
+def draw_modes(plt, data, path):
+    figure, (top, bottom) = _figure(plt, rows=2)
+    gains = {}
+    for mode, (freq, gain, low, cutoff) in data["modes"].items():
+        gains[mode] = (freq, gain)
+        line, = top.semilogx(freq, gain, label=f"{MODE_NAMES[mode]}, fc {cutoff / 1e3:.0f} kHz")
+        top.plot(cutoff, low + measure.HALF_POWER_DB, "o", color=line.get_color())
+    (freq, full), (low_freq, low) = gains["full"], gains["low"]
+    if not np.array_equal(freq, low_freq):
+        raise CurveError("the two modes' responses are not on the same frequencies")
+    bottom.semilogx(freq, low - full, color="tab:green")
+    top.set(ylim=(-90, 6), ylabel="|H| (dB)")
+    top.set_title(f"Response at FSEL {FSEL_LOW_POWER_TOP} "
+                  f"({measure.programmed_cutoff_hz(FSEL_LOW_POWER_TOP) / 1e3:.0f} kHz) in both "
+                  f"modes, capacitor code {data['code']}, tt, extracted capbank", fontsize=10)
+    top.legend(loc="lower left", fontsize=8)
+    bottom.set(xlim=(freq[0], freq[-1]), xlabel="frequency (Hz)",
+               ylabel="low power - full power (dB)")
+    for axes in (top, bottom):
+        axes.grid(True, which="both", linewidth=0.3)
+    _save(plt, figure, path,
+          f"design-time .ac runs in {data['work']}/{{full_power,low_power}}, LP held high in low "
+          f"power, on the header and cells.spice of\n{data['filter_label']}")
+
+
+def draw_power(plt, data, path):
+    figure, (axes,) = _figure(plt)
+    markers = {"full": "o-", "low": "s-"}
+    for mode, points in data["power"].items():
+        axes.plot(list(points), list(points.values()), markers[mode], label=MODE_NAMES[mode])
+    for mode, (fsel, value) in data["recorded_power"].items():
+        axes.plot(fsel, value, "x", color="black", markersize=9,
+                  label="filter bench's own figure" if mode == "full" else None)
+    axes.axvline(FSEL_LOW_POWER_TOP + 1, color="0.4", linestyle="--", linewidth=0.8)
+    axes.text(FSEL_LOW_POWER_TOP + 1.5, 0.5, f"from FSEL {FSEL_LOW_POWER_TOP + 1}, LOWP is ignored",
+              fontsize=8, color="0.3", transform=axes.get_xaxis_transform())
+    top = max(max(points.values()) for points in data["power"].values())
+    axes.set(xlim=(-1, measure.FSEL_MAX + 1), ylim=(0, 1.15 * top), xlabel="cutoff code FSEL",
+             ylabel="filter supply power (mW)")
+    axes.set_title("Filter supply power (VDDF) against the cutoff code, calibration done, tt, "
+                   "extracted capbank", fontsize=10)
+    cutoff = axes.secondary_xaxis(
+        "top", functions=(lambda n: 0.28 * (1 + 12 * np.asarray(n) / 77),
+                          lambda mhz: (np.asarray(mhz) / 0.28 - 1) * 77 / 12))
+    cutoff.set_xlabel("programmed cutoff (MHz)", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="center right", fontsize=8)
+    _save(plt, figure, path,
+          f"operating points of design-time runs in {data['work']}/{{full_power,low_power}}, LP "
+          f"held high in low power, on the header and cells.spice of\n{data['filter_label']}; "
+          "the calibration side's supply is apart")
+
+
+def draw_mode(plt, data, path):
+    waves = data["mode"]
+    microseconds = waves["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(WIDTH_IN, 1.3 * HEIGHT_IN), dpi=DPI, sharex=True)
+    common, difference, supply = axes
+    common.plot(microseconds, waves["common"] * 1e3, linewidth=0.8)
+    common.set(ylim=(-100, 100), ylabel="output CM - VREF (mV)")
+    common.set_title("Low-power start-up at FSEL 0, then LOWP low and high at FSEL 16, tt, "
+                     "extracted capbank", fontsize=10)
+    common.text(0.2, 80, "held at VDD", fontsize=8, color="0.3")
+    difference.plot(microseconds, waves["difference"] * 1e6, linewidth=0.8, color="tab:orange")
+    difference.set(ylabel="OUTP - OUTN (uV)")
+    supply.plot(microseconds, waves["idd"] * 1e3, linewidth=0.8, color="tab:green")
+    supply.set(ylabel="supply current (mA)", xlabel="time (us)",
+               xlim=(microseconds[0], microseconds[-1]))
+    for name, edge in waves["edges"].items():
+        for panel in axes:
+            panel.axvline(edge * 1e6, color="0.4", linestyle="--", linewidth=0.8)
+        common.text(edge * 1e6 + 0.1, -92, name, fontsize=7, color="0.3", rotation=90, va="bottom")
+    for panel in axes:
+        panel.grid(True, linewidth=0.3)
+    _save(plt, figure, path, f"{data['mode_label']}, logic in reset (capacitor code 48), "
+                             "mode.txt as the bench writes it")
+
+
 def draw(runs, work, doc):
     data = collect(runs, work, os.environ.get("CURVES_RUN") or None)
 
@@ -357,17 +576,20 @@ def draw(runs, work, doc):
     draw_calibration(plt, data, doc / "curve_calibration.png")
     draw_noise(plt, ticker, data, doc / "curve_noise.png")
     draw_im3(plt, data, doc / "curve_im3.png")
+    draw_modes(plt, data, doc / "curve_lp_response.png")
+    draw_power(plt, data, doc / "curve_lp_power.png")
+    draw_mode(plt, data, doc / "curve_lp_mode.png")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     usage = ("usage: python3 -m purcal.curves simulate RUNS WORK SPICEINIT | "
-             "draw RUNS WORK DOC")
-    steps = {"simulate": simulate, "draw": draw}
-    if len(argv) != 4 or argv[0] not in steps:
+             "power RUNS WORK SPICEINIT full|low | draw RUNS WORK DOC")
+    steps = {"simulate": (simulate, 4), "power": (power, 5), "draw": (draw, 4)}
+    if not argv or argv[0] not in steps or len(argv) != steps[argv[0]][1]:
         sys.exit(usage)
     try:
-        steps[argv[0]](*argv[1:])
+        steps[argv[0]][0](*argv[1:])
     except (CurveError, SpiceDataError, filter_split.BenchError, ValueError, KeyError) as error:
         message = str(error.args[0] if isinstance(error, KeyError) else error)
         sys.exit(f"curves {argv[0]}: {message.splitlines()[0]}")

@@ -203,11 +203,19 @@ def test_calibration_deck_writes_waveforms_only_when_asked(tmp_path):
 def _recorded_set(root):
     runs, work = root / "runs", root / "work"
     filter_tt, im3_tt = runs / "spec" / "filter" / "tt", runs / "spec" / "im3" / "tt"
-    for folder in (filter_tt, im3_tt, work):
+    mode_tt = runs / "spec" / "mode" / "tt"
+    for folder in (filter_tt, im3_tt, mode_tt, work):
         folder.mkdir(parents=True)
-    for folder in (filter_tt, im3_tt):
+    for folder in (filter_tt, im3_tt, mode_tt):
         shutil.copy(RUNS / "spec" / "filter" / "tt" / "cells.spice", folder)
     shutil.copy(RUNS / "spec" / "filter" / "tt" / "calibration.log", filter_tt)
+    (filter_tt / "filter.log").write_text(FILTER_LOG)
+    shutil.copy(POST_CASES / "mode" / "mode.txt", mode_tt)
+    for mode, folder in curves.MODE_FOLDERS.items():
+        (work / folder).mkdir()
+        shutil.copy(POST_CASES / "filter" / "ac_fsel44.txt", work / folder / curves.MODE_RESPONSE_FILE)
+        (work / folder / "modes.log").write_text(power_log(POWER[mode]))
+        (work / folder / "modes.sp").write_text(f'* deck\n.include "{(filter_tt / "header.spice").resolve()}"\n')
     for name in ("ac_fsel0.txt", "ac_fsel44.txt", "noise_fsel44.txt"):
         shutil.copy(POST_CASES / "filter" / name, filter_tt)
     shutil.copy(POST_CASES / "im3" / "im3.txt", im3_tt)
@@ -226,14 +234,140 @@ def test_collect_reads_every_plot(tmp_path):
     assert data["responses"][0][3] == pytest.approx(post_cases.FILTER_CUTOFF_HZ["ac_fsel0"], rel=2e-3)
     assert data["calibration"]["code"] == cases.FINAL_CODE
     assert data["im3_label"].startswith("im3 bench, tt, extracted capbank")
+    assert data["mode_label"].startswith("mode bench, tt, extracted capbank")
+    assert sorted(data["modes"]) == ["full", "low"]
+    assert data["power"]["low"] == POWER["low"]
+    assert data["recorded_power"] == {"full": (44, 6.2), "low": (0, 1.55)}
+    assert data["mode"]["edges"]["LOWP rises"] == pytest.approx(post_cases.MODE_RISE_S, abs=20e-9)
 
 
 @pytest.mark.parametrize("missing", ["runs/spec/filter/tt/ac_fsel0.txt",
                                      "runs/spec/filter/tt/noise_fsel44.txt",
                                      "runs/spec/im3/tt/im3.txt", "runs/spec/im3/tt/cells.spice",
-                                     "work/ac_fsel63.txt", "work/calibration.txt"])
+                                     "work/ac_fsel63.txt", "work/calibration.txt",
+                                     "runs/spec/filter/tt/filter.log", "runs/spec/mode/tt/mode.txt",
+                                     "runs/spec/mode/tt/cells.spice",
+                                     "work/full_power/ac_fsel16.txt", "work/low_power/modes.log",
+                                     "work/low_power/modes.sp"])
 def test_collect_fails_on_a_missing_file(tmp_path, missing):
     runs, work = _recorded_set(tmp_path)
     (tmp_path / missing).unlink()
     with pytest.raises(ValueError, match="cannot read"):
         curves.collect(runs, work)
+
+
+def test_collect_fails_when_the_design_time_power_differs_from_the_filter_bench(tmp_path):
+    runs, work = _recorded_set(tmp_path)
+    shifted = {**POWER["low"], 0: 1.55 * 1.02}
+    (work / "low_power" / "modes.log").write_text(power_log(shifted))
+    with pytest.raises(curves.CurveError, match="low power at FSEL 0 is 1.581 mW here and 1.55 mW"):
+        curves.collect(runs, work)
+
+
+# both modes
+
+FILTER_LOG = """p_filter_mw = 6.200000e+00
+p_rest_mw = 1.100000e-01
+ron_r_filter = 8.190000e-03
+p_filter_lp_mw = 1.550000e+00
+"""
+POWER = {"full": {fsel: 6.2 + 0.001 * fsel for fsel in curves.POWER_CODES["full"]},
+         "low": {fsel: 1.55 for fsel in curves.POWER_CODES["low"]}}
+
+
+def power_log(points):
+    lines = ["Note: Transient op started"]
+    lines += [f"p_filter_mw_fsel{fsel} = {value:.6e}" for fsel, value in points.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_power_points_read_every_code(tmp_path):
+    (tmp_path / "modes.log").write_text(power_log(POWER["full"]))
+    assert curves.power_points(tmp_path / "modes.log", curves.POWER_CODES["full"]) == \
+        pytest.approx(POWER["full"])
+    (tmp_path / "modes.log").write_text(power_log({0: 1.5, 4: 1.5}))
+    with pytest.raises(curves.CurveError, match="no line 'p_filter_mw_fsel8 = number'"):
+        curves.power_points(tmp_path / "modes.log", curves.POWER_CODES["low"])
+    with pytest.raises(curves.CurveError, match="cannot read"):
+        curves.power_points(tmp_path / "nothing.log", (0,))
+
+
+def test_recorded_power_and_its_check(tmp_path):
+    (tmp_path / "filter.log").write_text(FILTER_LOG)
+    recorded = curves.recorded_power(tmp_path)
+    assert recorded == {"full": (44, 6.2), "low": (0, 1.55)}
+    curves.check_power(POWER, recorded)
+    with pytest.raises(curves.CurveError, match="full power has no point at FSEL 44"):
+        curves.check_power({"full": {0: 6.2}, "low": POWER["low"]}, recorded)
+    (tmp_path / "filter.log").write_text(FILTER_LOG.replace("p_filter_lp_mw", "p_lp"))
+    with pytest.raises(curves.CurveError, match="p_filter_lp_mw"):
+        curves.recorded_power(tmp_path)
+
+
+def test_power_deck_holds_lp_high_in_low_power_only(tmp_path):
+    netlist = RUNS / "spec" / "filter" / "tt" / "cells.spice"
+    low = curves.power_deck("header.spice", netlist, tmp_path, 42, "low")
+    full = curves.power_deck("header.spice", netlist, tmp_path, 42, "full")
+    assert "\nalter v.xheld.vlp dc = $&supply\n" in low
+    assert "v.xheld.vlp" not in full.split(".control")[1]
+    # the held logic starts with LP low, as in the filter bench
+    assert "\nVLP lp 0 {0*vdd}\n" in low
+    for deck, mode in ((low, "low"), (full, "full")):
+        control = deck.split("\n.control\n")[1]
+        assert control.count("\nop\n") == len(curves.POWER_CODES[mode])
+        assert control.count("wrdata ") == 1
+        for fsel in curves.POWER_CODES[mode]:
+            assert f"\nprint p_filter_mw_fsel{fsel}\n" in control
+        assert deck.endswith(".endc\n.end\n")
+
+
+def test_power_deck_sets_each_code_before_its_operating_point(tmp_path):
+    deck = curves.power_deck("header.spice", RUNS / "spec" / "filter" / "tt" / "cells.spice",
+                             tmp_path, 42, "full")
+    control = deck.split("\n.control\n")[1]
+    step = control.split("* cutoff code 44\n")[1].split("\n\n")[0].splitlines()
+    # 44 is 101100 in binary
+    assert step[:6] == ["alter v.xcutoff.vf0 dc = 0", "alter v.xcutoff.vf1 dc = 0",
+                        "alter v.xcutoff.vf2 dc = $&supply", "alter v.xcutoff.vf3 dc = $&supply",
+                        "alter v.xcutoff.vf4 dc = 0", "alter v.xcutoff.vf5 dc = $&supply"]
+    assert step[6] == "optran 0 0 0 20n 1.5u 0" and step[7] == "op"
+    assert "optran 0 0 0 20n 3u 0" in control.split("* cutoff code 0\n")[1].split("\n\n")[0]
+    response = control.split("* cutoff code 16\n")[1].split("\n\n")[0]
+    assert response.endswith("wrdata ac_fsel16.txt h")
+
+
+def test_power_stops_on_a_bad_mode_or_a_missing_file(tmp_path):
+    with pytest.raises(curves.CurveError, match="mode 'half'"):
+        curves.power(tmp_path / "runs", tmp_path / "work", tmp_path / ".spiceinit", "half")
+    with pytest.raises(curves.CurveError, match="no file .*header.spice"):
+        curves.power(tmp_path / "runs", tmp_path / "work", tmp_path / ".spiceinit", "low")
+    assert not (tmp_path / "work").exists()
+
+
+def test_mode_waveforms_follow_the_bench():
+    waves = curves.mode_waveforms(POST_CASES / "mode" / "mode.txt")
+    edges = list(waves["edges"].values())
+    expected = [post_cases.MODE_RELEASE_S, post_cases.MODE_FSEL_STEP_S, post_cases.MODE_FALL_S,
+                post_cases.MODE_RISE_S]
+    assert edges == pytest.approx(expected, abs=20e-9)
+    common, _ = post_cases.mode_levels(waves["time"][-1:])
+    assert waves["common"][-1] == pytest.approx(common[0], abs=1e-9)
+    before = np.interp(post_cases.MODE_FSEL_STEP_S - 0.1e-6, waves["time"], waves["difference"])
+    assert before == pytest.approx(post_cases.MODE_STARTUP_DIFF_V, abs=1e-6)
+
+
+def test_mode_waveforms_need_the_lowp_edges(tmp_path):
+    data = read_wrdata(POST_CASES / "mode" / "mode.txt")
+    columns = {name: values for name, values in data.items() if name != "time"}
+    columns["lowp"] = columns["vdd"]
+    write_wrdata(tmp_path / "mode.txt", "time", data.scale, columns)
+    with pytest.raises(ValueError, match="LOWP must start high"):
+        curves.mode_waveforms(tmp_path / "mode.txt")
+
+
+@pytest.mark.parametrize("argv", [["power", "runs", "work", "init"], ["draw", "runs", "work", "doc", "x"],
+                                  ["sweep", "runs", "work", "doc"], []])
+def test_main_refuses_a_wrong_command_line(argv):
+    with pytest.raises(SystemExit) as stopped:
+        curves.main(argv)
+    assert "power RUNS WORK SPICEINIT full|low" in str(stopped.value.code)
