@@ -13,7 +13,8 @@ The calibration charges a replica capbank with a copy of the current that VREF f
 through a replica resistor, for eight clock periods, and a comparator checks the replica's
 voltage against the same current through an equal resistor. A 7-bit binary search then sets
 the capacitor code (CCODE) that makes RC equal to the charge time, and the same code drives
-the filter's eight capbanks.
+the filter's eight capbanks. At the lower cutoffs a low-power mode (pin LOWP) runs the
+filter's OTAs at about a quarter of their current.
 
 Every figure below names the run that made it, and whether it is from the transistors
 (schematic blocks with the extracted capbank), the real-number model, the RTL or the routed
@@ -41,9 +42,9 @@ Block diagram
 Pins
 ----
 
-==============  =========  ==============================================================
+==============  =========  =====================================================================
 Pin             Direction  Function
-==============  =========  ==============================================================
+==============  =========  =====================================================================
 INP, INN        input      differential input, common mode at VREF
 OUTP, OUTN      output     differential output, common mode at VREF
 VREF            input      reference and common mode, 0.40 V
@@ -51,11 +52,12 @@ IBIAS           input      bias current, 10 uA sourced into the pin
 CLK             input      calibration clock, 14.074 MHz
 RST_N           input      reset, active low; the calibration starts when it is released
 FSEL5..FSEL0    input      cutoff code n, f(n) = 280 kHz x (1 + 12n/77); 44 gives 2.2 MHz
+LOWP            input      low-power mode, honoured while FSEL <= 16 (978 kHz) and ignored above
 CCODE6..CCODE0  output     capacitor code found by the calibration
 CAL_DONE        output     high once the search has ended
 CAL_SAT         output     high when the code ended at 0 or 127
 VDD, VSS        supply     1.08 to 1.32 V
-==============  =========  ==============================================================
+==============  =========  =====================================================================
 
 Operating conditions
 --------------------
@@ -223,3 +225,80 @@ tt, extracted capbank.
 The drawn capbank (``make layout-png``): 127 units of 84 fF in common-centroid order on a
 12 x 12 grid with a ring of dummies, the fixed plate as four pieces and the seven switches
 below the array.
+
+Low-power mode
+--------------
+
+Below 1 MHz the integrators need far less OTA bandwidth than at the 3 MHz code. With LOWP
+high and FSEL at most 16 (978 kHz) the search logic raises LP, and all four OTAs of the filter
+run at about a quarter of their current. The tail, output-stage and common-mode feedback
+currents drop by switching fingers off, and the compensation and the phase lead of each
+integrator follow the lower crossover. From FSEL 17 up, LP stays low whatever LOWP says, so no
+setting can leave the filter short of bandwidth. For example, LOWP high with FSEL 44 gives the
+2.2 MHz cutoff in full power, and a later step to FSEL 16 puts the filter into low power
+without any other pin moving.
+
+The mode changes bias only. The capacitor code, the resistor arrays and the calibration side
+are the same in both modes, so CCODE holds through a mode change and no new calibration is
+needed. LP is decoded from LOWP and FSEL and not registered, so it follows both pins while
+RST_N is low, after CAL_DONE and with the clock stopped.
+
+Low-power characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is written by ``make datasheet`` with the one above, from the same sign-off. The
+filter and im3 benches measure low power in the same run as full power, on the same
+calibration, with LP held high in the filter netlist, so their rows show the circuit in the
+mode and not the logic's gate. The gate itself is checked by the logic bench at every FSEL
+code and by the mode bench, which runs the whole circuit with afc_sar driving LP. The noise
+row integrates .noise from 20 kHz to the code's programmed cutoff f(n), with the same caveat
+as at full power. The power row is the whole supply at FSEL 0 with the calibration done.
+
+.. include:: characteristics_lp.rst
+
+.. image:: curve_lp_response.png
+
+Magnitude response at FSEL 16 in both modes, at the calibrated capacitor code, tt. Both
+traces are design-time .ac runs on the netlist of the sign-off's filter bench at tt (``make
+curves``), with LP held high for low power. The lower panel is the difference between the
+two. The legend gives each mode's cutoff as the run read it.
+
+.. image:: curve_lp_power.png
+
+Supply power of the filter (VDDF) against the cutoff code in both modes, tt, from operating
+points of the same design-time runs. The calibration side has its own supply and is not in
+this figure. LOWP acts up to FSEL 16, and the dashed line marks FSEL 17, from where the filter
+runs in full power whatever LOWP says. The crosses are the filter bench's own figures (FSEL 44
+in full power, FSEL 0 in low power), and ``make curves`` fails when a design-time point differs
+from them by more than 1 %.
+
+Mode change timing
+~~~~~~~~~~~~~~~~~~
+
+The mode bench (benches/mode.sp) runs the whole circuit in one transient with RST_N held low,
+so CCODE stays at 48 and no calibration moves the outputs. It first powers up in low power at
+FSEL 0 from every OTA output held at VDD, then steps to FSEL 16 and takes LOWP low and high
+again.
+
+=========  ===================================================================================
+Time       Event
+=========  ===================================================================================
+0          the supply ramps to VDD in 0.5 us, with LOWP following it and FSEL at 0
+1.5 us     every OTA output is released from VDD
+4.5 us     FSEL steps from 0 to 16; lp_startup is read over the 100 ns before it
+6 us       LOWP falls, and the filter goes to full power
+12 us      LOWP rises, and the filter goes back to low power
+18 us      end of the run
+=========  ===================================================================================
+
+Row lp_startup is the output common-mode error against VREF just before the FSEL step. Row
+lp_switch is the change of the output common mode and of the differential output from 5 us
+after each LOWP edge to the end of that state, each averaged over 100 ns. Both rows are from
+the mode bench at every corner, in the table above. The bench also checks that the filter's
+LP pin sits at the level that afc_sar should set in each state.
+
+.. image:: curve_lp_mode.png
+
+Output common mode against VREF, differential output and supply current of the mode bench's
+run at tt (``make curves``, from the bench's mode.txt). The dashed lines are the release, the
+FSEL step and the two LOWP edges as post.mode reads them from the saved sources.

@@ -175,8 +175,8 @@ tables. Other targets:
 | `make logic-bench` | the self-checking logic bench and reset test in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow, into build/flow |
 | `make sweep` | the model bench at five corners, then the model over 64 FSEL codes and the RC spread; writes doc/model_sweep.rst and doc/curve_sweep.png |
-| `make curves` | the datasheet's response, calibration, noise and IM3 plots from a whole sign-off's folders |
-| `make datasheet` | the datasheet's electrical characteristics (doc/characteristics.rst) from a whole sign-off |
+| `make curves` | the datasheet's response, calibration, noise and IM3 plots from a whole sign-off's folders, and the low-power plots: both modes' response at FSEL 16, the filter's supply power over the cutoff codes and the mode bench's waveforms (`make -j3 curves` runs its three design-time decks at once) |
+| `make datasheet` | the datasheet's electrical characteristics from a whole sign-off, full power in doc/characteristics.rst and low power in doc/characteristics_lp.rst |
 | `make results` | the results table below |
 
 ## Sign-off
