@@ -302,8 +302,8 @@ def power_deck(header, netlist, work, code, mode):
              "alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]"]
     if mode == "low":
         lines += ["",
-                  "* LP held high. afc_logic is not in this deck, and its own LP reads 0 at every",
-                  "* operating point, because the clock is stopped.",
+                  "* LP held high. held_logic stands for afc_logic, whose own LP reads 0 at every",
+                  "* operating point, so a deck with the logic in it would stay in full power.",
                   "alter v.xheld.vlp dc = $&supply"]
     for fsel in codes:
         lines += ["", f"* cutoff code {fsel}"]
