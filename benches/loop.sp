@@ -3,8 +3,11 @@
 .include ../design/biquad.sp
 .include ../design/filter.sp
 
-* ccode is set for each run, at both ends of the calibrated range
+* ccode is set for each run, at both ends of the calibrated range, and lowp for the
+* low-power runs, at FSEL 16
+.param lowp=0
 .csparam supply={vdd}
+.csparam lowp={lowp}
 
 * supply, reference, bias current
 VDD vdd 0 {vdd}
@@ -18,12 +21,13 @@ VINS ins 0 0.4
 RINP ins inp 100
 RINN ins inn 100
 
-* Cutoff code 63 (3.03 MHz). For code 16 (978 kHz) VF falls to 0 V and VF4 lifts bit 4 to
-* the supply. VF4 is a series source, not a driver of its own, because a separate driver for
-* bit 4 moved the full-power figures in their fifth digit through the operating point.
-VF fs 0 {vdd}
+* Cutoff code 63 (3.03 MHz) in full power. For code 16 (978 kHz) VF falls to 0 V and VF4
+* lifts bit 4 to the supply. VF4 is a series source, not a driver of its own, because a
+* separate driver for bit 4 moved the full-power figures in their fifth digit through the
+* operating point.
+VF fs 0 {vdd*(1 - lowp)}
 RF fs fa 1k
-VF4 fa4 fa 0
+VF4 fa4 fa {vdd*lowp}
 XIF0 f0 fa vdd 0 sg13g2_buf_2
 XIF1 f1 fa vdd 0 sg13g2_buf_2
 XIF2 f2 fa vdd 0 sg13g2_buf_2
@@ -31,8 +35,8 @@ XIF3 f3 fa vdd 0 sg13g2_buf_2
 XIF4 f4 fa4 vdd 0 sg13g2_buf_2
 XIF5 f5 fa vdd 0 sg13g2_buf_2
 
-* low-power mode, off until the control script raises it
-VLP lp 0 0
+* low-power mode
+VLP lp 0 {vdd*lowp}
 
 * capacitor code from ccode
 VC0 c0s 0 {vdd*(ccode - 2*floor(ccode/2))}
@@ -80,53 +84,47 @@ let done = 0
 
 * The OTA drives AP and AN inside the probe integrator. The series sources hold the load
 * side at AP - AN - 1 differential, so both ratios come from AP and AN and the sources.
-* Full power at code 63 is written to loop_*.txt, then low power at code 16 to lp_loop_*.txt.
+* Full power at code 63 is written to loop_*.txt, low power at code 16 to lp_loop_*.txt.
 set prefix = loop
-foreach mode 0 1
-  if $mode = 1
-    alter vlp dc = $&supply
-    alter vf dc = 0
-    alter vf4 dc = $&supply
-    set prefix = lp_loop
-  end
+if lowp = 1
+  set prefix = lp_loop
+end
+foreach b 1 2
+  foreach i 1 2
+    set ota = xfil.xb{$b}.xi{$i}
 
-  foreach b 1 2
-    foreach i 1 2
-      set ota = xfil.xb{$b}.xi{$i}
-
-      * voltage injection
-      save v({$ota}.ap) v({$ota}.an)
-      alter v.{$ota}.vinjp ac = 0.5
-      alter v.{$ota}.vinjn ac = -0.5
-      let const.done = 0
-      ac dec 20 1k 2G
-      let const.done = length(v({$ota}.ap))
-      if const.done = 0
-        quit
-      end
-      let vy = v({$ota}.ap) - v({$ota}.an)
-      let tv = -vy/(vy - 1)
-      set vplot = $curplot
-      alter v.{$ota}.vinjp ac = 0
-      alter v.{$ota}.vinjn ac = 0
-
-      * current injection
-      save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
-      alter i.{$ota}.iinjp ac = 0.5
-      alter i.{$ota}.iinjn ac = -0.5
-      let const.done = 0
-      ac dec 20 1k 2G
-      let const.done = length(i(v.{$ota}.vinjp))
-      if const.done = 0
-        quit
-      end
-      let iy = i(v.{$ota}.vinjp) - i(v.{$ota}.vinjn)
-      let ti = -iy/(iy + 1)
-      let tv = {$vplot}.tv
-      wrdata {$prefix}_b{$b}i{$i}.txt tv ti
-      alter i.{$ota}.iinjp ac = 0
-      alter i.{$ota}.iinjn ac = 0
+    * voltage injection
+    save v({$ota}.ap) v({$ota}.an)
+    alter v.{$ota}.vinjp ac = 0.5
+    alter v.{$ota}.vinjn ac = -0.5
+    let const.done = 0
+    ac dec 20 1k 2G
+    let const.done = length(v({$ota}.ap))
+    if const.done = 0
+      quit
     end
+    let vy = v({$ota}.ap) - v({$ota}.an)
+    let tv = -vy/(vy - 1)
+    set vplot = $curplot
+    alter v.{$ota}.vinjp ac = 0
+    alter v.{$ota}.vinjn ac = 0
+
+    * current injection
+    save i(v.{$ota}.vinjp) i(v.{$ota}.vinjn)
+    alter i.{$ota}.iinjp ac = 0.5
+    alter i.{$ota}.iinjn ac = -0.5
+    let const.done = 0
+    ac dec 20 1k 2G
+    let const.done = length(i(v.{$ota}.vinjp))
+    if const.done = 0
+      quit
+    end
+    let iy = i(v.{$ota}.vinjp) - i(v.{$ota}.vinjn)
+    let ti = -iy/(iy + 1)
+    let tv = {$vplot}.tv
+    wrdata {$prefix}_b{$b}i{$i}.txt tv ti
+    alter i.{$ota}.iinjp ac = 0
+    alter i.{$ota}.iinjn ac = 0
   end
 end
 .endc

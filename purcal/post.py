@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from purcal import measure
-from purcal.spicedata import read_wrdata
+from purcal.spicedata import SpiceDataError, read_wrdata
 
 FSEL_2M2 = 44
 FSEL_280K = 0
@@ -134,12 +134,17 @@ def _print_margins(folder, prefix, loop_gain, reader, mode=""):
         _print(f"{ota}_{mode}crossover_hz", crossover)
 
 
-# full power at the 3 MHz code, then low power at FSEL 16, from one run of each deck
+# full power at the 3 MHz code, then low power at FSEL 16; cmloop takes both in one run
 MODES = ("", "lp_")
 
 
 def loop_figures(folder):
-    for mode in MODES:
+    # A loop run takes one mode (lowp), so that a fault on the full-power row reruns full
+    # power alone. A mode with any file of its own must have all four.
+    modes = [mode for mode in MODES if any(Path(folder).glob(f"{mode}loop_b*.txt"))]
+    if not modes:
+        raise SpiceDataError(f"{folder}: no loop_*.txt or lp_loop_*.txt")
+    for mode in modes:
         _print_margins(
             folder, "loop", lambda data: measure.middlebrook(data["tv"], data["ti"]),
             local_margin, mode,

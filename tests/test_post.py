@@ -72,6 +72,23 @@ def test_low_power_loop_margins_apart_from_full_power(capsys):
     assert min(abs(a - b) for a, b in zip(margins, full)) > 3
 
 
+def test_loop_run_of_one_mode_prints_that_mode_alone(tmp_path, capsys):
+    for mode, other in (("", "lp_"), ("lp_", "")):
+        folder = tmp_path / f"only_{mode or 'full'}"
+        shutil.copytree(CASES / "loop", folder)
+        for path in folder.glob(f"{other}loop_b*.txt"):
+            path.unlink()
+        printed = figures(capsys, "loop", folder)
+        assert len(printed[f"{mode}pm_deg"]) == 4
+        assert f"{other}pm_deg" not in printed
+
+
+def test_loop_without_files_ends_the_run(tmp_path):
+    with pytest.raises(SystemExit) as ended:
+        post.main(["loop", str(tmp_path)])
+    assert "no loop_*.txt or lp_loop_*.txt" in str(ended.value.code)
+
+
 def test_loop_needs_the_low_power_files(tmp_path):
     shutil.copytree(CASES / "loop", tmp_path, dirs_exist_ok=True)
     (tmp_path / "lp_loop_b2i2.txt").unlink()
