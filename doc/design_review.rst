@@ -265,3 +265,57 @@ samples beyond CI's. Its findings and the runs that cover them:
      - The target builds the layout first and prints ``code``, ``fc_2m2_hz`` and
        ``fc_280k_hz``
      - .ci/run runs it beside the sign-off and fails if it fails
+
+Review of the low-power plan
+----------------------------
+
+The plan for the low-power mode, the corners and the drawn blocks was reviewed by reading and
+arithmetic before the mode was designed. Its findings and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - P1
+     - A long rppd string lags its current by RC/6, which neither the kit's model nor the
+       calibration sees (about +0.4 % at 2.2 MHz with today's single-device branches)
+     - Not yet covered. It belongs to the drawn rarray, whose strings are to be kept short
+       and simulated at segment level
+     - None yet. The filter decks still simulate each branch as one device
+   * - P2
+     - A switch in series with the full-power lead adds its Ron and its spread over the
+       corners to the lead, and moves the signed-off cutoffs and margins
+     - The switch closes a 38 Ohm branch beside 156 Ohm on the summing-node side, where it
+       sees no swing, and passes 63 % of Ron's spread. 29 Ohm of the lead sits on the output
+       side. The switch is 720 um wide, and its gate takes LPB through 40 kOhm, so its
+       channel does not load the summing node at the crossover
+     - Filter, loop and cmloop benches at five corners against cbbeec8 (runs/README.rst,
+       Low-power phase lead): cutoffs within -0.11 to +0.09 % at 2.2 MHz and -0.02 to
+       +0.02 % at 280 kHz, margins within -0.69 to +0.60 degrees. lp_fc at FSEL 0 and 16 at
+       every corner with 10 samples
+   * - P3
+     - The new rows and benches break the CI budget
+     - lp_im3 runs in the im3 bench after the full-power tones on the same calibration, the
+       filter bench's second netlist takes FSEL 0 and 16 in low power with the response read
+       from .noise, and lp_startup and lp_switch share one transient a corner (mode bench).
+       The loop bench takes low power in runs of its own, so the Miller fault reruns full
+       power alone
+     - The per-bench table of runs and times in runs/README.rst and the sums that .ci/run
+       prints
+   * - P4
+     - A model that kept the full-power lead in low power would read the FSEL 16 cutoff
+       about 2 % high, unseen by any row
+     - The model bench reads the lead and the summing node of each mode from the integrator
+       less its OTA, Ron included, and the OTA's A(s) in each mode
+     - Row model_lp_fc. The model bench at tt read 185 Ohm in low power and 985.1 kHz
+       against the transistors' 986.2 kHz, -0.11 % (signoff sim, extracted capbank)
+   * - P5
+     - The plan's crossover and power numbers for the mode disagreed
+     - One set of numbers, from runs. The low-power lead is set from gm1's ratio measured at
+       the five corners, 3.02 to 3.34
+     - benches/blocks/ota_loop.sp at the five corners (gm1 ratio), loop bench at tt (low-power
+       crossover 26 to 30 MHz), filter bench at tt (1.66 mW in low power, row lp_power)
