@@ -510,11 +510,11 @@ Switch alone across the low-power resistor spread the cutoff
 Model bench read only the summing-side part of the lead
   The model bench's lead deck drove TP and read the current into the summing
   node, which gave 32 Ohm in full power once 29 Ohm of the lead had moved to
-  the output side, and the summing node's AC current with TP held still took in
-  the lead's own reactance. At 1 MHz the node then read -1.0 pF, and the bench
-  stopped. The deck now drives both sides of the capacitors, reads each part's
-  current (61.3 and 184.8 Ohm at tt), and lets TP move with the summing node at
-  AC. The network's own susceptance stays negative in full power, because the
-  lead switch's gate follows its channel through 40 kOhm (+1.36 pF with the gate
-  held at LPB). Only the node with the OTA's input, which the model takes, must
-  now be capacitive.
+  the output side. Its AC current at 1 MHz, with TP held still and the lead's
+  10 mV DC offset left on, read -1.0 pF at tt and -13 pF at ss_cold, and the
+  bench stopped. The offset put DC current through the lead switch, and its
+  gate, which follows the channel through 40 kOhm, turned that into AC current.
+  The deck now drives both sides of the capacitors and reads each part's current
+  (61.3 and 184.8 Ohm at tt), then takes the offset away and lets TP move with
+  the summing node for the AC current: +1.34 pF at tt and +1.22 pF at ss_cold in
+  full power.

@@ -245,9 +245,13 @@ def lead_deck(header, netlist):
 op
 let lead_{mode} = {DELTA}/i(vsp) + {DELTA}/i(vop)
 {_echo([f"lead_{mode}"])}
+alter vcp dc = {REFERENCE}
+alter vtp dc = {REFERENCE}
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let summing_{mode} = -imag(i(vsp))/(2*pi*{PROBE_HZ:g})
-{_echo([f"summing_{mode}"])}""")
+{_echo([f"summing_{mode}"])}
+alter vcp dc = {REFERENCE + DELTA}
+alter vtp dc = {REFERENCE + DELTA}""")
         names += [f"lead_{mode}", f"summing_{mode}"]
     return _header("model bench, phase lead: the integrator less its OTA, in each mode", header, netlist) + f"""{integrator_network()}
 .csparam supply={{vdd}}
@@ -261,8 +265,9 @@ VLP lp 0 0
 {_code_sources('k', 127)}
 
 * Both sides of the capacitors driven {DELTA * 1e3:g} mV above the output and the summing node,
-* so the lead's two parts carry their own currents. TP moves with the summing node at AC, so
-* that the summing node's AC current is its own and not the lead's.
+* so the lead's two parts carry their own currents. For the AC current the offset goes, since
+* the lead switch's DC current would turn its gate's motion into current, and TP moves with
+* the summing node, so that the summing node's AC current is its own and not the lead's.
 XINT sp sn outp outn vref vref k0 k1 k2 k3 k4 k5 k6 lp vdd 0 {NETWORK}
 VOP outp 0 {REFERENCE}
 VON outn 0 {REFERENCE}
@@ -466,9 +471,6 @@ def check_common_mode(values):
             raise BenchError(f"the OTA's output common mode sits {1e3 * offset:.1f} mV from VREF in {mode} power")
 
 
-SUMMING_NETWORK_LIMIT = 10e-12
-
-
 def lead_parameters(values):
     """Phase-lead resistance and the summing node's own capacitance (lead network and wiring) of each mode."""
     lead = {}
@@ -476,11 +478,8 @@ def lead_parameters(values):
         resistance, summing = values[f"lead_{mode}"], values[f"summing_{mode}"]
         if not 0 < resistance < 1e4:
             raise BenchError(f"the phase lead reads {resistance:g} Ohm in {mode} power")
-        # The lead switches' gates follow their channels through 40 kOhm, and in full power
-        # that leaves the network's own susceptance at 1 MHz negative (-1.0 pF at tt). Only
-        # the whole node, with the OTA's input, must be capacitive (_mode_parameters).
-        if not abs(summing) < SUMMING_NETWORK_LIMIT:
-            raise BenchError(f"the summing node's network reads {summing:g} F in {mode} power")
+        if summing <= 0:
+            raise BenchError(f"the summing node's capacitance reads {summing:g} F in {mode} power")
         lead[mode] = {"resistance": resistance, "summing": summing}
     return lead
 
@@ -559,8 +558,6 @@ def _mode_parameters(lead, ota):
     lines = []
     for mode, suffix in MODE_SUFFIX.items():
         summing = ota[mode]["input_capacitance"] + lead[mode]["summing"]
-        if summing <= 0:
-            raise BenchError(f"the summing node's capacitance reads {summing:g} F in {mode} power")
         lines += [f"  // integrator in {mode} power: phase lead, OTA and summing node",
                   f"  localparam real LEAD_RESISTANCE{suffix} = {_real(lead[mode]['resistance'])};",
                   f"  localparam real OTA_DC_GAIN{suffix} = {_real(ota[mode]['dc_gain'])};",

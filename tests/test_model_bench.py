@@ -64,7 +64,7 @@ def test_lead_parameters_of_each_mode():
 @pytest.mark.parametrize("name, value, message", [
     ("lead_low", -3.0, "phase lead reads -3 Ohm in low power"),
     ("lead_full", 2e6, "phase lead reads"),
-    ("summing_full", 2e-11, "summing node's network reads 2e-11 F in full power"),
+    ("summing_full", 0.0, "summing node's capacitance reads 0 F in full power"),
 ])
 def test_impossible_lead_raises(name, value, message):
     with pytest.raises(BenchError, match=message):
@@ -220,14 +220,6 @@ def block_values():
     lead = model_bench.lead_parameters(LEAD_VALUES)
     ota = {mode: model_bench.ota_parameters(CASES, mode) for mode in model_bench.MODES}
     return resistors, replica, capbank, lead, ota
-
-
-def test_summing_node_must_be_capacitive_with_the_ota_input():
-    resistors, replica, capbank, lead, ota = block_values()
-    lead = {mode: dict(values) for mode, values in lead.items()}
-    lead["full"]["summing"] = -ota["full"]["input_capacitance"]
-    with pytest.raises(BenchError, match="summing node's capacitance reads 0 F in full power"):
-        model_bench.parameter_package("tt", resistors, replica, capbank, lead, ota, 0.0)
 
 
 def test_package_from_block_values_runs_in_the_model(tmp_path):
