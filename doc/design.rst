@@ -351,10 +351,10 @@ The same rtl/afc_sar.sv runs the search in Icarus against model/afc_replica.sv, 
 and compares on the logic's own RESET, CHARGE and LATCH edges. In the same bench the
 transistors calibrate and the filter's .ac gives their cutoff at the code found.
 
-At tt (model bench, extracted capbank, ``signoff sim``) both find code 43. The model's
-2.2 MHz cutoff is 2.2061 MHz against the transistors' 2.2100 MHz, -0.18 % (row model_fc), and
-its own calibrated error is +0.28 % (row model_cal). In low power at FSEL 16 it gives
-985.1 kHz against 986.2 kHz, -0.11 % (row model_lp_fc). The parameters read: A0 52.7 dB,
+At tt (model bench, extracted capbank, the tt run of ``make sweep`` at c4e0dc2) both find
+code 43. The model's 2.2 MHz cutoff is 2.2171 MHz against the transistors' 2.2100 MHz, +0.32 %
+(row model_fc), and its own calibrated error is +0.78 % (row model_cal). In low power at FSEL
+16 it gives 985.1 kHz against 986.2 kHz, -0.11 % (row model_lp_fc). The parameters read: A0 52.7 dB,
 poles at 238 kHz and 60.8 MHz in full power, A0 57.5 dB, poles at 44.2 kHz and 22.8 MHz in
 low power, I_CHG 0.005 % above V_B / R_B, comparator threshold +0.11 mV. At ss_cold
 the same bench read I_CHG 0.07 % above V_B / R_B with the NMOS steering, where the PMOS
