@@ -17,24 +17,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating points by gmin stepping
+* operating points by the transient from rest
 * The off units of the capbanks sit on nodes that only their switches' leakage holds, a few
 * pS. With SPICE's vntol of 1 uV gmin stepping stalls near 2e-12 S on them, and with 1 mV it
-* converges. Each operating point is still a DC solution of the whole circuit, and optran
-* from rest is the fallback (runs/oppoint). The supplies are made constant for that
-* fallback, which would otherwise take the supply ramp's value at time zero, 0 V. optran's
-* own source ramp stays off: with it, IBIAS stayed at 0.16 V instead of 0.39 V and every
-* OTA ran starved in .ac and .noise.
+* converges. Each operating point is still a DC solution of the whole circuit (runs/oppoint).
+* The first one was taken by gmin stepping with optran as the fallback, until at ff_cold
+* sample 8 both failed, the transient from gmin stepping's last point on a time step too
+* small after 17 minutes. The transient from rest alone converged there, and at tt
+* and ff_cold it moved the 2.2 MHz response by 3e-4 at most and the power by 1e-5. The
+* supplies are made constant for it, since it would otherwise take the supply ramp's value
+* at time zero, 0 V. optran's own source ramp stays off: with it, IBIAS stayed at 0.16 V
+* instead of 0.39 V and every OTA ran starved in .ac and .noise.
 option vntol=1e-3
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
-optran 1 1 0 20n 1.5u 0
+optran 0 0 0 20n 1.5u 0
 
 * supply currents at the operating point, where the filter draws DC alone
-op
-let p_filter_mw = -i(vddf)*supply*1000
-let p_rest_mw = -i(vdd)*supply*1000
-print p_filter_mw p_rest_mw
+* A mismatch sample (sample_run = 1, set by purcal/filter_split.py) skips the analyses of the
+* rows that take no samples: this operating point, the noise at this code and the low-power
+* operating point. Each analysis takes its own operating point, which is most of its time.
+if sample_run = 0
+  op
+  let p_filter_mw = -i(vddf)*supply*1000
+  let p_rest_mw = -i(vdd)*supply*1000
+  print p_filter_mw p_rest_mw
+end
 
 * 2.2 MHz code, every node saved
 ac dec 50 10k 30Meg
@@ -45,9 +53,11 @@ print ron_r_filter
 wrdata ac_fsel44.txt h
 
 * noise at the same code
-noise v(outp,outn) vind dec 20 10k 3Meg
-setplot noise1
-wrdata noise_fsel44.txt inoise_spectrum
+if sample_run = 0
+  noise v(outp,outn) vind dec 20 10k 3Meg
+  setplot noise1
+  wrdata noise_fsel44.txt inoise_spectrum
+end
 
 * capacitor code 48 before calibration, 2.2 MHz code
 * After a code change gmin stepping can stall again, on the units that have just opened, and
@@ -83,9 +93,11 @@ wrdata ac_fsel0.txt h
 * benches. The response is taken from the noise analysis as output over input-referred noise,
 * which saves an operating point a code.
 alter v.xheld.vlp dc = $&supply
-op
-let p_filter_lp_mw = -i(vddf)*supply*1000
-print p_filter_lp_mw
+if sample_run = 0
+  op
+  let p_filter_lp_mw = -i(vddf)*supply*1000
+  print p_filter_lp_mw
+end
 noise v(outp,outn) vind dec 50 10k 3Meg
 setplot previous
 let h = onoise_spectrum/inoise_spectrum

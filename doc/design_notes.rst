@@ -518,3 +518,28 @@ Model bench read only the summing-side part of the lead
   (61.3 and 184.8 Ohm at tt), then takes the offset away and lets TP move with
   the summing node for the AC current: +1.34 pF at tt and +1.22 pF at ss_cold in
   full power.
+
+First operating point by gmin stepping failed in one sample
+  In CI on 4555a2b the filter bench failed at ff_cold, mismatch sample 8: gmin
+  stepping of the first operating point (2.2 MHz code) failed, and ngspice's
+  transient fallback from its last point stopped on a time step too small after
+  17 minutes of the run. The cause is the one of the entry above, on the first
+  operating point this time. The same deck with that point taken at once by the
+  transient from rest converged, and at tt and ff_cold without mismatch it moved
+  the 2.2 MHz response by 3e-4 of its magnitude at most and the filter power by
+  1e-5. Every operating point of the deck is now taken by the transient from rest.
+
+Sign-off over its time budget with the low-power benches
+  The CI run of 4555a2b took 37.5 minutes in purcal's spec stage alone, six runs
+  at a time, and its runs summed about 214 core-minutes before the faults (from
+  the run folders' times; the run was stopped in the faults). The causes: every
+  analysis of the filter deck takes its own operating point by a transient from
+  rest, about 7 s of its 8 s, and a mismatch sample ran all eight although its
+  rows read only five; the loop bench took its eight operating points at 10 ns
+  steps; the planted Miller fault reran row pm's ten loop runs, two at a time,
+  about 12 minutes after the spec stage; and the start-up runs, 6 to 8 minutes
+  each, come last. A mismatch sample now skips the analyses of the rows that
+  take no samples (the power and full-power noise), the loop bench steps at
+  20 ns (every margin within 0.007 degrees), the Miller fault is judged on row
+  pm_tt (row pm at tt, two runs), the model bench's transistor deck skips the
+  same analyses, and .ci/run lets seven runs go at a time.

@@ -216,9 +216,20 @@ def _filter_circuit(header, netlist, folder, code, title, source, *, fsel=post.F
 """
 
 
-def filter_deck(header, netlist, folder, code):
+def mismatch_sample(header):
+    """True when the header takes the kit's mismatch sections, as a mismatch sample's does."""
+    sections = re.findall(r"(?mi)^\.lib\s+\S+\s+(\S+)\s*$", Path(header).read_text())
+    if not sections:
+        raise BenchError(f"{header}: no .lib section, so the run's kind is unknown")
+    return any(section.lower().endswith("_mismatch") for section in sections)
+
+
+def filter_deck(header, netlist, folder, code, *, sample=False):
+    """The filter deck at a code. A mismatch sample skips the analyses of the rows that take
+    no samples (filter power and full-power noise), since no row reads them from it."""
     title = "filter bench, filter: the calibration side as after calibration, the filter at its code"
-    return _top(header, netlist, code, title) + f'.include "{AC_DECK}"\n.end\n'
+    return (_top(header, netlist, code, title) + f".csparam sample_run={int(sample)}\n"
+            + f'.include "{AC_DECK}"\n.end\n')
 
 
 def im3_deck(header, netlist, folder, code):
@@ -304,6 +315,7 @@ def _print(name, value):
 CALIBRATION_FIGURES = ("p_calibration_mw", "ron_r_replica", "cal_done_level", "cal_sat_level",
                        "branch_err_mv", "code")
 FILTER_FIGURES = ("p_filter_mw", "p_rest_mw", "ron_r_filter", "p_filter_lp_mw")
+SAMPLE_FIGURES = ("ron_r_filter",)
 
 
 def calibrate(folder, header, netlist, *, waveforms=None):
@@ -323,19 +335,22 @@ def run(folder, header, netlist):
     calibration = calibrate(folder, header, netlist)
     code = calibration["code"]
 
-    log = simulate(filter_deck(header, netlist, folder, code), folder, "filter")
-    filtered = printed(log, FILTER_FIGURES, folder / "filter.log")
+    sample = mismatch_sample(header)
+    log = simulate(filter_deck(header, netlist, folder, code, sample=sample), folder, "filter")
+    names = SAMPLE_FIGURES if sample else FILTER_FIGURES
+    filtered = printed(log, names, folder / "filter.log")
 
     _print("code", code)
     _print("code_margin", code_margin(code))
-    _print("p_mw", calibration["p_calibration_mw"] + filtered["p_filter_mw"])
-    _print("p_lp_mw", calibration["p_calibration_mw"] + filtered["p_filter_lp_mw"])
+    if not sample:
+        _print("p_mw", calibration["p_calibration_mw"] + filtered["p_filter_mw"])
+        _print("p_lp_mw", calibration["p_calibration_mw"] + filtered["p_filter_lp_mw"])
     for name in ("p_calibration_mw", "ron_r_replica", "cal_done_level", "cal_sat_level", "branch_err_mv"):
         _print(name, calibration[name])
-    for name in FILTER_FIGURES:
+    for name in names:
         _print(name, filtered[name])
     check_dc_gain(folder)
-    post.filter_figures(folder)
+    post.filter_figures(folder, noise=not sample)
 
 
 def run_im3(folder, header, netlist):

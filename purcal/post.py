@@ -30,7 +30,9 @@ def _response(folder, name):
     return data.scale, data["h"]
 
 
-def filter_figures(folder):
+def filter_figures(folder, noise=True):
+    """The filter bench's figures; noise=False leaves out the full-power noise, which a
+    mismatch sample does not simulate."""
     freq, h = _response(folder, "ac_fsel44.txt")
     fc_2m2 = measure.cutoff_hz(freq, h)
     error_2m2 = measure.cutoff_error_pct(fc_2m2, FSEL_2M2)
@@ -43,8 +45,9 @@ def filter_figures(folder):
     freq, h = _response(folder, "ac_code48.txt")
     uncalibrated = measure.cutoff_error_pct(measure.cutoff_hz(freq, h), FSEL_2M2)
 
-    noise = read_wrdata(folder / "noise_fsel44.txt")
-    vin = measure.integrated_noise_vrms(noise.scale, noise["inoise_spectrum"], *NOISE_BAND_HZ)
+    if noise:
+        spectrum = read_wrdata(folder / "noise_fsel44.txt")
+        vin = measure.integrated_noise_vrms(spectrum.scale, spectrum["inoise_spectrum"], *NOISE_BAND_HZ)
 
     _print("fc_2m2_hz", fc_2m2)
     _print("fc_280k_hz", fc_280k)
@@ -54,7 +57,8 @@ def filter_figures(folder):
     _print("fc_err_pct", error_280k)
     _print("uncal_err_pct", uncalibrated)
     _print("atten_8m_db", attenuation)
-    _print("vin_uvrms", vin * 1e6)
+    if noise:
+        _print("vin_uvrms", vin * 1e6)
 
     for fsel in FSEL_LOW_POWER:
         freq, h = _response(folder, f"ac_lp_fsel{fsel}.txt")

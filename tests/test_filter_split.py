@@ -110,25 +110,24 @@ def test_filter_circuit_draws_as_purcal_does():
     assert "afc_logic" not in circuit
 
 
-def test_filter_deck_takes_operating_points_by_gmin_stepping():
+def test_filter_deck_takes_operating_points_by_the_transient_from_rest():
     deck = filter_split.AC_DECK.read_text()
     control = deck.split(".control", 1)[1]
-    # gmin stepping at a 1 mV vntol for the first operating point, with optran from rest as
-    # its fallback; after each code change optran from rest alone: 1.5 us at the 2.2 MHz
-    # code, 3 us at the slower 280 kHz code, 1.5 us at the low-power 978 kHz code
+    # optran from rest alone for every operating point: 1.5 us at the 2.2 MHz code, 3 us at
+    # the slower 280 kHz code, 1.5 us at the low-power 978 kHz code
     assert re.findall(r"(?m)^optran .*$", control) == [
-        "optran 1 1 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0",
+        "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0",
         "optran 0 0 0 20n 1.5u 0"]
     assert re.findall(r"(?m)^option .*$", control) == ["option vntol=1e-3"]
-    assert control.index("option vntol=1e-3") < control.index("optran 1 1 0 20n 1.5u 0")
+    assert control.index("option vntol=1e-3") < control.index("optran 0 0 0 20n 1.5u 0")
     assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "1.5u"), ("20n", "3u"), ("20n", "1.5u")]
     assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
-    assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0") < control.index(
-        "wrdata ac_code48.txt")
+    assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0", control.index(
+        "let setting = 48")) < control.index("wrdata ac_code48.txt")
     assert control.index("let setting = code") < control.index("alter v.xcutoff.vf2 dc = 0") < control.index(
         "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
     # power at the operating point, before the analyses
-    assert control.index("\nop\n") < control.index("i(vddf)") < control.index("\nac ")
+    assert control.index("\n  op\n") < control.index("i(vddf)") < control.index("\nac ")
     assert "\ntran " not in control
     # the comparator's latch held in one state, in the filter deck alone
     assert re.search(r"(?m)^VCMP cmp 0 0$", deck.split(".control", 1)[0])
@@ -311,7 +310,28 @@ p_filter_lp_mw = 1.300000e+00
 """
 
 
-def bench_on(monkeypatch, tmp_path, calibration_log, filter_log=FILTER_LOG):
+# the first lines of a signoff header at a corner and in a mismatch sample
+NOMINAL_HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.option seed=1
+"""
+SAMPLE_HEADER = """* tt sample 3
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ_mismatch
+.option seed=3
+"""
+SAMPLE_FILTER_LOG = """ron_r_filter = 8.200000e-03
+"""
+
+
+def header(folder, text=NOMINAL_HEADER):
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def bench_on(monkeypatch, tmp_path, calibration_log, filter_log=FILTER_LOG, header_text=NOMINAL_HEADER):
     shutil.copytree(CASES / "filter", tmp_path, dirs_exist_ok=True)
     decks = {}
 
@@ -321,7 +341,7 @@ def bench_on(monkeypatch, tmp_path, calibration_log, filter_log=FILTER_LOG):
 
     monkeypatch.setattr(filter_split, "simulate", simulate)
     (tmp_path / "cells.spice").write_text(CAPBANK)
-    filter_split.run(tmp_path, "header.spice", tmp_path / "cells.spice")
+    filter_split.run(tmp_path, header(tmp_path, header_text), tmp_path / "cells.spice")
     return decks
 
 
@@ -360,6 +380,33 @@ def test_bench_prints_the_figures_of_both_netlists(monkeypatch, tmp_path, capsys
     assert str(filter_split.AC_DECK) in decks["filter"]
 
 
+def test_mismatch_sample_is_read_from_the_header(tmp_path):
+    assert not filter_split.mismatch_sample(header(tmp_path))
+    assert filter_split.mismatch_sample(header(tmp_path, SAMPLE_HEADER))
+    with pytest.raises(filter_split.BenchError, match="no .lib section"):
+        filter_split.mismatch_sample(header(tmp_path, "* tt\n.option seed=1\n"))
+
+
+def test_sample_run_skips_power_and_full_power_noise(monkeypatch, tmp_path, capsys):
+    (tmp_path / "noise_fsel44.txt").unlink(missing_ok=True)
+    decks = bench_on(monkeypatch, tmp_path, CALIBRATION_LOG, SAMPLE_FILTER_LOG, SAMPLE_HEADER)
+    printed = figures(capsys)
+    assert "sample_run=1" in decks["filter"]
+    assert "p_mw" not in printed and "p_lp_mw" not in printed and "vin_uvrms" not in printed
+    assert printed["fc_err_2m2_pct"] == pytest.approx([1.2], abs=0.15)
+    assert printed["uncal_err_pct"] == pytest.approx([8.0], abs=0.15)
+    assert printed["lp_fc_err_pct"] == pytest.approx([1.0, -1.0], abs=0.15)
+    assert printed["ron_r_filter"] == pytest.approx([8.2e-3])
+
+
+def test_filter_deck_skips_the_unsampled_analyses_in_a_sample():
+    control = filter_split.AC_DECK.read_text().split(".control", 1)[1]
+    blocks = re.findall(r"(?ms)^if sample_run = 0\n(.*?)^end\n", control)
+    skipped = [line.strip() for block in blocks for line in block.splitlines()
+               if re.match(r"\s*(op|noise|ac)\b", line)]
+    assert skipped == ["op", "noise v(outp,outn) vind dec 20 10k 3Meg", "op"]
+
+
 def butterworth(freq, cutoff):
     response = 1.0
     for q in (0.5411961001, 1.3065629649):
@@ -393,7 +440,7 @@ def test_bench_stops_on_a_missing_response(monkeypatch, tmp_path):
         {"calibration": CALIBRATION_LOG, "filter": FILTER_LOG}[name], name))
     (tmp_path / "cells.spice").write_text(CAPBANK)
     with pytest.raises(ValueError, match="cannot read"):
-        filter_split.run(tmp_path / "sub", "header.spice", tmp_path / "cells.spice")
+        filter_split.run(tmp_path / "sub", header(tmp_path), tmp_path / "cells.spice")
 
 
 def test_bench_stops_on_a_dead_filter(monkeypatch, tmp_path):
@@ -408,7 +455,7 @@ def test_bench_stops_on_a_dead_filter(monkeypatch, tmp_path):
         {"calibration": CALIBRATION_LOG, "filter": FILTER_LOG}[name], name))
     (tmp_path / "cells.spice").write_text(CAPBANK)
     with pytest.raises(filter_split.BenchError, match="ac_code48.txt: the gain"):
-        filter_split.run(tmp_path / "sub", "header.spice", tmp_path / "cells.spice")
+        filter_split.run(tmp_path / "sub", header(tmp_path), tmp_path / "cells.spice")
 
 
 def test_main_needs_the_signoff_files(monkeypatch, tmp_path):
