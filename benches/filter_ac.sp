@@ -17,21 +17,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating points by the transient from rest
+* operating points by gmin stepping, then source stepping
 * The off units of the capbanks sit on nodes that only their switches' leakage holds, a few
 * pS. With SPICE's vntol of 1 uV gmin stepping stalls near 2e-12 S on them, and with 1 mV it
-* converges. Each operating point is still a DC solution of the whole circuit (runs/oppoint).
-* The first one was taken by gmin stepping with optran as the fallback, until at ff_cold
-* sample 8 both failed, the transient from gmin stepping's last point on a time step too
-* small after 17 minutes. The transient from rest alone converged there, and at tt
-* and ff_cold it moved the 2.2 MHz response by 3e-4 at most and the power by 1e-5. The
-* supplies are made constant for it, since it would otherwise take the supply ramp's value
-* at time zero, 0 V. optran's own source ramp stays off: with it, IBIAS stayed at 0.16 V
-* instead of 0.39 V and every OTA ran starved in .ac and .noise.
+* converges. Each operating point is still a DC solution of the whole circuit, and optran
+* from rest is the last fallback (runs/oppoint). At ff_cold, mismatch sample 8, gmin stepping
+* failed, and the transient from its last point stopped on a time step too small after 17
+* minutes; source stepping, tried before that transient, converged there. The transient from
+* rest is no stand-in here: at ss_cold the common-mode feedback is still settling after
+* 1.5 us, and the 2.2 MHz cutoff read 0.137 % above the DC operating point's (6 us: 0.001 %).
+* The supplies are made constant for the fallback, since it would otherwise take the supply
+* ramp's value at time zero, 0 V. optran's own source ramp stays off: with it, IBIAS stayed
+* at 0.16 V instead of 0.39 V and every OTA ran starved in .ac and .noise.
 option vntol=1e-3
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
-optran 0 0 0 20n 1.5u 0
+optran 1 1 1 20n 1.5u 0
 
 * supply currents at the operating point, where the filter draws DC alone
 * A mismatch sample (sample_run = 1, set by purcal/filter_split.py) skips the analyses of the

@@ -523,11 +523,16 @@ First operating point by gmin stepping failed in one sample
   In CI on 4555a2b the filter bench failed at ff_cold, mismatch sample 8: gmin
   stepping of the first operating point (2.2 MHz code) failed, and ngspice's
   transient fallback from its last point stopped on a time step too small after
-  17 minutes of the run. The cause is the one of the entry above, on the first
-  operating point this time. The same deck with that point taken at once by the
-  transient from rest converged, and at tt and ff_cold without mismatch it moved
-  the 2.2 MHz response by 3e-4 of its magnitude at most and the filter power by
-  1e-5. Every operating point of the deck is now taken by the transient from rest.
+  17 minutes of the run. Taking that point by the transient from rest instead
+  converged there, but at ss_cold it left the common-mode feedback still
+  settling after 1.5 us: the filter power read 4.79 mW against 5.11 mW at DC and
+  the 2.2 MHz cutoff 0.137 % high (0.01 % after 3 us, 0.001 % after 6 us), which
+  CI on 5b2fe6d showed (+0.451 % at ss_cold). The deck now tries source stepping
+  after gmin stepping and before the transient, and source stepping converged at
+  ff_cold sample 8. The code-48 point, still taken by the transient from rest
+  after the code change, reads the uncalibrated error at ss_cold 0.19 points
+  high (+20.54 % against +20.34 % at DC), on a row with no limit; the 280 kHz
+  and low-power points agreed with DC within 0.003 points.
 
 Sign-off over its time budget with the low-power benches
   The CI run of 4555a2b took 37.5 minutes in purcal's spec stage alone, six runs
@@ -542,4 +547,5 @@ Sign-off over its time budget with the low-power benches
   take no samples (the power and full-power noise), the loop bench steps at
   20 ns (every margin within 0.007 degrees), the Miller fault is judged on row
   pm_tt (row pm at tt, two runs), the model bench's transistor deck skips the
-  same analyses, and .ci/run lets seven runs go at a time.
+  same analyses, and .ci/run lets seven runs go at a time. CI on 5b2fe6d then
+  took 28 min 52 s and 180.5 core-minutes.

@@ -110,20 +110,22 @@ def test_filter_circuit_draws_as_purcal_does():
     assert "afc_logic" not in circuit
 
 
-def test_filter_deck_takes_operating_points_by_the_transient_from_rest():
+def test_filter_deck_takes_operating_points_by_gmin_then_source_stepping():
     deck = filter_split.AC_DECK.read_text()
     control = deck.split(".control", 1)[1]
-    # optran from rest alone for every operating point: 1.5 us at the 2.2 MHz code, 3 us at
-    # the slower 280 kHz code, 1.5 us at the low-power 978 kHz code
+    # gmin then source stepping at a 1 mV vntol for the calibrated code's operating points,
+    # with optran from rest as the last fallback; after each code change optran from rest
+    # alone: 1.5 us at the 2.2 MHz code, 3 us at the slower 280 kHz code, 1.5 us at the
+    # low-power 978 kHz code
     assert re.findall(r"(?m)^optran .*$", control) == [
-        "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0",
+        "optran 1 1 1 20n 1.5u 0", "optran 0 0 0 20n 1.5u 0", "optran 0 0 0 20n 3u 0",
         "optran 0 0 0 20n 1.5u 0"]
     assert re.findall(r"(?m)^option .*$", control) == ["option vntol=1e-3"]
-    assert control.index("option vntol=1e-3") < control.index("optran 0 0 0 20n 1.5u 0")
+    assert control.index("option vntol=1e-3") < control.index("optran 1 1 1 20n 1.5u 0")
     assert filter_split.operating_points() == [("20n", "1.5u"), ("20n", "1.5u"), ("20n", "3u"), ("20n", "1.5u")]
     assert filter_split.OPERATING_POINT_2M2 == ("20n", "1.5u")
-    assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0", control.index(
-        "let setting = 48")) < control.index("wrdata ac_code48.txt")
+    assert control.index("let setting = 48") < control.index("optran 0 0 0 20n 1.5u 0") < control.index(
+        "wrdata ac_code48.txt")
     assert control.index("let setting = code") < control.index("alter v.xcutoff.vf2 dc = 0") < control.index(
         "optran 0 0 0 20n 3u 0") < control.index("ac dec 50 1k")
     # power at the operating point, before the analyses
