@@ -1,6 +1,6 @@
-.. Written by purcal/datasheet.py (make datasheet) from signoff run in .ci/run on a clean clone of e49a6ee; not edited by hand.
+.. Written by purcal/datasheet.py (make datasheet) from .ci/run on a clean clone of 0fc1c06; not edited by hand.
 
-Figures from signoff run in .ci/run on a clean clone of e49a6ee.
+Figures from .ci/run on a clean clone of 0fc1c06.
 
 .. list-table::
    :header-rows: 1
@@ -16,81 +16,81 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
      - Source
    * - fc_2m2
      - Calibrated cutoff error at the 2.2 MHz code
-     - -0.9724
-     - 0.3349 (mean of 10)
-     - 0.9684
+     - -1.018
+     - 0.3222 (mean of 10)
+     - 0.4402
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - fc_280k
      - Calibrated cutoff error at the 280 kHz code
-     - -1.486
-     - 0.4581 (mean of 10)
-     - 1.316
+     - -1.373
+     - 0.4413 (mean of 10)
+     - 1.046
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - func_tt
      - Whole circuit calibrates and sets both cutoffs, typical
-     - 0.3778
-     - 0.3778 to 0.4844
-     - 0.4844
+     - 0.4549
+     - 0.4549 to 0.5009
+     - 0.5009
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt
    * - func_corners
      - Whole circuit calibrates and sets both cutoffs, every corner
-     - -1.275
-     - 0.3778 to 0.4844
-     - 0.9891
+     - -1.255
+     - 0.4549 to 0.5009
+     - 0.9737
      - >= -4, <= 4
      - %
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - atten_8m
      - Attenuation at 8 MHz relative to the passband
-     - 45.09
-     - 45.42
-     - 46.4
+     - 45.15
+     - 45.48
+     - 46.48
      - >= 35
      - dB
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - noise
      - Input-referred noise, 20 kHz to 2.2 MHz, by .noise
-     - 60.63
-     - 70.86
-     - 83.86
+     - 60.88
+     - 71.19
+     - 84.26
      - <= 100
      - uV
      - met on the schematic
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - im3
      - IM3, tones at 700 and 800 kHz of 100 mV peak differential each
-     - -104.4
-     - -96.77
-     - -81.85
+     - -104.2
+     - -96.61
+     - -81.69
      - <= -60
      - dBc
      - met on the schematic
      - schematic blocks, extracted capbank; bench im3, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - pm
      - Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127
-     - 67.16
-     - 70.12 to 81.9
-     - 86.73
+     - 66.98
+     - 69.94 to 81.85
+     - 86.81
      - >= 60
      - deg
      - met on the schematic
      - schematic blocks, extracted capbank; bench loop, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - cm_pm
      - Phase margin of each OTA's common-mode loop
-     - 63.92
-     - 75.68 to 76.99
-     - 82.43
+     - 63.74
+     - 75.55 to 76.86
+     - 82.39
      - >= 45
      - deg
      - met on the schematic
@@ -115,9 +115,9 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
      - schematic blocks, extracted capbank; bench filter, tt
    * - model_fc
      - Model cutoff against transistors, 2.2 MHz code, calibrated
-     - 0.2148
-     - 0.2148
-     - 0.2148
+     - 0.3217
+     - 0.3217
+     - 0.3217
      - >= -2, <= 2
      - %
      - met on the schematic
@@ -142,18 +142,18 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
      - RTL in Icarus; bench logic, no process corner
    * - flow_setup
      - Setup slack of the routed logic, slow and fast Liberty corners, 5% derate
-     - 14.23
-     - 14.23
-     - 14.23
+     - 14.24
+     - 14.24
+     - 14.24
      - >= 0
      - ns
      - met
      - routed logic, OpenROAD; bench flow, no process corner
    * - flow_hold
      - Hold slack of the routed logic, slow and fast Liberty corners, 5% derate
-     - 0.19
-     - 0.19
-     - 0.19
+     - 0.2
+     - 0.2
+     - 0.2
      - >= 0
      - ns
      - met
@@ -169,45 +169,45 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
      - routed logic, OpenROAD; bench flow, no process corner
    * - fc_2m2_tight
      - Calibrated cutoff error at the 2.2 MHz code, tight
-     - -0.9724
-     - 0.3349 (mean of 10)
-     - 0.9684
+     - -1.018
+     - 0.3222 (mean of 10)
+     - 0.4402
      - >= -2, <= 2
      - %
      - met on the schematic (stretch)
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - fc_280k_tight
      - Calibrated cutoff error at the 280 kHz code, tight
-     - -1.486
-     - 0.4581 (mean of 10)
-     - 1.316
+     - -1.373
+     - 0.4413 (mean of 10)
+     - 1.046
      - >= -2, <= 2
      - %
      - met on the schematic (stretch)
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - im3_tight
      - IM3, tight
-     - -104.4
-     - -96.77
-     - -81.85
+     - -104.2
+     - -96.61
+     - -81.69
      - <= -66
      - dBc
      - met on the schematic (stretch)
      - schematic blocks, extracted capbank; bench im3, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - uncal_spread
      - Cutoff error before calibration, nominal capacitor code, 2.2 MHz code
-     - -21.14
-     - -2.387 (mean of 10)
-     - 20.43
+     - -21.24
+     - -2.309 (mean of 10)
+     - 20.67
      - none
      - %
      - measured on the schematic (stretch)
      - schematic blocks, extracted capbank; bench filter, tt, ss_cold, ff_hot, ss_hot, ff_cold, 10 mismatch samples
    * - startup
      - Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave
-     - 0.03742
-     - 2.501
-     - 12.11
+     - 0.03598
+     - 2.5
+     - 12.12
      - <= 20
      - mV
      - met on the schematic
@@ -224,7 +224,7 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
    * - code_margin_samples
      - Calibrated capacitor code's distance from code 0 or 127, with mismatch
      - 12
-     - 42.9 (mean of 10)
+     - 43.1 (mean of 10)
      - 48
      - >= 4
      - codes
@@ -241,13 +241,22 @@ Figures from signoff run in .ci/run on a clean clone of e49a6ee.
      - schematic blocks, extracted capbank; bench startup, tt, ss_cold, ff_hot, ss_hot, ff_cold
    * - model_cal
      - Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical
-     - 0.5934
-     - 0.5934
-     - 0.5934
+     - 0.778
+     - 0.778
+     - 0.778
      - >= -4, <= 4
      - %
      - met on the schematic
      - model, parameters from the model bench's block runs; bench model, tt
+   * - pm_tt
+     - Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127, at tt
+     - 69.94
+     - 69.94 to 81.85
+     - 81.85
+     - >= 60
+     - deg
+     - met on the schematic
+     - schematic blocks, extracted capbank; bench loop, tt
    * - dnl
      - Largest code step error over all 128 codes
      - 0.2922

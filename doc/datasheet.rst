@@ -208,11 +208,11 @@ Curves
 
 Magnitude response at FSEL 0, 44 and 63 at the calibrated code 43, tt. FSEL 0 and 44 are from
 the filter bench's .ac and FSEL 63 from a design-time run on the same netlist (``make
-curves``). The cutoffs read 281 kHz, 2.21 MHz and 3.05 MHz (sign-off of e49a6ee).
+curves``). The cutoffs read 281 kHz, 2.21 MHz and 3.05 MHz (sign-off of 0fc1c06).
 
 .. image:: curve_noise.png
 
-Input-referred noise density at FSEL 44, tt, from the filter bench's .noise, 70.9 uV
+Input-referred noise density at FSEL 44, tt, from the filter bench's .noise, 71.2 uV
 integrated from 20 kHz to 2.2 MHz.
 
 .. image:: curve_im3.png
@@ -302,3 +302,8 @@ LP pin sits at the level that afc_sar should set in each state.
 Output common mode against VREF, differential output and supply current of the mode bench's
 run at tt (``make curves``, from the bench's mode.txt). The dashed lines are the release, the
 FSEL step and the two LOWP edges as post.mode reads them from the saved sources.
+
+At each LOWP edge the output common mode dips while the common-mode loop follows the bias
+change: by 78.6 mV for 155 ns beyond 10 mV at the fall to full power, and by 81.2 mV for 57 ns
+at the rise back to low power. The differential output moves by less than 0.01 uV over the
+3 us after either edge (mode bench, tt, sign-off of 0fc1c06, read from its mode.txt).

@@ -412,10 +412,12 @@ Results
 -------
 
 The README's results table is written by ``make results`` from the spec table of the last
-whole sign-off. In CI of e49a6ee (filter bench, extracted array, NMOS steering, trim
-1.414 pF), without mismatch the calibrated cutoff sits at +0.38 % (2.2 MHz code) and +0.48 %
-(280 kHz code) at tt, and within -1.27 % (ss_hot, 280 kHz) to +0.99 % (ss_cold, 280 kHz) over
-the five corners. With 10 mismatch samples at every corner it runs from -0.97 to +0.97 % at
-2.2 MHz and from -1.49 to +1.32 % at 280 kHz, inside the stretch rows' 2 %. The residual table
-above splits the nominal figures. The start-up bench, the whole circuit in one transient,
-reaches the filter bench's code at every corner (43, 82, 79, 13 and 17).
+whole sign-off. In CI of 0fc1c06 (filter bench, extracted array, NMOS steering, trim
+1.414 pF, the switched phase lead), without mismatch the calibrated cutoff sits at +0.45 %
+(2.2 MHz code) and +0.50 % (280 kHz code) at tt, and within -1.26 % (ss_hot, 280 kHz) to
++0.97 % (ss_cold, 280 kHz) over the five corners. With 10 mismatch samples at every corner it
+runs from -1.02 to +0.44 % at 2.2 MHz and from -1.37 to +1.05 % at 280 kHz, inside the
+stretch rows' 2 %. In low power it runs from -0.89 to +0.98 % over FSEL 0 and 16 with the
+same samples (row lp_fc). The residual table above splits the nominal figures. The start-up
+bench, the whole circuit in one transient, reaches the filter bench's code at every corner
+(43, 82, 79, 13 and 17).

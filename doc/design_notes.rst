@@ -548,4 +548,6 @@ Sign-off over its time budget with the low-power benches
   20 ns (every margin within 0.007 degrees), the Miller fault is judged on row
   pm_tt (row pm at tt, two runs), the model bench's transistor deck skips the
   same analyses, and .ci/run lets seven runs go at a time. CI on 5b2fe6d then
-  took 28 min 52 s and 180.5 core-minutes.
+  took 28 min 52 s and 180.5 core-minutes, and on 0fc1c06, with the filter's
+  first operating point by gmin and source stepping again, 27 min 10 s and
+  170.9 core-minutes.

@@ -305,7 +305,10 @@ arithmetic before the mode was designed. Its findings and the runs that cover th
        The loop bench takes low power in runs of its own, so the Miller fault reruns full
        power alone
      - The per-bench table of runs and times in runs/README.rst and the sums that .ci/run
-       prints
+       prints: CI of 0fc1c06 took 27 min 10 s and 170.9 core-minutes. It first took 37.5
+       minutes in the spec stage alone; a mismatch sample now skips the analyses of unsampled
+       rows, the loop bench steps at 20 ns, the Miller fault is judged on row pm_tt, and CI
+       runs seven at a time (doc/design_notes.rst)
    * - P4
      - A model that kept the full-power lead in low power would read the FSEL 16 cutoff
        about 2 % high, unseen by any row

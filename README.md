@@ -48,9 +48,9 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics with mini
 and maximum over the corners, the calibration's timing, the cutoff error budget and the main
 curves. The table below is written by `make results` from signoff's spec/table.md and
 spec/values.csv of the last whole sign-off (`.ci/run`, or `signoff run` on both
-configurations). The one below is from `.ci/run` on a clean clone of commit e49a6ee, with an
-empty HOME and no ../shared: 26 min 54 s on eight cores in all, six runs at a time, and
-127.5 core-minutes of signoff's runs. signoff's status column says "on the schematic" for
+configurations). The one below is from `.ci/run` on a clean clone of commit 0fc1c06, with an
+empty HOME and no ../shared: 27 min 10 s on eight cores in all, seven runs at a time, and
+170.9 core-minutes of signoff's runs. signoff's status column says "on the schematic" for
 every row of purcal, a configuration of kind models, although its benches hold the extracted
 capbank. Every bench that holds a capbank simulates the extracted array, and the other blocks
 are schematics. doc/design.rst explains the figures and runs/README.rst holds
@@ -61,63 +61,87 @@ the design runs behind them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | -0.97243 | % | ss_hot sample 10 | -0.97243 | 0.96844 | met on the schematic |
-| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | -1.4863 | % | ss_hot sample 4 | -1.4863 | 1.3161 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.48436 | % | tt | 0.37781 | 0.48436 | met on the schematic |
-| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | -1.275 | % | ss_hot | -1.275 | 0.98905 | met on the schematic |
-| Attenuation at 8 MHz relative to the passband | at least 35 | 45.094 | dB | ss_cold | 45.094 | 46.397 | met on the schematic |
-| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 83.86 | uV | ss_hot | 60.631 | 83.86 | met on the schematic |
-| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -81.848 | dBc | ff_hot | -104.38 | -81.848 | met on the schematic |
-| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 67.157 | deg | ss_cold ccode=127 | 67.157 | 86.727 | met on the schematic |
-| Phase margin of each OTA's common-mode loop | at least 45 | 63.923 | deg | ff_hot | 63.923 | 82.433 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code | at least -4, at most 4 | -1.0179 | % | ss_hot sample 10 | -1.0179 | 0.44016 | met on the schematic |
+| Calibrated cutoff error at the 280 kHz code | at least -4, at most 4 | -1.3728 | % | ss_hot sample 10 | -1.3728 | 1.0459 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, typical | at least -4, at most 4 | 0.50087 | % | tt | 0.45486 | 0.50087 | met on the schematic |
+| Whole circuit calibrates and sets both cutoffs, every corner | at least -4, at most 4 | -1.2554 | % | ss_hot | -1.2554 | 0.97375 | met on the schematic |
+| Attenuation at 8 MHz relative to the passband | at least 35 | 45.148 | dB | ss_cold | 45.148 | 46.483 | met on the schematic |
+| Input-referred noise, 20 kHz to 2.2 MHz, by .noise | at most 100 | 84.26 | uV | ss_hot | 60.877 | 84.26 | met on the schematic |
+| IM3, tones at 700 and 800 kHz of 100 mV peak differential each | at most -60 | -81.692 | dBc | ff_hot | -104.22 | -81.692 | met on the schematic |
+| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127 | at least 60 | 66.978 | deg | ss_cold ccode=127 | 66.978 | 86.807 | met on the schematic |
+| Phase margin of each OTA's common-mode loop | at least 45 | 63.743 | deg | ff_hot | 63.743 | 82.393 | met on the schematic |
 | Phase margin of the calibration error-amplifier loop | at least 45 | 62.636 | deg | ff_cold | 62.636 | 77.088 | met on the schematic |
-| Supply power from the transient, filter running, calibration done | at most 8 | 6.3137 | mW | tt | 6.3137 | 6.3137 | met on the schematic |
-| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 | 0.21476 | % | tt | 0.21476 | 0.21476 | met on the schematic |
+| Supply power from the transient, filter running, calibration done | at most 8 | 6.3136 | mW | tt | 6.3136 | 6.3136 | met on the schematic |
+| Model cutoff against transistors, 2.2 MHz code, calibrated | at least -2, at most 2 | 0.32171 | % | tt | 0.32171 | 0.32171 | met on the schematic |
 | Self-checking RTL bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 14.23 | ns | tt | 14.23 | 14.23 | met |
-| Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
+| Setup slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 14.24 | ns | tt | 14.24 | 14.24 | met |
+| Hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 | 0.2 | ns | tt | 0.2 | 0.2 | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | -0.97243 | % | ss_hot sample 10 | -0.97243 | 0.96844 | met on the schematic (stretch) |
-| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | -1.4863 | % | ss_hot sample 4 | -1.4863 | 1.3161 | met on the schematic (stretch) |
-| IM3, tight | at most -66 | -81.848 | dBc | ff_hot | -104.38 | -81.848 | met on the schematic (stretch) |
-| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.3527 | % | tt sample 1 | -21.144 | 20.434 | measured on the schematic (stretch) |
-| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.113 | mV | ff_hot | 0.037415 | 12.113 | met on the schematic |
+| Calibrated cutoff error at the 2.2 MHz code, tight | at least -2, at most 2 | -1.0179 | % | ss_hot sample 10 | -1.0179 | 0.44016 | met on the schematic (stretch) |
+| Calibrated cutoff error at the 280 kHz code, tight | at least -2, at most 2 | -1.3728 | % | ss_hot sample 10 | -1.3728 | 1.0459 | met on the schematic (stretch) |
+| IM3, tight | at most -66 | -81.692 | dBc | ff_hot | -104.22 | -81.692 | met on the schematic (stretch) |
+| Cutoff error before calibration, nominal capacitor code, 2.2 MHz code | no limit | -2.3124 | % | tt sample 1 | -21.242 | 20.665 | measured on the schematic (stretch) |
+| Output common-mode error after a power-up that starts with every OTA output at VDD, which the filter must leave | at most 20 | 12.123 | mV | ff_hot | 0.035983 | 12.123 | met on the schematic |
 | Calibrated capacitor code's distance from code 0 or 127, every corner | at least 4 | 13 | codes | ss_hot | 13 | 48 | met on the schematic |
 | Calibrated capacitor code's distance from code 0 or 127, with mismatch | at least 4 | 12 | codes | ss_hot sample 1 | 12 | 48 | met on the schematic |
 | Code that the whole circuit calibrates to in one transient after its power-up, distance from code 0 or 127, every corner | at least 4 | 13 | codes | ss_hot | 13 | 48 | met on the schematic |
-| Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical | at least -4, at most 4 | 0.59337 | % | tt | 0.59337 | 0.59337 | met on the schematic |
+| Model's calibrated cutoff error at the 2.2 MHz code, parameters from the block runs, typical | at least -4, at most 4 | 0.77804 | % | tt | 0.77804 | 0.77804 | met on the schematic |
+| Calibrated cutoff error in low-power mode at the 280 kHz and 978 kHz codes (FSEL 0 and 16) | at least -4, at most 4 | 0.98145 | % | ss_cold sample 1 | -0.8943 | 0.98145 | met on the schematic |
+| Calibrated cutoff error in low-power mode at FSEL 0 and 16, tight | at least -2, at most 2 | 0.98145 | % | ss_cold sample 1 | -0.8943 | 0.98145 | met on the schematic (stretch) |
+| Input-referred noise in low-power mode, 20 kHz to f(n), FSEL 0 and 16, by .noise | at most 100 | 87.341 | uV | ss_hot | 52.211 | 87.341 | met on the schematic |
+| Supply power in low-power mode at FSEL 0, calibration done | at most 2 | 1.6631 | mW | tt | 1.6631 | 1.6631 | met on the schematic |
+| IM3 in low-power mode, FSEL 16, tones at 300 and 400 kHz of 100 mV peak differential each | at most -60 | -73.541 | dBc | ss_hot | -84.55 | -73.541 | met on the schematic |
+| IM3 in low-power mode, tight | at most -66 | -73.541 | dBc | ss_hot | -84.55 | -73.541 | met on the schematic (stretch) |
+| Phase margin of each OTA in its integrator, 3 MHz code, capacitor code 0 and 127, at tt | at least 60 | 69.942 | deg | tt ccode=127 | 69.942 | 81.851 | met on the schematic |
+| Phase margin of each OTA in its integrator, low-power mode, 978 kHz code, capacitor code 0 and 127 | at least 60 | 64.116 | deg | ss_cold ccode=127 lowp=1 | 64.116 | 91.563 | met on the schematic |
+| Phase margin of each OTA's common-mode loop, low-power mode, 978 kHz code | at least 45 | 64.903 | deg | ss_cold | 64.903 | 78.092 | met on the schematic |
+| Output common-mode error after a low-power start-up at the 280 kHz code from every OTA output at VDD | at most 20 | 2.4875 | mV | ff_hot | 0.27584 | 2.4875 | met on the schematic |
+| Change of the output common mode and differential offset from 5 us after each LOWP edge to the end of its state, 978 kHz code | at most 20 | 0.0012833 | mV | ss_cold | 2.0001e-07 | 0.0012833 | met on the schematic |
+| Model cutoff against transistors, FSEL 16 in low-power mode, calibrated | at least -2, at most 2 | -0.11148 | % | tt | -0.11148 | -0.11148 | met on the schematic |
 
 Every value of purcal by corner: least to greatest, and in parentheses the count where a row has several values (samples, codes or OTAs).
 
 | Row | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| atten_8m | 45.42 | 45.09 | 45.35 | 46.4 | 45.67 |
-| cm_pm | 75.68 to 76.99 (4) | 72.4 to 75.83 (4) | 63.92 to 66.9 (4) | 74.84 to 77.14 (4) | 81.56 to 82.43 (4) |
+| atten_8m | 45.48 | 45.15 | 45.42 | 46.48 | 45.72 |
+| cm_pm | 75.55 to 76.86 (4) | 71.96 to 75.35 (4) | 63.74 to 66.56 (4) | 74.53 to 76.91 (4) | 81.52 to 82.39 (4) |
 | code_margin | 43 | 45 | 48 | 13 | 17 |
-| code_margin_samples | 42 to 44 (10) | 44 to 46 (10) | 47 to 48 (10) | 12 to 13 (10) | 16 to 17 (10) |
+| code_margin_samples | 43 to 44 (10) | 44 to 45 (10) | 47 to 48 (10) | 12 to 13 (10) | 17 |
 | ea_pm | 69.93 | 68.12 | 73.93 | 77.09 | 62.64 |
-| fc_280k | -0.1363 to 0.9152 (10) | 0.3321 to 1.316 (10) | -0.4936 to 0.5274 (10) | -1.486 to -0.3962 (10) | -0.5993 to 0.3892 (10) |
-| fc_280k_tight | -0.1363 to 0.9152 (10) | 0.3321 to 1.316 (10) | -0.4936 to 0.5274 (10) | -1.486 to -0.3962 (10) | -0.5993 to 0.3892 (10) |
-| fc_2m2 | -0.2759 to 0.9684 (10) | -0.2805 to 0.9231 (10) | -0.8871 to 0.01706 (10) | -0.9724 to -0.01096 (10) | -0.7008 to 0.09825 (10) |
-| fc_2m2_tight | -0.2759 to 0.9684 (10) | -0.2805 to 0.9231 (10) | -0.8871 to 0.01706 (10) | -0.9724 to -0.01096 (10) | -0.7008 to 0.09825 (10) |
+| fc_280k | -0.06319 to 0.5693 (10) | 0.3945 to 1.046 (10) | -0.2023 to 0.521 (10) | -1.373 to -0.416 (10) | -0.4219 to -0.2563 (10) |
+| fc_280k_tight | -0.06319 to 0.5693 (10) | 0.3945 to 1.046 (10) | -0.2023 to 0.521 (10) | -1.373 to -0.416 (10) | -0.4219 to -0.2563 (10) |
+| fc_2m2 | -0.08486 to 0.4402 (10) | -0.5757 to 0.3119 (10) | -0.664 to 0.0002475 (10) | -1.018 to 0.02149 (10) | -0.7327 to -0.3552 (10) |
+| fc_2m2_tight | -0.08486 to 0.4402 (10) | -0.5757 to 0.3119 (10) | -0.664 to 0.0002475 (10) | -1.018 to 0.02149 (10) | -0.7327 to -0.3552 (10) |
 | flow_drc | 0 |  |  |  |  |
-| flow_hold | 0.19 |  |  |  |  |
-| flow_setup | 14.23 |  |  |  |  |
-| func_corners | 0.3778 to 0.4844 (2) | 0.4209 to 0.9891 (2) | -0.0482 to 0.435 (2) | -1.275 to -0.7823 (2) | -0.496 to -0.353 (2) |
-| func_tt | 0.3778 to 0.4844 (2) |  |  |  |  |
-| im3 | -96.77 | -101.3 | -81.85 | -86.77 | -104.4 |
-| im3_tight | -96.77 | -101.3 | -81.85 | -86.77 | -104.4 |
+| flow_hold | 0.2 |  |  |  |  |
+| flow_setup | 14.24 |  |  |  |  |
+| func_corners | 0.4549 to 0.5009 (2) | 0.3142 to 0.9737 (2) | 0.0119 to 0.4395 (2) | -1.255 to -0.6911 (2) | -0.4095 to -0.3307 (2) |
+| func_tt | 0.4549 to 0.5009 (2) |  |  |  |  |
+| im3 | -96.61 | -100.1 | -81.69 | -86.61 | -104.2 |
+| im3_tight | -96.61 | -100.1 | -81.69 | -86.61 | -104.2 |
 | logic_bench | 0 |  |  |  |  |
 | logic_reset | 0 |  |  |  |  |
-| model_cal | 0.5934 |  |  |  |  |
-| model_fc | 0.2148 |  |  |  |  |
-| noise | 70.86 | 60.63 | 77.34 | 83.86 | 64.07 |
-| pm | 70.12 to 81.9 (8) | 67.16 to 80.34 (8) | 69.42 to 82.96 (8) | 73.22 to 86.73 (8) | 68.37 to 78.52 (8) |
+| lp_cm_pm | 73.23 to 74.55 (4) | 64.9 to 66.68 (4) | 67.4 to 69.52 (4) | 74.46 to 75.81 (4) | 77.15 to 78.09 (4) |
+| lp_fc | 0.006583 to 0.8206 (20) | 0.2386 to 0.9814 (20) | -0.2659 to 0.4598 (20) | -0.8943 to 0.8224 (20) | -0.7307 to -0.3261 (20) |
+| lp_fc_tight | 0.006583 to 0.8206 (20) | 0.2386 to 0.9814 (20) | -0.2659 to 0.4598 (20) | -0.8943 to 0.8224 (20) | -0.7307 to -0.3261 (20) |
+| lp_im3 | -80.24 | -84.55 | -76.95 | -73.54 | -79.87 |
+| lp_im3_tight | -80.24 | -84.55 | -76.95 | -73.54 | -79.87 |
+| lp_noise | 61.72 to 72.99 (2) | 52.21 to 61.81 (2) | 66.71 to 80.63 (2) | 73.38 to 87.34 (2) | 55.43 to 63.95 (2) |
+| lp_pm | 78.65 to 86.09 (8) | 64.12 to 72.3 (8) | 80.19 to 88.64 (8) | 84.81 to 91.56 (8) | 75.13 to 82.17 (8) |
+| lp_power | 1.663 |  |  |  |  |
+| lp_startup | 0.8914 | 0.3851 | 2.488 | 1.616 | 0.2758 |
+| lp_switch | 2.113e-07 to 6.272e-07 (2) | 9.532e-07 to 0.001283 (2) | 1.405e-06 to 1.892e-06 (2) | 5.096e-07 to 1.545e-06 (2) | 2e-07 to 1.479e-06 (2) |
+| model_cal | 0.778 |  |  |  |  |
+| model_fc | 0.3217 |  |  |  |  |
+| model_lp_fc | -0.1115 |  |  |  |  |
+| noise | 71.19 | 60.88 | 77.73 | 84.26 | 64.43 |
+| pm | 69.94 to 81.85 (8) | 66.98 to 80.16 (8) | 69.5 to 83.23 (8) | 73.3 to 86.81 (8) | 67.88 to 78.36 (8) |
+| pm_tt | 69.94 to 81.85 (8) |  |  |  |  |
 | power | 6.314 |  |  |  |  |
-| startup | 2.501 | 0.03742 | 12.11 | 6.269 | 0.8822 |
+| startup | 2.5 | 0.03598 | 12.12 | 6.27 | 0.8868 |
 | startup_code_margin | 43 | 45 | 48 | 13 | 17 |
-| uncal_spread | -2.482 to -2.268 (10) | 20.11 to 20.43 (10) | 17.76 to 18.04 (10) | -21.14 to -20.97 (10) | -18.37 to -18.15 (10) |
+| uncal_spread | -2.563 to -2.186 (10) | 20.04 to 20.67 (10) | 17.74 to 18.12 (10) | -21.24 to -20.91 (10) | -18.42 to -18.12 (10) |
 
 **capbank**: SIGNOFF PASS, from `/tmp/clean/build/signoff/capbank`.
 
