@@ -35,10 +35,11 @@ alter @vddf[pwl] = [ 0 $&supply 1 $&supply ]
 optran 1 1 1 20n 1.5u 0
 
 * supply currents at the operating point, where the filter draws DC alone
-* A mismatch sample (sample_run = 1, set by purcal/filter_split.py) skips the analyses of the
-* rows that take no samples: this operating point, the noise at this code and the low-power
-* operating point. Each analysis takes its own operating point, which is most of its time.
-if sample_run = 0
+* With power_and_noise = 0 (purcal/filter_split.py, for a mismatch sample or the model
+* bench) the deck skips this operating point, the noise at this code and the low-power
+* operating point, which only rows without samples read. Each analysis takes its own
+* operating point, which is most of its time.
+if power_and_noise = 1
   op
   let p_filter_mw = -i(vddf)*supply*1000
   let p_rest_mw = -i(vdd)*supply*1000
@@ -54,7 +55,7 @@ print ron_r_filter
 wrdata ac_fsel44.txt h
 
 * noise at the same code
-if sample_run = 0
+if power_and_noise = 1
   noise v(outp,outn) vind dec 20 10k 3Meg
   setplot noise1
   wrdata noise_fsel44.txt inoise_spectrum
@@ -94,7 +95,7 @@ wrdata ac_fsel0.txt h
 * benches. The response is taken from the noise analysis as output over input-referred noise,
 * which saves an operating point a code.
 alter v.xheld.vlp dc = $&supply
-if sample_run = 0
+if power_and_noise = 1
   op
   let p_filter_lp_mw = -i(vddf)*supply*1000
   print p_filter_lp_mw

@@ -224,11 +224,11 @@ def mismatch_sample(header):
     return any(section.lower().endswith("_mismatch") for section in sections)
 
 
-def filter_deck(header, netlist, folder, code, *, sample=False):
-    """The filter deck at a code. A mismatch sample skips the analyses of the rows that take
-    no samples (filter power and full-power noise), since no row reads them from it."""
+def filter_deck(header, netlist, folder, code, *, power_and_noise=True):
+    """The filter deck at a code. power_and_noise=False leaves out the filter power and the
+    full-power noise, for a run that reads neither (a mismatch sample, the model bench)."""
     title = "filter bench, filter: the calibration side as after calibration, the filter at its code"
-    return (_top(header, netlist, code, title) + f".csparam sample_run={int(sample)}\n"
+    return (_top(header, netlist, code, title) + f".csparam power_and_noise={int(power_and_noise)}\n"
             + f'.include "{AC_DECK}"\n.end\n')
 
 
@@ -336,7 +336,9 @@ def run(folder, header, netlist):
     code = calibration["code"]
 
     sample = mismatch_sample(header)
-    log = simulate(filter_deck(header, netlist, folder, code, sample=sample), folder, "filter")
+    # no row that takes samples reads the power or the full-power noise
+    log = simulate(filter_deck(header, netlist, folder, code, power_and_noise=not sample), folder,
+                   "filter")
     names = SAMPLE_FIGURES if sample else FILTER_FIGURES
     filtered = printed(log, names, folder / "filter.log")
 

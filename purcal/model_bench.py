@@ -631,9 +631,9 @@ def transistor_cutoff(folder, header, netlist):
     in low-power mode."""
     calibration = filter_split.calibrate(folder, header, netlist)
     code = calibration["code"]
-    # The model reads the 2.2 MHz response alone, so its deck skips the power and noise
-    # analyses, as a mismatch sample's does.
-    simulate(filter_split.filter_deck(header, netlist, folder, code, sample=True), folder, "filter")
+    # The model reads the 2.2 MHz response alone.
+    simulate(filter_split.filter_deck(header, netlist, folder, code, power_and_noise=False), folder,
+             "filter")
     filter_split.check_dc_gain(folder)
     simulate(lp_filter_deck(header, netlist, folder, code), folder, "filter_lp")
     filter_split.check_dc_gain(folder, (LP_RESPONSE,))

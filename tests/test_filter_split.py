@@ -393,7 +393,7 @@ def test_sample_run_skips_power_and_full_power_noise(monkeypatch, tmp_path, caps
     (tmp_path / "noise_fsel44.txt").unlink(missing_ok=True)
     decks = bench_on(monkeypatch, tmp_path, CALIBRATION_LOG, SAMPLE_FILTER_LOG, SAMPLE_HEADER)
     printed = figures(capsys)
-    assert "sample_run=1" in decks["filter"]
+    assert "power_and_noise=0" in decks["filter"]
     assert "p_mw" not in printed and "p_lp_mw" not in printed and "vin_uvrms" not in printed
     assert printed["fc_err_2m2_pct"] == pytest.approx([1.2], abs=0.15)
     assert printed["uncal_err_pct"] == pytest.approx([8.0], abs=0.15)
@@ -403,7 +403,7 @@ def test_sample_run_skips_power_and_full_power_noise(monkeypatch, tmp_path, caps
 
 def test_filter_deck_skips_the_unsampled_analyses_in_a_sample():
     control = filter_split.AC_DECK.read_text().split(".control", 1)[1]
-    blocks = re.findall(r"(?ms)^if sample_run = 0\n(.*?)^end\n", control)
+    blocks = re.findall(r"(?ms)^if power_and_noise = 1\n(.*?)^end\n", control)
     skipped = [line.strip() for block in blocks for line in block.splitlines()
                if re.match(r"\s*(op|noise|ac)\b", line)]
     assert skipped == ["op", "noise v(outp,outn) vind dec 20 10k 3Meg", "op"]
