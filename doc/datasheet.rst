@@ -3,8 +3,9 @@ purcal datasheet
 
 purcal is a 4th-order active-RC Butterworth low-pass filter for a receiver's baseband, on
 IHP SG13G2. A 6-bit code (FSEL) programs the cutoff from 280 kHz to 3 MHz, and an on-chip
-loop calibrates the RC product against the bench clock, so the cutoff stays within 4 % of the
-programmed value from -40 to 105 C and 1.08 to 1.32 V. The filter is two fully differential
+loop calibrates the RC product against the bench clock, so that after a calibration the cutoff
+is within 4 % of the programmed value at the temperature and supply where the calibration ran,
+anywhere from -40 to 105 C and 1.08 to 1.32 V. The filter is two fully differential
 Tow-Thomas biquads (Q = 1.307, then Q = 0.541) at unity DC gain. Each integrator is a
 two-stage Miller OTA with resistive common-mode feedback, an rppd resistor array and a 7-bit
 cap_cmim capacitor array (capbank).
@@ -85,7 +86,7 @@ The benches run at five corners of the kit's models.
 Corner     MOS         rppd and MIM          VDD     Temp.
 =========  ==========  ====================  ======  ======
 tt         typical     typical               1.2 V   27 C
-ss_cold    slow        worst case            1.08 V  -40 C
+ss_cold    slow        best case             1.08 V  -40 C
 ff_hot     fast        best case             1.32 V  105 C
 ss_hot     slow        worst case            1.08 V  105 C
 ff_cold    fast        worst case            1.32 V  -40 C
@@ -131,9 +132,11 @@ done                        at period 112        CCODE takes the result, CAL_DON
                                                  and CAL_SAT rises at code 0 or 127
 ==========================  ===================  =========================================
 
-At 14.074 MHz the search takes 112 periods, 7.96 us. CCODE then holds until the next reset,
-and FSEL can change at any time without a new calibration, because the calibrated RC product
-serves every cutoff code. The replica code changes on the falling clock edge in the middle
+At 14.074 MHz the search takes 112 periods, 7.96 us. CCODE then holds until the next reset.
+CCODE does not follow temperature or supply. A code held while the die moves across the
+temperature range can leave the cutoff outside 4 %, so pulse RST_N to calibrate again after
+the temperature or the supply has moved. FSEL can change at any time without a new
+calibration, because the calibrated RC product serves every cutoff code. The replica code changes on the falling clock edge in the middle
 of its reset period. The clock may stop and restart. The logic bench shows that a stop in a
 charge period moves the code found as the model's equations predict for the longer charge,
 and a stop elsewhere leaves it unchanged.

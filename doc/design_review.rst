@@ -265,6 +265,12 @@ samples beyond CI's. Its findings and the runs that cover them:
      - The target builds the layout first and prints ``code``, ``fc_2m2_hz`` and
        ``fc_280k_hz``
      - .ci/run runs it beside the sign-off and fails if it fails
+   * - C4
+     - README and datasheet implied one calibration holds the cutoff within 4 % across
+       temperature and supply
+     - They say it holds where calibrated; recalibrate by RST_N after the die moves; ss_cold's
+       passives read best case
+     - Documents only, no run
 
 Review of the low-power plan
 ----------------------------

@@ -2,12 +2,13 @@
 
 purcal is a 4th-order active-RC Butterworth low-pass filter for a receiver's baseband, on
 IHP SG13G2. Its cutoff is set from 280 kHz to 3 MHz by a 6-bit resistor code, and an on-chip
-loop calibrates the RC product against a bench clock, so the cutoff stays within 4 % of the
-programmed value from -40 to 105 C and 1.08 to 1.32 V. Everything is transistors on the kit's
-devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and sg13g2 standard cells, and the
-search logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator. The
-capacitor array (capbank) is drawn, clean in DRC and LVS, and every bench simulates its
-extracted netlist for the replica and all eight filter arrays.
+loop calibrates the RC product against a bench clock, so that after a calibration the cutoff
+is within 4 % of the programmed value at the temperature and supply where the calibration ran,
+anywhere from -40 to 105 C and 1.08 to 1.32 V. Everything is transistors on the kit's devices
+(sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and sg13g2 standard cells, and the search logic
+is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator. The capacitor array
+(capbank) is drawn, clean in DRC and LVS, and every bench simulates its extracted netlist for
+the replica and all eight filter arrays.
 
 ```
              FSEL[5:0]                                 CCODE[6:0], CAL_DONE, CAL_SAT
