@@ -136,10 +136,10 @@ At 14.074 MHz the search takes 112 periods, 7.96 us. CCODE then holds until the 
 CCODE does not follow temperature or supply. A code held while the die moves across the
 temperature range can leave the cutoff outside 4 %, so pulse RST_N to calibrate again after
 the temperature or the supply has moved. FSEL can change at any time without a new
-calibration, because the calibrated RC product serves every cutoff code. The replica code changes on the falling clock edge in the middle
-of its reset period. The clock may stop and restart. The logic bench shows that a stop in a
-charge period moves the code found as the model's equations predict for the longer charge,
-and a stop elsewhere leaves it unchanged.
+calibration, because the calibrated RC product serves every cutoff code. The replica code
+changes on the falling clock edge in the middle of its reset period. The clock may stop and
+restart. The logic bench shows that a stop in a charge period moves the code found as the
+model's equations predict for the longer charge, and a stop elsewhere leaves it unchanged.
 
 .. image:: curve_calibration.png
 
