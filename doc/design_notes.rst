@@ -551,3 +551,11 @@ Sign-off over its time budget with the low-power benches
   took 28 min 52 s and 180.5 core-minutes, and on 0fc1c06, with the filter's
   first operating point by gmin and source stepping again, 27 min 10 s and
   170.9 core-minutes.
+
+Capbank shield strips under M1.e
+  The Metal1 shield strips under the bit lines, 1.6 um wide at the 1.815 um
+  pair pitch, stood 0.215 um apart in 60 places, against M1.e's 0.22 um beside a
+  line wider than 0.3 um over a run of more than 1.0 um. The kit's KLayout deck,
+  which signoff's drc runs, passed them: its M1.e does not fire between two lines
+  that are both wide. The strips are now 1.59 um wide and 0.225 um apart, and
+  tests/test_layout.py holds the Metal1 rectangles of layout/capbank.py to M1.e.

@@ -47,6 +47,9 @@ SLOT_LEFT = 0.3
 PAIR_PITCH = 1.815
 PAIR_SPACE = 0.6
 WIRE = 0.2
+# Metal1 shield strip past its pair's slot centres: 1.59 um wide, 0.225 um between strips,
+# over M1.e's 0.22 um beside a line wider than 0.3 um
+SHIELD_OVER = 0.495
 
 # bit lines below the array
 BUS_TOP = -10.0
@@ -247,10 +250,10 @@ def draw_shield(top):
     for column in range(SIZE):
         for pair in range(SIZE // 2):
             x = origin(column, 0)[0] + SLOT_LEFT + pair * PAIR_PITCH
-            rect(top, METAL1, x - 0.5, low, x + PAIR_SPACE + 0.5, high)
+            rect(top, METAL1, x - SHIELD_OVER, low, x + PAIR_SPACE + SHIELD_OVER, high)
             stack(top, x + PAIR_SPACE / 2, high - 0.6, 1, 5)
-    left = origin(0, 0)[0] + SLOT_LEFT - 0.5
-    right = origin(SIZE - 1, 0)[0] + SLOT_LEFT + (SIZE // 2 - 1) * PAIR_PITCH + PAIR_SPACE + 0.5
+    left = origin(0, 0)[0] + SLOT_LEFT - SHIELD_OVER
+    right = origin(SIZE - 1, 0)[0] + SLOT_LEFT + (SIZE // 2 - 1) * PAIR_PITCH + PAIR_SPACE + SHIELD_OVER
     rect(top, METAL1, left, high - 1.2, right, high)
 
 

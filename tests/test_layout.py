@@ -2,6 +2,7 @@ import importlib.util
 from pathlib import Path
 
 import gdstk
+import numpy as np
 import pytest
 
 _spec = importlib.util.spec_from_file_location(
@@ -116,3 +117,27 @@ def test_missing_or_garbled_pcells_fail(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x03 not a stream file")
     with pytest.raises(OSError):
         capbank.build(garbled)
+
+
+def test_wide_metal1_space(tmp_path):
+    """M1.e of the kit's rules: 0.22 um beside a Metal1 line wider than 0.3 um over a parallel
+    run of more than 1.0 um. The kit's KLayout deck does not flag it between two wide lines, so
+    the Metal1 rectangles that capbank.py draws are held to it here (the PCells' own are not)."""
+    pcells = tmp_path / "pcells.gds"
+    fake_pcells(pcells, ALL_CELLS)
+    top = capbank.build(pcells).top_level()[0]
+    boxes = np.array([
+        [*p.bounding_box()[0], *p.bounding_box()[1]]
+        for p in top.polygons if (p.layer, p.datatype) == capbank.METAL1
+    ])
+    assert len(boxes) > 72  # the shield strips and the rest
+    x0, y0, x1, y1 = boxes.T
+    wide = np.minimum(x1 - x0, y1 - y0) > 0.3 + 1e-9
+    gap_x = np.maximum(x0[None, :] - x1[:, None], x0[:, None] - x1[None, :])
+    gap_y = np.maximum(y0[None, :] - y1[:, None], y0[:, None] - y1[None, :])
+    either_wide = wide[:, None] | wide[None, :]
+    side_by_side = (gap_x > 0) & (-gap_y > 1.0 + 1e-9)
+    one_above = (gap_y > 0) & (-gap_x > 1.0 + 1e-9)
+    space = np.where(side_by_side, gap_x, np.where(one_above, gap_y, np.inf))
+    close = either_wide & (space < 0.22 - 1e-9)
+    assert not close.any(), f"{close.sum() // 2} pairs under 0.22 um, the least {space[close].min():.3f} um"

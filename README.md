@@ -227,6 +227,12 @@ patches in tests/faults/, each applied to a copy: half-size Miller capacitors in
 charge copy drawn 10 % wide in the mirror (caught by func_tt and by the model's own
 calibrated cutoff, row model_cal), and a search that clears the bit below the one under test.
 
+The drc check of capbank runs the kit's KLayout deck, whose M1.e (0.22 um beside a Metal1
+line wider than 0.3 um, over a parallel run of more than 1.0 um) does not fire between two
+lines that are both wide: two 1.6 um lines 0.19 um apart pass it. tests/test_layout.py holds
+the Metal1 rectangles that layout/capbank.py draws to M1.e, the shield strips among them
+(1.59 um wide, 0.225 um apart). The Metal1 inside the kit's PCells is not held to it there.
+
 The filter and im3 benches run the calibration transient on purcal less its filter, with the
 capbanks' switch gates as the code's load, and then the filter at the code read back, which
 saves the idle filter's devices at every time point of the clocked calibration. Their decks
